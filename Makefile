@@ -1,0 +1,58 @@
+# Receive lane: build, benches and tests.
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+
+.PHONY: all venv tools channel lane test pytest signoff pending clean
+
+all: channel
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# tools that the benches call; a missing one stops the build
+tools:
+	@for t in ngspice $(SIGNOFF); do \
+	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; \
+	done
+
+# generated channel netlist, committed; rebuilt here and compared
+channel: venv
+	$(PY) channel/make_spice.py --output build/channel/channel.sp
+	cmp build/channel/channel.sp channel/channel.sp
+
+# the lane at tt, with a small eye plot
+lane: venv tools
+	$(SIGNOFF) sim signoff/lane.toml lane --corner tt
+	cp build/signoff/lane.sim.lane/spec/lane/tt/eye.png doc/eye_tt.png
+
+pytest: venv tools
+	$(PY) -m pytest -q
+
+# every configuration, whole; only SIGNOFF FAIL or ERROR stops the build
+signoff: venv tools
+	@mkdir -p build; status=0; \
+	for c in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  log=build/$$(basename $$c .toml).signoff.log; \
+	  $(SIGNOFF) run $$c > $$log 2>&1; rc=$$?; cat $$log; \
+	  [ $$rc -eq 0 ] || status=1; \
+	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: channel pytest signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,164 @@
+* gmlf: loop-filter transconductor with input select, hold steering and reset
+.subckt gmlf pdp pdn pd_en fll_up fll_dn lf_rst g0 g1 vctrl vbn vdd vss
+
+* control decode
+XI1 pd_en_b pd_en vdd vss gmlf_inv
+XI2 fll_up_b fll_up vdd vss gmlf_inv
+XI3 fll_dn_b fll_dn vdd vss gmlf_inv
+XI4 idle pd_en fll_up fll_dn vdd vss gmlf_nor3
+XI5 busy idle vdd vss gmlf_inv
+XI6 sel_pd pd_en_b fll_up fll_dn vdd vss gmlf_nor3
+XI7 sel_pd_b sel_pd vdd vss gmlf_inv
+XI8 drive idle lf_rst vdd vss gmlf_nor2
+XI9 drive_b drive vdd vss gmlf_inv
+XI10 lf_rst_b lf_rst vdd vss gmlf_inv
+
+* reference ladder, 15 uA: 0.5*VDD, then forcing levels about the detector's common mode
+XRL1 vdd vmid vss sky130_fd_pr__res_high_po w=0.35 l=69
+XRL2 vmid vhi vss sky130_fd_pr__res_high_po w=0.35 l=18.6
+XRL3 vhi vcm vss sky130_fd_pr__res_high_po w=0.35 l=6.7
+XRL4 vcm vlo vss sky130_fd_pr__res_high_po w=0.35 l=6.7
+XRL5 vlo vss vss sky130_fd_pr__res_high_po w=0.35 l=33.8
+XCM vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; holds vmid while the output is dumped into it
+
+* input select: detector, forced up, forced down or both inputs on vcm
+XS1 pdp gp sel_pd sel_pd_b vdd vss gmlf_tg
+XS2 pdn gn sel_pd sel_pd_b vdd vss gmlf_tg
+XS3 vlo gp fll_up fll_up_b vdd vss gmlf_tg
+XS4 vhi gn fll_up fll_up_b vdd vss gmlf_tg
+XS5 vhi gp fll_dn fll_dn_b vdd vss gmlf_tg
+XS6 vlo gn fll_dn fll_dn_b vdd vss gmlf_tg
+XS7 vcm gp idle busy vdd vss gmlf_tg
+XS8 vcm gn idle busy vdd vss gmlf_tg
+
+* tail bias
+XB1 vbt vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB2 vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 10 uA reference for the pfet tails
+
+* PMOS pair for the detector's 0.5 V common mode, 10 uA a side
+XM1 d1 gp s1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; short, so the sources stay 0.3 V under vdd at ss
+XM2 d2 gn s2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT1 s1 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT2 s2 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* degeneration: 10, +5 (g0), +10 (g1), +5 (g0 and g1) uA/V
+* The switches are pfets because the sources sit near 1.3 V.
+XRD1 s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=158   ; about 180 kohm, 10 uA/V with the pair's 1/gm
+XRD2 s1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=106
+XG2 r2 g0_b r2m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRD2b r2m s2 vss sky130_fd_pr__res_high_po w=0.35 l=106
+XRD3 s1 r3 vss sky130_fd_pr__res_high_po w=0.35 l=47
+XG3 r3 g1_b r3m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRD3b r3m s2 vss sky130_fd_pr__res_high_po w=0.35 l=47
+XRD4 s1 r4 vss sky130_fd_pr__res_high_po w=0.35 l=52
+XG4 r4 g0_b r4a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG5 r4a g1_b r4m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRD4b r4m s2 vss sky130_fd_pr__res_high_po w=0.35 l=52
+XI11 g0_b g0 vdd vss gmlf_inv
+XI12 g1_b g1 vdd vss gmlf_inv
+
+* cascode bias, tracks the mirror devices' thresholds
+XB3 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XB4 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB5 vcn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB6 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* cascoded mirrors to a single-ended output
+* Every mirror device sees the same drain voltage, so the output current does not move with vctrl.
+XM3 n3 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC3 d1 vcn n3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 n4 d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC4 d2 vcn n4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM7 n7 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC7 x vcn n7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8 n8 d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC8 go vcn n8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9 p9 x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC9 x vcp p9 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM10 p10 x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC10 go vcp p10 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* hold steering and reset
+* In hold the output is dumped into vmid, not left floating, so it stays settled and
+* reconnects with only the small step between vmid and vctrl.
+XS9 go vctrl drive drive_b vdd vss gmlf_tg
+XS10 go vmid drive_b drive vdd vss gmlf_tg
+XS11 vmid vctrl lf_rst lf_rst_b vdd vss gmlf_tg
+
+* loop filter
+XR1 vctrl vz vss sky130_fd_pr__res_high_po w=1.41 l=46    ; 10 kohm
+XC1 vz vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100         ; 20 pF
+XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7          ; 0.1 pF, the ring's vctrl gates add to it
+
+* wire loads
+Cwgp gp vss 3f
+Cwgn gn vss 3f
+Cwvbt vbt vss 2f
+Cws1 s1 vss 2f
+Cws2 s2 vss 2f
+Cwr2 r2 vss 1f
+Cwr2m r2m vss 1f
+Cwr3 r3 vss 1f
+Cwr3m r3m vss 1f
+Cwr4 r4 vss 1f
+Cwr4a r4a vss 1f
+Cwr4m r4m vss 1f
+Cwd1 d1 vss 3f
+Cwd2 d2 vss 3f
+Cwn3 n3 vss 1f
+Cwn4 n4 vss 1f
+Cwn7 n7 vss 1f
+Cwn8 n8 vss 1f
+Cwx x vss 2f
+Cwp9 p9 vss 1f
+Cwp10 p10 vss 1f
+Cwgo go vss 4f
+Cwvz vz vss 4f
+Cwvcp vcp vss 3f
+Cwvcn vcn vss 3f
+Cwvhi vhi vss 3f
+Cwvlo vlo vss 3f
+Cwvcm vcm vss 3f
+Cwvmid vmid vss 4f
+Cwidle idle vss 4f
+Cwbusy busy vss 3f
+Cwdrive drive vss 3f
+Cwdriveb drive_b vss 3f
+Cwselpd sel_pd vss 3f
+Cwselpdb sel_pd_b vss 3f
+Cwpdenb pd_en_b vss 2f
+Cwfllupb fll_up_b vss 2f
+Cwflldnb fll_dn_b vss 2f
+Cwlfrstb lf_rst_b vss 2f
+Cwg0b g0_b vss 2f
+Cwg1b g1_b vss 2f
+.ends gmlf
+
+.subckt gmlf_inv y a vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends gmlf_inv
+
+.subckt gmlf_nor2 y a b vdd vss
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNB y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPA m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMPB y b m vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Cwm m vss 1f
+.ends gmlf_nor2
+
+.subckt gmlf_nor3 y a b c vdd vss
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNB y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNC y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPA m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XMPB m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XMPC y c m2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.731 as=0.731 pd=5.62 ps=5.62
+Cwm1 m1 vss 1f
+Cwm2 m2 vss 1f
+.ends gmlf_nor3
+
+.subckt gmlf_tg a b en en_b vdd vss
+XMN a en b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP a en_b b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends gmlf_tg

@@ -1,0 +1,269 @@
+* pd: charge-sampling phase detector, pulse generator, four gated paths onto a shared C_S
+.subckt pd dinp dinn s1p s1n s2p s2n s3p s3n s4p s4n vctrl b0 b1 b2 b3 rd0 rd1 cs0 cs1 pdp pdn vbn vdd vss
+
+* ring taps, the same input pair on every phase so the ring is loaded alike
+XT1 s1p s1n t1p t1n vbn vdd vss pd_tap rs=20 rl=39 wt=6   ; linear, 0.36 V diff at the follower
+XT2 s2p s2n t2p t2n vbn vdd vss pd_tap rs=2 rl=13 wt=10   ; limiting, sharp window edges
+XT3 s3p s3n t3p t3n vbn vdd vss pd_tap rs=20 rl=39 wt=6
+XT4 s4p s4n t4p t4n vbn vdd vss pd_tap rs=2 rl=13 wt=10
+
+* lag on the sampled taps
+* The window decode, its CMOS conversion and the path gate take about 250 ps more than a tap, so the
+* sampled taps carry a pole near 500 MHz that delays their crossing by the same amount.
+XL1P t1p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XL1N t1n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XL3P t3p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XL3N t3n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* followers drive the sampling switches, about 0.5 V common mode so the nfet switches turn on hard
+XF1P t1p f1p vbn vdd vss pd_follower
+XF1N t1n f1n vbn vdd vss pd_follower
+XF3P t3p f3p vbn vdd vss pd_follower
+XF3N t3n f3n vbn vdd vss pd_follower
+
+* window decode, active low: (-S4)(-S2), S2(-S4), S4 S2, (-S2) S4
+XW0 t4n t4p t2n t2p win0_b vbn vdd vss pd_andc
+XW1 t2p t2n t4n t4p win1_b vbn vdd vss pd_andc
+XW2 t4p t4n t2p t2n win2_b vbn vdd vss pd_andc
+XW3 t2n t2p t4p t4n win3_b vbn vdd vss pd_andc
+
+* pulse generator: din against din delayed by two ring-cell replicas on vctrl and band
+XDB vctrl nb vbp vdd vss pd_dbias
+XD0 dinp dinn a0p a0n nb vbp b0 b1 b2 b3 vdd vss pd_dcell   ; buffer, so both XNOR inputs come from like cells
+XD1 a0p a0n a1p a1n nb vbp b0 b1 b2 b3 vdd vss pd_dcell
+XD2 a1p a1n a2p a2n nb vbp b0 b1 b2 b3 vdd vss pd_dcell
+
+* each polarity has its own converter, so both pulse edges pass the same kind of edge
+XCA a0p a0n da vbn vdd vss pd_c2c
+XCAB a0n a0p da_b vbn vdd vss pd_c2c
+XCB a2p a2n db vbn vdd vss pd_c2c
+XCBB a2n a2p db_b vbn vdd vss pd_c2c
+XPX pulse_x da db_b da_b db vdd vss pd_xnor
+XPB1 pulse pulse_x vdd vss pd_inv w=1
+XPB2 pulse_b pulse vdd vss pd_inv w=4   ; drives four path gates
+
+* path gates: window AND pulse
+XG0 g0 win0_b pulse_b vdd vss pd_nor2
+XG1 g1 win1_b pulse_b vdd vss pd_nor2
+XG2 g2 win2_b pulse_b vdd vss pd_nor2
+XG3 g3 win3_b pulse_b vdd vss pd_nor2
+
+* sampling switches: S1, S3, -S1, -S3, so every path has the same sign
+XSP0 f1p g0 xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 0.3 kohm, small beside the follower
+XSN0 f1n g0 xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSP1 f3p g1 xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSN1 f3n g1 xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSP2 f1n g2 xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSN2 f1p g2 xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSP3 f3n g3 xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSN3 f3p g3 xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* R_D by rd1 rd0: 2, 1, 0.67, 0.5 kohm
+XRDP0 xp pdp vss sky130_fd_pr__res_high_po w=1.41 l=8.6
+XRDN0 xn pdn vss sky130_fd_pr__res_high_po w=1.41 l=8.6
+XRDP1 xp rp1 vss sky130_fd_pr__res_high_po w=1.41 l=8.6
+XKP1 rp1 rd0 pdp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRDN1 xn rn1 vss sky130_fd_pr__res_high_po w=1.41 l=8.6
+XKN1 rn1 rd0 pdn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRDP2 xp rp2 vss sky130_fd_pr__res_high_po w=2.85 l=8.6
+XKP2 rp2 rd1 pdp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRDN2 xn rn2 vss sky130_fd_pr__res_high_po w=2.85 l=8.6
+XKN2 rn2 rd1 pdn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* C_S by cs1 cs0: 60, 90, 120, 150 fF, the switched parts as two caps in series around their switch
+XCS0 pdp pdn sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5   ; 60 fF
+XCS1A pdp c1a sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XK1 c1a cs0 c1b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCS1B c1b pdn sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCS2A pdp c2a sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
+XK2 c2a cs1 c2b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCS2B c2b pdn sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
+
+* wire loads
+Cwnb nb vss 8f
+Cwvbp vbp vss 8f
+Cwt1p t1p vss 6f
+Cwt1n t1n vss 6f
+Cwt3p t3p vss 6f
+Cwt3n t3n vss 6f
+Cwt2p t2p vss 10f
+Cwt2n t2n vss 10f
+Cwt4p t4p vss 10f
+Cwt4n t4n vss 10f
+Cwf1p f1p vss 8f
+Cwf1n f1n vss 8f
+Cwf3p f3p vss 8f
+Cwf3n f3n vss 8f
+Cwwin0 win0_b vss 3f
+Cwwin1 win1_b vss 3f
+Cwwin2 win2_b vss 3f
+Cwwin3 win3_b vss 3f
+Cwa0p a0p vss 4f
+Cwa0n a0n vss 4f
+Cwa1p a1p vss 2f
+Cwa1n a1n vss 2f
+Cwa2p a2p vss 3f
+Cwa2n a2n vss 3f
+Cwda da vss 2f
+Cwdab da_b vss 2f
+Cwdb db vss 2f
+Cwdbb db_b vss 2f
+Cwpulsex pulse_x vss 1f
+Cwpulse pulse vss 1f
+Cwpulseb pulse_b vss 10f
+Cwg0 g0 vss 6f
+Cwg1 g1 vss 6f
+Cwg2 g2 vss 6f
+Cwg3 g3 vss 6f
+Cwxp xp vss 8f
+Cwxn xn vss 8f
+Cwrp1 rp1 vss 1f
+Cwrn1 rn1 vss 1f
+Cwrp2 rp2 vss 1f
+Cwrn2 rn2 vss 1f
+Cwc1a c1a vss 1f
+Cwc1b c1b vss 1f
+Cwc2a c2a vss 1f
+Cwc2b c2b vss 1f
+.ends pd
+
+* CML tap with split tails, rs sets the gain, rl the load
+.subckt pd_tap inp inn outp outn vbn vdd vss rs=36 rl=26 wt=5
+XM1 outn inp sa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2 outp inn sb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRS sa sb vss sky130_fd_pr__res_high_po w=1.41 l={rs}
+XTA sa vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l=0.5 nf=1 ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
+XTB sb vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l=0.5 nf=1 ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
+XRA vdd outn vss sky130_fd_pr__res_high_po w=1.41 l={rl}
+XRB vdd outp vss sky130_fd_pr__res_high_po w=1.41 l={rl}
+Cwsa sa vss 1f
+Cwsb sb vss 1f
+.ends pd_tap
+
+* source follower, 80 uA
+.subckt pd_follower in out vbn vdd vss
+XM1 vdd in out vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XT out vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends pd_follower
+
+* AND of two CML inputs straight to CMOS, output low while both are high
+* The third tail sinks from the output side, which puts the threshold between one and two inputs high.
+.subckt pd_andc ap an bp bn y_b vbn vdd vss
+XMA1 a ap sa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA2 y an sa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1 a bp sb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2 y bn sb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTA sa vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XTB sb vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XTO y vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM3 a a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIN y_b y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP y_b y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cwsa sa vss 1f
+Cwsb sb vss 1f
+Cwa a vss 1f
+Cwy y vss 1f
+.ends pd_andc
+
+.subckt pd_inv y a vdd vss w=1
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf=1 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={2*w} l=0.15 nf=1 ad={0.58*w} as={0.58*w} pd={2*(2*w+0.29)} ps={2*(2*w+0.29)}
+.ends pd_inv
+
+.subckt pd_nor2 y a b vdd vss
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNB y b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPA m a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPB y b m vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Cwm m vss 1f
+.ends pd_nor2
+
+* CML to CMOS, rise and fall within 5 ps of each other at tt
+.subckt pd_c2c inp inn out vbn vdd vss
+XM1 a inp s vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM2 y inn s vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XT s vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM3 a a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1N z y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XI1P z y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2N out z vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XI2P out z vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cws s vss 1f
+Cwa a vss 1f
+Cwy y vss 1f
+Cwz z vss 1f
+.ends pd_c2c
+
+* XNOR as AOI22 of a, not b and not a, b: low during the pulse
+.subckt pd_xnor y a b_b a_b b vdd vss
+XMN1 y a n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2 n1 b_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN3 y a_b n2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN4 n2 b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1 p a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2 p b_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP3 y a_b p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP4 y b p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cwn1 n1 vss 1f
+Cwn2 n2 vss 1f
+Cwp p vss 1f
+.ends pd_xnor
+
+* ring_bias at a quarter scale, gives the replicas their own nb and vbp from vctrl
+.subckt pd_dbias vctrl nb vbp vdd vss
+XR1 vdd nb vss sky130_fd_pr__res_high_po w=0.69 l=180
+XM1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 nf=1 ad=0.362 as=0.362 pd=3.08 ps=3.08
+XM2 pg vctrl dg vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR2 dg vss vss sky130_fd_pr__res_high_po w=0.69 l=104
+XM3 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 nb pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM6 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM7 vbp nb vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+Cwpg pg vss 2f
+Cwdg dg vss 1f
+.ends pd_dbias
+
+* ring cell at a quarter of the ring's widths, so its tail matches pd_dbias
+* Its own devices are about a quarter of the ring stage's load, so a cell cannot reach a quarter of the
+* stage delay. Two cells of about half a stage are used, each settled well inside one bit.
+.subckt pd_dcell inp inn outp outn nb vbp b0 b1 b2 b3 vdd vss
+XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM3 outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM4 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM5 outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM6 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM7 tail nb vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=2 ad=3.262 as=3.262 pd=23.37 ps=23.37
+* band caps as switched gate caps, about a tenth of the ring's
+XCP0 xp0 outp xp0 vss sky130_fd_pr__nfet_01v8 w=0.833 l=0.15 nf=1 ad=0.242 as=0.242 pd=2.246 ps=2.246
+XCP1 xp1 outp xp1 vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.15 nf=1 ad=0.484 as=0.484 pd=3.92 ps=3.92
+XCP2 xp2 outp xp2 vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 nf=1 ad=0.966 as=0.966 pd=7.24 ps=7.24
+XCP3 xp3 outp xp3 vss sky130_fd_pr__nfet_01v8 w=6.67 l=0.15 nf=1 ad=1.934 as=1.934 pd=13.92 ps=13.92
+XCN0 xn0 outn xn0 vss sky130_fd_pr__nfet_01v8 w=0.833 l=0.15 nf=1 ad=0.242 as=0.242 pd=2.246 ps=2.246
+XCN1 xn1 outn xn1 vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.15 nf=1 ad=0.484 as=0.484 pd=3.92 ps=3.92
+XCN2 xn2 outn xn2 vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 nf=1 ad=0.966 as=0.966 pd=7.24 ps=7.24
+XCN3 xn3 outn xn3 vss sky130_fd_pr__nfet_01v8 w=6.67 l=0.15 nf=1 ad=1.934 as=1.934 pd=13.92 ps=13.92
+XKP0 xp0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKP1 xp1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKP2 xp2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKP3 xp3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN0 xn0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKN1 xn1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKN2 xn2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKN3 xn3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fixed load, brings two cells to one ring stage and keeps some MIM in the mix as in the ring
+XCFP outp vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+XCFN outn vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+Cwtail tail vss 1f
+Cwxp0 xp0 vss 0.5f
+Cwxp1 xp1 vss 0.5f
+Cwxp2 xp2 vss 0.5f
+Cwxp3 xp3 vss 0.5f
+Cwxn0 xn0 vss 0.5f
+Cwxn1 xn1 vss 0.5f
+Cwxn2 xn2 vss 0.5f
+Cwxn3 xn3 vss 0.5f
+.ends pd_dcell

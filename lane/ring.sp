@@ -1,0 +1,100 @@
+* ring: four-stage differential ring oscillator, 500 MHz, binary band caps
+
+* tail bias and load bias from vctrl
+.subckt ring_bias vctrl nb vbp vdd vss
+
+* fixed part of the reference, about 45 uA at tt
+XR1 vdd nb vss sky130_fd_pr__res_high_po w=0.69 l=45
+XM1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* vctrl part, 0 to 24 uA over 0.54 to 1.26 V at tt
+* The degeneration resistor sets Kvco. The device is wide and long so it conducts from the bottom of the range.
+XM2 pg vctrl dg vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XR2 dg vss vss sky130_fd_pr__res_high_po w=0.69 l=36
+XM3 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4 nb pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* replica of one load carrying the whole tail, 1/8 scale, sets the low rail of the swing
+XM5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM6 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM7 vbp nb vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+
+* wire loads
+Cwvctrl vctrl vss 5f
+Cwnb nb vss 26f
+Cwvbp vbp vss 30f
+Cwpg pg vss 3f
+Cwdg dg vss 2f
+.ends ring_bias
+
+* delay cell, outp follows inp; cload and cband are the sides in um of the fixed and LSB band caps
+.subckt ring_cell inp inn outp outn nb vbp b0 b1 b2 b3 vdd vss cload=6.5 cband=2.34
+
+* input pair, wide for tail headroom
+XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* symmetric loads, about 1 Vpp a side
+XM3 outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM4 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM5 outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM6 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+* tail, 12x the reference (0.58 mA at 0.9 V)
+XM7 tail nb vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+
+* fixed load, 84 fF at the defaults
+XC1 outp vss sky130_fd_pr__cap_mim_m3_1 w={cload} l={cload}
+XC2 outn vss sky130_fd_pr__cap_mim_m3_1 w={cload} l={cload}
+
+* band caps, 11 fF LSB at the defaults
+XC3 outp xp0 sky130_fd_pr__cap_mim_m3_1 w={cband} l={cband}
+XC4 outp xp1 sky130_fd_pr__cap_mim_m3_1 w={cband} l={2*cband}
+XC5 outp xp2 sky130_fd_pr__cap_mim_m3_1 w={2*cband} l={2*cband}
+XC6 outp xp3 sky130_fd_pr__cap_mim_m3_1 w={2*cband} l={4*cband}
+XC7 outn xn0 sky130_fd_pr__cap_mim_m3_1 w={cband} l={cband}
+XC8 outn xn1 sky130_fd_pr__cap_mim_m3_1 w={cband} l={2*cband}
+XC9 outn xn2 sky130_fd_pr__cap_mim_m3_1 w={2*cband} l={2*cband}
+XC10 outn xn3 sky130_fd_pr__cap_mim_m3_1 w={2*cband} l={4*cband}
+
+* band switches scale with their caps, about 20 ps of RC each
+XM8 xp0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9 xp1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM10 xp2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11 xp3 b3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM12 xn0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM13 xn1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM14 xn2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM15 xn3 b3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* wire loads
+Cwoutp outp vss 11f
+Cwoutn outn vss 11f
+Cwtail tail vss 4f
+Cwxp0 xp0 vss 2f
+Cwxp1 xp1 vss 2f
+Cwxp2 xp2 vss 2f
+Cwxp3 xp3 vss 2f
+Cwxn0 xn0 vss 2f
+Cwxn1 xn1 vss 2f
+Cwxn2 xn2 vss 2f
+Cwxn3 xn3 vss 2f
+.ends ring_cell
+
+* Outputs sit at about 1.2 V common mode with 1 Vpp a side at tt (2 Vppd), near sinusoidal.
+* The ring has a balanced operating point, so a bench or the lane must start it with an .ic.
+.subckt ring vctrl b0 b1 b2 b3 s1p s1n s2p s2n s3p s3n s4p s4n vdd vss
+xbias vctrl nb vbp vdd vss ring_bias
+
+* stages, crossed feedback into the first
+x1 s4n s4p s1p s1n nb vbp b0 b1 b2 b3 vdd vss ring_cell
+x2 s1p s1n s2p s2n nb vbp b0 b1 b2 b3 vdd vss ring_cell
+x3 s2p s2n s3p s3n nb vbp b0 b1 b2 b3 vdd vss ring_cell
+x4 s3p s3n s4p s4n nb vbp b0 b1 b2 b3 vdd vss ring_cell
+
+* band lines, 100 um to eight switches
+Cwb0 b0 vss 28f
+Cwb1 b1 vss 28f
+Cwb2 b2 vss 28f
+Cwb3 b3 vss 28f
+.ends ring

@@ -1,0 +1,1 @@
+"""Measurement and bench support code for the receive lane."""

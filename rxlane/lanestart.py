@@ -1,0 +1,183 @@
+"""Start codes for the transistor lane, found from block decks and short lane runs at the corner.
+
+The band and vctrl come from the loaded ring's stepped characterisation. The delay code comes from
+the detector's lock phase, measured in two short lane runs in which the ring is held a little off
+frequency so that the data slips through every phase, once each way. The ring then starts at the
+lock phase with its outputs at full swing.
+"""
+
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from rxlane import delaytab, eye, lanedeck, ringchar, spice
+
+UI = 500e-12
+RATE = 2e9
+SLIP = 0.04
+SLIP_BITS = 64
+ARRIVAL_MARGIN = 12e-9
+STEP = 4e-12
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def wrap(value, period=UI):
+    """Value folded into [-period/2, period/2)."""
+    return (np.asarray(value) + period / 2) % period - period / 2
+
+
+def circular_mean(times, period=UI):
+    """Mean phase of event times, in [0, period)."""
+    angles = 2 * np.pi * np.asarray(times) / period
+    if angles.size == 0:
+        raise ValueError("no events to average")
+    mean = np.angle(np.mean(np.exp(1j * angles)))
+    return float((mean / (2 * np.pi) * period) % period)
+
+
+def rising(time, volts, level=0.0):
+    above = volts > level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    return time[index] + (time[index + 1] - time[index]) * (level - volts[index]) / (volts[index + 1] - volts[index])
+
+
+def delay_table(folder, header, netlist):
+    """Delay of every code from the delay bench, in ps."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (ROOT / "benches" / "delay.sp").read_text().splitlines()
+    deck = spice.write_deck(folder / "delay.sp", text[0], [header, netlist], "\n".join(text[1:]).replace(".end\n", ""))
+    spice.run(deck, folder)
+    return np.asarray(delaytab.read_table(folder / delaytab.TABLE), dtype=float)
+
+
+def lock_phase(data, vdd, start):
+    """Lock phase of the detector from a slipping run.
+
+    Returns the data crossing at the sampler inputs relative to the next S1 rising zero crossing at the
+    ring, at the detector's stable zero, with the sampler clock's delay after S1 and the ring period.
+    """
+    time = data["time"]
+    data_volts = data["v(xlane.dp)"] - data["v(xlane.dn)"]
+    ring_volts = data["v(xlane.s1p)"] - data["v(xlane.s1n)"]
+    detector = data["v(xlane.pdp)"] - data["v(xlane.pdn)"]
+
+    s1 = rising(time, ring_volts)
+    s1 = s1[s1 >= start]
+    if s1.size < 8:
+        raise spice.SimulationError("the ring did not run in the slipping run")
+    period = float(np.median(np.diff(s1)))
+    clock = rising(time, data[f"v(xlane.ck1)"], vdd / 2)
+    clock = clock[clock >= start]
+    clock_delay = float(np.median([(edge - s1[s1 <= edge][-1]) for edge in clock if np.any(s1 <= edge)]))
+
+    crossings = eye.crossing_times(time, data_volts, start, time[-1])
+    if crossings.size < 20:
+        raise spice.SimulationError("too few data crossings in the slipping run")
+    # phase of each data crossing after the latest S1 crossing, folded onto one UI
+    latest = np.searchsorted(s1, crossings) - 1
+    keep = latest >= 0
+    crossings, latest = crossings[keep], latest[keep]
+    phase = (crossings - s1[latest]) % UI
+    value = np.interp(crossings, time, detector)
+    return phase, value, clock_delay, period
+
+
+def stable_zero(phase, value, slip_sign, bins=24):
+    """Phase where the detector's output crosses zero falling with phase (its stable point).
+
+    The slip direction sets how the output lags the phase, and the mean of the zeros found for both
+    directions cancels that lag.
+    """
+    edges = np.linspace(0, UI, bins + 1)
+    centre = 0.5 * (edges[1:] + edges[:-1])
+    index = np.clip(np.digitize(phase, edges) - 1, 0, bins - 1)
+    means = np.array([value[index == k].mean() if np.any(index == k) else np.nan for k in range(bins)])
+    if np.any(np.isnan(means)):
+        raise ValueError("the slip did not cover every phase")
+    # stable zero: the output rises through zero as the data comes later against the ring, since a
+    # positive output slows the ring
+    following = np.roll(means, -1)
+    found = np.flatnonzero((means < 0) & (following >= 0))
+    if found.size != 1:
+        raise ValueError(f"{found.size} stable zeros in one UI (slip {slip_sign:+d})")
+    k = int(found[0])
+    fraction = means[k] / (means[k] - following[k])
+    return float((centre[k] + fraction * UI / bins) % UI)
+
+
+def slip_run(folder, name, header, netlist, vdd, band, vctrl, bits, aggressor):
+    """A lane run with the loop held (pd_en low) and the ring at vctrl, so the data slips past it."""
+    codes = lanedeck.codes_from(band, 0, pd_en=False)
+    initial = lanedeck.ring_state(0.0)
+    initial.update(lanedeck.vctrl_state(vctrl))
+    stop = lanedeck.DRIVER_START + ARRIVAL_MARGIN + SLIP_BITS * UI
+    deck = lanedeck.write(folder, name, header, netlist, vdd, codes, initial, bits, aggressor, stop)
+    spice.run(deck, folder)
+    return spice.read_wrdata(folder / f"{name}.txt")
+
+
+def start_codes(folder, header, netlist, vdd, corner, bits, aggressor):
+    """Band, vctrl, delay code and the ring's initial state for the lane run at this corner."""
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ring_job = pool.submit(ringchar.characterise, header, netlist, folder / "ring")
+        delay_job = pool.submit(delay_table, folder / "delay", header, netlist)
+        table = ring_job.result()
+        delays = delay_job.result()
+
+    band, vctrl = ringchar.pick(table)
+    curves = ringchar.band_curves(table)
+    slow = ringchar.vctrl_for(*curves[band], RATE / 4 * (1 - SLIP))
+    fast = ringchar.vctrl_for(*curves[band], RATE / 4 * (1 + SLIP))
+    if slow is None or fast is None:
+        raise spice.SimulationError(f"band {band} does not reach 500 MHz +-{SLIP:.0%} for the slipping runs")
+
+    slip_bits = bits[: SLIP_BITS + 40]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(slip_run, folder / "slip", name, header, netlist, vdd, band, level, slip_bits, aggressor)
+                for name, level in (("slip_slow", slow), ("slip_fast", fast))]
+        runs = [job.result() for job in jobs]
+
+    start = lanedeck.arrival(runs[0]) + 4e-9
+    zeros, clock_delays, periods = [], [], []
+    for run, sign in zip(runs, (-1, 1)):
+        phase, value, clock_delay, period = lock_phase(run, vdd, start)
+        zeros.append(stable_zero(phase, value, sign))
+        clock_delays.append(clock_delay)
+        periods.append(period)
+    lock = circular_mean(zeros)
+    clock_delay = float(np.mean(clock_delays))
+
+    # eye centre against the mean data crossing, from the slow run's sampler inputs
+    volts = runs[0]["v(xlane.dp)"] - runs[0]["v(xlane.dn)"]
+    time = runs[0]["time"]
+    crossings = eye.crossing_times(time, volts, start, time[-1])
+    mean_crossing = circular_mean(crossings)
+    instants = np.arange(start + 2 * UI, time[-1] - 2 * UI, UI)
+    instants = instants - (instants % UI) + mean_crossing + UI / 2
+    _, centre = eye.eye_width(time, volts, instants[1:-1], UI)
+
+    # delay code: the sampler's clock, in the lock phase at that code, nearest the eye centre
+    shift = (delays - delays[0]) * 1e-12
+    offsets = wrap(clock_delay - lock + shift - UI / 2 - centre)
+    code = int(np.argmin(np.abs(offsets)))
+
+    # ring phase at time 0, so that S1 rises through zero at the lock phase of that code
+    rise = (mean_crossing - (lock - shift[code])) % UI
+    ring_phase = -2 * np.pi * RATE / 4 * rise
+    initial = lanedeck.ring_state(ring_phase)
+    initial.update(lanedeck.vctrl_state(vctrl))
+
+    codes = lanedeck.codes_from(band, code, pd_en=True)
+    figures = {
+        "start_band": band,
+        "start_vctrl_v": vctrl,
+        "start_delay_code": code,
+        "lock_phase_ui": lock / UI,
+        "lock_zero_spread_ui": abs(float(wrap(zeros[0] - zeros[1]))) / UI,
+        "clock_delay_ui": clock_delay / UI,
+        "predicted_offset_ui": float(offsets[code]) / UI,
+        "delay_range_ui": (delays[-1] - delays[0]) * 1e-12 / UI,
+    }
+    return codes, initial, figures

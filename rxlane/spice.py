@@ -1,0 +1,73 @@
+"""Running ngspice decks from scripts and reading what they wrote."""
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+# lines in an ngspice log that void a run
+FATAL = (
+    "error:",
+    "fatal",
+    "timestep too small",
+    "simulation(s) aborted",
+    "could not find a valid modelname",
+    "unknown subckt",
+    "no such vector",
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(deck, folder, timeout=3600):
+    """Run `ngspice -b` on a deck in a folder; raise SimulationError on any failure."""
+    deck = Path(deck)
+    folder = Path(folder)
+    log = folder / (deck.stem + ".log")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout
+        )
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not on the PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck.name} ran past {timeout} s") from error
+    log.write_text(result.stdout + result.stderr)
+    check_log(log.read_text(), deck.name)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {deck.name}; see {log}")
+    return log
+
+
+def check_log(text, name="deck"):
+    """Raise SimulationError where the log shows a failed run."""
+    for line in text.lower().splitlines():
+        if any(word in line for word in FATAL):
+            raise SimulationError(f"{name}: {line.strip()}")
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no output file {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
+        try:
+            values = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise SimulationError(f"{path}: unreadable numbers") from error
+    if not names or values.size == 0 or values.shape[1] != len(names):
+        raise SimulationError(f"{path}: {len(names)} names for {values.shape[1] if values.size else 0} columns")
+    if not np.all(np.isfinite(values)):
+        raise SimulationError(f"{path}: values that are not finite")
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def write_deck(path, title, includes, body):
+    """A deck: title line, .include lines, then the body."""
+    lines = [title] + [f".include {Path(item).resolve()}" for item in includes] + [body.rstrip(), ".end", ""]
+    Path(path).write_text("\n".join(lines))
+    return Path(path)

@@ -1,0 +1,77 @@
+# allchargecdr: 2 Gb/s NRZ receive lane on SKY130
+
+This is one NRZ receive lane for board-to-board links over short twinax, drawn for the SKY130 kit and
+simulated in ngspice 45. It takes 2 Gb/s data from its pads through a termination, a two-stage CTLE
+and a two-stage limiter into four quarter-rate StrongARM samplers and a 4:8 deserialiser. Its clock
+is recovered by a charge-sampling phase detector: every data transition makes a pulse of about half
+a UI, and during that pulse the ring phase that crosses zero at the UI boundary is sampled through
+R_D onto C_S. The detector's output steers a four-stage 500 MHz differential ring through a
+transconductor and a passive loop filter. A 6-bit data delay at the detector's input trims the
+sampling clocks to the eye centre. The circuits are hand-written SPICE, one block a file in `lane/`.
+
+```
+ padp/padn -[term]-[ctle]-[lim]-+------------------> [sa x4] -> [des 4:8] -> q[7:0], clk250
+                                |                      ^ ck1,3,5,7  ^ ck0,2,4,6
+                                +-[dly 6b]-[pd: pulse gen, 4 gated paths, R_D, C_S]
+                                                 | pdp/pdn
+                                           [gmlf: gm, R, C1, C2]
+                                                 | vctrl
+                                           [ring: 4 stages, band caps]-[ckbuf x4]-> ck0..ck7
+   AC-coupled at the receive connector (100 nF per leg, board parts outside the IP)
+```
+
+| block | file | what it is |
+|---|---|---|
+| term | lane/term.sp | 2 x 50 Ohm res_high_po to a decoupled centre tap at 0.67 VDD, NMOS and PMOS clamps |
+| bias | lane/bias.sp | NMOS diode taking the host's 50 uA, mirrored by every CML tail |
+| ctle | lane/ctle.sp | two source-degenerated stages, 12 dB of peaking at 1 GHz |
+| lim | lane/lim.sp | two CML stages, loads the samplers and the delay line |
+| dly | lane/dly.sp | 16 CML stages with binary-weighted switched MOS-cap loads |
+| pd | lane/pd.sp | pulse generator on ring-tracking delay cells, window decode, four gated paths, R_D and C_S fields |
+| gmlf | lane/gmlf.sp | transconductor with hold steering and a 2-bit gm field, R + C1 with C2 |
+| ring | lane/ring.sp | four differential delay cells with symmetric loads and 4-bit band caps |
+| ckbuf | lane/ckbuf.sp | CML to CMOS with balanced duty cycle, four instances give ck0..ck7 |
+| sa | lane/sa.sp | StrongARM with a held output latch |
+| des | lane/des.sp | retiming flops and the 1:2 on the self-starting ring / 2 (clk250) |
+
+`lane/rx_lane.sp` wires the leaves. The channel (`channel/`) is the project's own coupled RLGC model
+of 10 cm of board trace, two connectors, 1.5 m of twinax and 10 cm of receive board trace, with one
+aggressor pair coupled at the receive breakout. It is a bench element, not part of the IP.
+
+## Results
+
+Every figure below names the run that made it and whether it comes from the schematic (transistors
+with estimated wire loads), the model or an extracted layout. Nothing is drawn yet.
+
+RESULTS_TABLE
+
+A transient lane run proves no low error rate: ngspice's devices are silent in transient, so the
+count of bits compared is given beside every error count.
+
+## Sign-off
+
+The project is judged by `signoff`, the sign-off command installed on this machine (`signoff
+help`). It is a tool the project needs. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the
+project's one list of unmet rows and parts not built yet, which CI prints.
+
+`signoff/lane.toml` lists the leaf cells and benches, and includes `signoff/lane.limits.toml`, a
+locked copy of the specification's limits.
+
+## Commands
+
+Both commands install what they need (a Python virtual environment from `requirements.txt`) and
+need ngspice and signoff on the PATH.
+
+| command | what it does |
+|---|---|
+| `make lane` | runs the transistor lane at tt through `signoff sim` and writes `doc/eye_tt.png` |
+| `make test` | regenerates and compares the channel netlist, runs pytest and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+
+CI runs `bash .ci/run`, which installs the packages it uses, runs `make test` with an empty HOME and
+prints each bench's wall time.
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan, each failing case with its fix and the run that covers it.
+- `doc/failures.md`: design failures met so far, with cause and fix.

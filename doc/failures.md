@@ -1,0 +1,88 @@
+# Design failures
+
+Each entry is a failure met while designing, its cause and the fix now in the design.
+
+## Channel
+
+- **Swapped link ports.** The cascade put the free port in the wrong place because
+  `skrf.network.connect_s` keeps it where the connected port was. The reordering was removed and a
+  port-order test guards it.
+- **Loss-network fit at 323 % error.** The cable's 6 ns of delay wrapped the phase on the fitting
+  grid. The T line's delay is now taken out before the phase is unwrapped.
+- **Bridged-T fits 2.5 % off.** The T line's delay had been fixed at the 30 GHz phase delay, and a
+  loss network cannot add delay without adding loss. The delay is now fitted together with the
+  network (0.28 % on the traces, 0.47 % on each cable network up to 5 GHz).
+- **"timestep too small" near 1 ns.** ngspice's T lines stalled with a PRBS driver. Every T line
+  now has rel=10, and 300 ns of the link runs in about 10 s.
+- **Incomplete coupling warnings.** Coupling only adjacent legs left ngspice warning on every
+  breakout section. Explicit zero couplings for the non-adjacent legs remove the warnings.
+- **Pads pulled to 0.47 V.** The fitted bridged-T loss networks carry a DC shunt of about 5 kOhm
+  (Z0 squared over R0), and the 100 nF coupling capacitors first sat ahead of the receive trace's
+  network, which then set the pads' common mode and starved the CTLE. The capacitors now sit after
+  the last loss network, at the end of the receive trace, so only the termination's divider sets the
+  common mode.
+
+## Front end
+
+- **CTLE input pair too narrow.** At w=20 and 1 mA the pair needed 0.92 V of Vgs (body effect),
+  leaving the tails near 0.25 V at the 1.2 V pad common mode. The pair is now w=40, and the tails
+  keep 0.29 V against a Vdsat of 0.22 V at ss.
+- **CTLE over-peaked.** Rs 400 Ohm with Cs 1.25 pF gave 13.7 dB at ss, peaking at 2.5 GHz. The zero
+  moved down (Rs 280 Ohm, Cs 2.9 pF), giving 11.9 to 12.2 dB over corners.
+- **Silent measure.** `meas ... when ctle=ctle_max` printed 0 instead of failing, because the exact
+  maximum is never crossed. The bench now measures the rising crossing 0.01 dB below it.
+- **Limiter gain short.** The first cut gave 11 dB. Wider pairs (w=24, nf=4) give 14.4 to 16.1 dB.
+- **Limiter output wire counted twice.** lim carried its own 25 fF output wire while the top level
+  adds the 29 fF spine. The top level now owns the wires between blocks.
+
+## Delay line
+
+- **Too few stages.** The first cut had 13 stages with five load units each. At code 63 one-bit
+  edges moved 70 to 105 ps at tt and pulses were lost at ss, because each stage's time constant was
+  too long for a 500 ps bit. The line now has 16 stages with at most four units each.
+- **Gain below one.** A low-current trial (60 uA, 3.1 kOhm, pair w=1) lost swing along the line
+  (173 to 93 mV in three stages). The pair is now w=4 with a 220 mV swing a side.
+- **Code line too slow.** The c5 driver was too weak for its 64 caps, so code 32 was measured
+  before it settled and read 17 ps short. The drivers are now sized to their lines and the code
+  changes 1 ns ahead of each window.
+- **BSIM4 fatal error at ff.** An nfet with w=6, nf=2, l=0.15 stopped at -40 C with "u0 not
+  positive". Parallel w=1.5 devices (m=4) replace it.
+- **Time step stalls.** Periodic PULSE and PWL sources stopped the delay bench with "timestep too
+  small" near 65 ns. Behavioural ramp sources, which set no breakpoints, replace them.
+- **Edge pairing.** An early measurement paired each output edge with the last input edge before
+  it, which fails once the delay exceeds the edge spacing. Output edges are now paired in order
+  after each window's first input edge.
+
+## Sampler and deserialiser
+
+- **Sampler hysteresis of 17.8 mV.** A NAND set-reset latch sat directly on the StrongARM's
+  outputs, and its state-dependent input load made the sampler favour its last decision. Inverter
+  buffers now sit between the latch nodes and the output stage.
+- **Hysteresis of 3 to 4.5 mV.** PMOS pull-ups on q driven straight from the latch nodes loaded them
+  through their Miller capacitance, again depending on the stored state. Buffered NMOS pull-downs
+  with a cross-coupled hold pair replace them.
+- **480 ps clock-to-q.** A buffered NOR set-reset latch was slow through its stacked PMOS. It was
+  replaced by the pull-down latch.
+- **Offset rms near 11.5 mV.** With input 6/0.15 and latch 3/0.15 the pair had little gain at its
+  1.5 V common mode. Longer, larger devices (l=0.2) bring it to about 8 mV rms.
+- **q launched on clk250 rising.** A polarity slip in the first deserialiser draft, found before
+  simulation. The output register is now clocked from the divider's inverse.
+- **Hold of 168 ps on d2.** The clock driver for eight flops had a 2/1 first stage, 210 ps from ck4
+  to the inner clock. Stronger 4/2 first stages give 130 ps and a 244 ps hold.
+- **Redirection in .control.** `let x = a + (b > c)` wrote a file named after the vector, because
+  `>` redirects there. The benches use `gt` and `lt`.
+
+## Behavioural lane
+
+- **CTLE stand-in stuck at its rail.** ngspice pastes a brace expression into a B source without
+  outer parentheses, so `{fpole0/fzero - 1}*V(high)` lost its grouping. Multi-term brace
+  expressions in B sources are now parenthesised.
+- **Parse error.** Subcircuit parameters named `limit` and `sign` collide with ngspice's built-in
+  functions. They were renamed.
+- **"Timestep too small" at a data edge.** Ideal lines with the default `rel` crowded breakpoints
+  together. Every line now has rel=10.
+- **Runs at 55 CPU-s per 100 ns.** A 2 ps maximum step and B-source flops were the cause. The
+  stand-in deserialiser is XSPICE logic and the step is 5 ps.
+- **False pulses in the measurement.** The step from the pattern mean to the first bit, and
+  crosstalk before the data arrives, made pulses that were counted as data. Pulses of the wrong
+  width are dropped, and the data's arrival is found by amplitude.
