@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all venv tools channel lane test pytest signoff pending clean
+.PHONY: all venv tools channel lane behav test pytest signoff pending clean
 
 all: channel
 
@@ -34,6 +34,15 @@ channel: venv
 lane: venv tools
 	$(SIGNOFF) sim signoff/lane.toml lane --corner tt
 	cp build/signoff/lane.sim.lane/spec/lane/tt/eye.png doc/eye_tt.png
+
+# the project's own benches outside signoff, at one corner: make bench-frontend CORNER=ss
+CORNER ?= tt
+bench-%: tools
+	tools/simdeck $(CORNER) benches/$*.sp
+
+# the lane closed on behavioural stand-ins
+behav: venv tools
+	$(PY) benches/behav/run.py
 
 pytest: venv tools
 	$(PY) -m pytest -q

@@ -4,6 +4,7 @@
 import argparse
 import json
 import os
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -28,7 +29,12 @@ AGGRESSOR_SEED = 0x1ACE
 
 def corner_setup(args):
     """Model header, cell netlist, run folder and supply, from signoff or from the command line."""
-    header = os.environ.get("SIGNOFF_HEADER") or (ROOT / "build" / "hdr" / f"{args.corner}.spice")
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        header = ROOT / "build" / "hdr" / f"{args.corner}.spice"
+        header.parent.mkdir(parents=True, exist_ok=True)
+        header.write_text(subprocess.run([str(ROOT / "tools" / "header"), args.corner], check=True,
+                                         capture_output=True, text=True).stdout)
     netlist = os.environ.get("SIGNOFF_NETLIST") or args.netlist
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / args.corner)
     vdd = float(os.environ.get("SIGNOFF_VDD") or args.vdd)

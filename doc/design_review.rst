@@ -74,3 +74,54 @@ First review
      - costs CI margin
      - One stepped transient each for ring and delay, at most two workers in the lane bench.
      - CI prints each bench's wall time.
+
+Second review
+-------------
+
+A second reading of the plan, again without simulation, gave five more cases. Each was checked
+with the shortest run that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The logic holds rstb low while rst_n is low, and rstb reset the divider that makes clk250, so
+       the logic's synchronised reset release would wait for clock edges that never come.
+     - lane never starts
+     - The ring / 2 in des has no reset and starts by itself. rstb clears only the output register.
+     - des bench: clk250 runs at 4 ns from power-up with rstb held low (tt, ss, ff). The logic
+       bench case with clk250 stopped is not built yet.
+   * - 2
+     - The delay code is trained once, but the clock path's fixed part moves with temperature, so a
+       lane trained cold and run hot samples off the eye centre.
+     - bit errors after warm-up
+     - Not built yet: a drift budget at a fixed band and code, and cases trained cold and run hot.
+     - Listed in ``signoff/pending``.
+   * - 3
+     - The termination's divider (about 4 kOhm Thevenin) charges the two 100 nF coupling capacitors
+       with a 0.8 ms time constant, longer than the bring-up sequence before the detector is
+       enabled.
+     - bring-up fails on a good link
+     - Not built yet: the sequencer must hold in reset until the common mode has settled, or the
+       centre tap must be precharged. The arithmetic holds for the drawn divider.
+     - Listed in ``signoff/pending``.
+   * - 4
+     - Two full ring cells make a 1 UI pulse, and a slow cell remembers the previous run, so the
+       pulse centre moves with transition density.
+     - density shift over its limit
+     - The pulse generator uses two cells of about half a ring stage each, on a quarter-scale copy
+       of the ring's bias. W is 0.54 UI at tt. The pulse centre still moves 21, 12 and 39 ps between
+       one-bit and five-bit runs at tt, ss and ff.
+     - pd bench: density shift 0.015 UI at tt; 0.050 UI at ff is still over the limit and listed.
+   * - 5
+     - EYEW and the gm field are chosen from the corner, which a chip cannot know.
+     - alignment off centre at ff
+     - Not built yet: the logic takes both from a fixed table indexed by the band it found, from the
+       same register reset values at every corner.
+     - Listed in ``signoff/pending``.

@@ -16,7 +16,12 @@ from rxlane import delaytab, eye, lanedeck, ringchar, spice
 UI = 500e-12
 RATE = 2e9
 SLIP = 0.04
-SLIP_BITS = 64
+PROBE_BANDS = (0, 5, 10, 15)
+RING_LEVELS = (0.35, 0.45, 0.55, 0.65)
+RING_FIRST = 20e-9
+RING_DWELL = 9e-9
+SLIP_BITS = 96
+PULSE_LATENCY = 600e-12
 ARRIVAL_MARGIN = 12e-9
 STEP = 4e-12
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,6 +47,44 @@ def rising(time, volts, level=0.0):
     return time[index] + (time[index + 1] - time[index]) * (level - volts[index]) / (volts[index + 1] - volts[index])
 
 
+def ring_run(folder, header, netlist, band, levels, dwell):
+    """One stepped run of the loaded ring at a fixed band: rows (band, vctrl, f) at each vctrl level.
+
+    The band stays fixed from the start, as in the lane: a band cap switched off during a run keeps its
+    floating plate's history, which moved the frequency by several per cent in a run that stepped bands.
+    """
+    steps, time = [], 0.0
+    for index, level in enumerate(levels):
+        length = RING_FIRST if index == 0 else dwell
+        steps.append(ringchar.Step(band, level, time, time + length))
+        time += length
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    body = ringchar.deck_body(steps, ringchar.DETECTOR)
+    deck = spice.write_deck(folder / "ring.sp", f"* loaded ring, band {band}, vctrl stepped", [header, netlist], body)
+    spice.run(deck, folder)
+    return ringchar.measure(spice.read_wrdata(folder / "ringchar.txt"), steps)
+
+
+def ring_codes(folder, header, netlist, vdd, pool):
+    """Band and vctrl for 500 MHz: a coarse look at four bands at mid vctrl, then vctrl stepped in the
+    two bands that bracket 500 MHz, keeping the band whose vctrl lies nearest mid range."""
+    folder = Path(folder)
+    probes = list(pool.map(lambda band: ring_run(folder / f"probe{band}", header, netlist, band, [0.5], 0)[0],
+                           PROBE_BANDS))
+    bands = np.array([row[0] for row in probes], dtype=float)
+    periods = np.array([1 / row[2] for row in probes])
+    slope, offset = np.polyfit(bands, periods, 1)
+    estimate = (4 / RATE - offset) / slope
+    low = int(np.clip(np.floor(estimate), 0, 14))
+    table = []
+    for rows in pool.map(lambda band: ring_run(folder / f"band{band}", header, netlist, band, RING_LEVELS, RING_DWELL),
+                         (low, low + 1)):
+        table += rows
+    band, vctrl = ringchar.pick(table, RATE / 4, middle=0.5 * vdd)
+    return band, vctrl, table
+
+
 def delay_table(folder, header, netlist):
     """Delay of every code from the delay bench, in ps."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -51,7 +94,7 @@ def delay_table(folder, header, netlist):
     return np.asarray(delaytab.read_table(folder / delaytab.TABLE), dtype=float)
 
 
-def lock_phase(data, vdd, start):
+def lock_phase(data, vdd, start, latency=0.0):
     """Lock phase of the detector from a slipping run.
 
     Returns the data crossing at the sampler inputs relative to the next S1 rising zero crossing at the
@@ -71,7 +114,7 @@ def lock_phase(data, vdd, start):
     clock = clock[clock >= start]
     clock_delay = float(np.median([(edge - s1[s1 <= edge][-1]) for edge in clock if np.any(s1 <= edge)]))
 
-    crossings = eye.crossing_times(time, data_volts, start, time[-1])
+    crossings = eye.crossing_times(time, data_volts, start, time[-1] - latency)
     if crossings.size < 20:
         raise spice.SimulationError("too few data crossings in the slipping run")
     # phase of each data crossing after the latest S1 crossing, folded onto one UI
@@ -79,11 +122,12 @@ def lock_phase(data, vdd, start):
     keep = latest >= 0
     crossings, latest = crossings[keep], latest[keep]
     phase = (crossings - s1[latest]) % UI
-    value = np.interp(crossings, time, detector)
+    # the detector's output once this crossing's own pulse has charged C_S
+    value = np.interp(crossings + latency, time, detector)
     return phase, value, clock_delay, period
 
 
-def stable_zero(phase, value, slip_sign, bins=24):
+def stable_zero(phase, value, slip_sign, bins=12):
     """Phase where the detector's output crosses zero falling with phase (its stable point).
 
     The slip direction sets how the output lags the phase, and the mean of the zeros found for both
@@ -121,12 +165,9 @@ def start_codes(folder, header, netlist, vdd, corner, bits, aggressor):
     """Band, vctrl, delay code and the ring's initial state for the lane run at this corner."""
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        ring_job = pool.submit(ringchar.characterise, header, netlist, folder / "ring")
         delay_job = pool.submit(delay_table, folder / "delay", header, netlist)
-        table = ring_job.result()
+        band, vctrl, table = ring_codes(folder / "ring", header, netlist, vdd, pool)
         delays = delay_job.result()
-
-    band, vctrl = ringchar.pick(table)
     curves = ringchar.band_curves(table)
     slow = ringchar.vctrl_for(*curves[band], RATE / 4 * (1 - SLIP))
     fast = ringchar.vctrl_for(*curves[band], RATE / 4 * (1 + SLIP))
@@ -142,7 +183,7 @@ def start_codes(folder, header, netlist, vdd, corner, bits, aggressor):
     start = lanedeck.arrival(runs[0]) + 4e-9
     zeros, clock_delays, periods = [], [], []
     for run, sign in zip(runs, (-1, 1)):
-        phase, value, clock_delay, period = lock_phase(run, vdd, start)
+        phase, value, clock_delay, period = lock_phase(run, vdd, start, delays[0] * 1e-12 + PULSE_LATENCY)
         zeros.append(stable_zero(phase, value, sign))
         clock_delays.append(clock_delay)
         periods.append(period)

@@ -55,8 +55,11 @@ def read_wrdata(path):
         raise SimulationError(f"no output file {path}")
     with path.open() as handle:
         names = handle.readline().split()
+        rest = handle.read()
+        if not rest.strip():
+            raise SimulationError(f"{path}: no data rows")
         try:
-            values = np.loadtxt(handle, ndmin=2)
+            values = np.loadtxt(rest.splitlines(), ndmin=2)
         except ValueError as error:
             raise SimulationError(f"{path}: unreadable numbers") from error
     if not names or values.size == 0 or values.shape[1] != len(names):

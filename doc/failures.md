@@ -86,3 +86,55 @@ Each entry is a failure met while designing, its cause and the fix now in the de
 - **False pulses in the measurement.** The step from the pattern mean to the first bit, and
   crosstalk before the data arrives, made pulses that were counted as data. Pulses of the wrong
   width are dropped, and the data's arrival is found by amplitude.
+
+## Detector and loop filter
+
+- **gmlf pair in triode.** gm came out at 4 uA/V instead of 10, because long PMOS diode loads
+  (|Vt| near 1 V at l >= 0.5) took the headroom. Short PMOS with a cascode bias that tracks Vt fixed
+  it.
+- **gmlf output current moved with vctrl.** The short PMOS mirrors have low output resistance, so
+  the output moved by 0.5 uA over the vctrl range. Cascodes (l=0.35) bring it to 0.1 uA.
+- **Taps could not drive the sampling path.** The taps' 5.8 kOhm load in series with R_D made the
+  sampling time constant much longer than the pulse. Source followers now drive the switches, which
+  moved pdp and pdn to about 0.5 V, so gmlf now has a PMOS input pair.
+- **Window lagged the sampled crossing by 250 to 450 ps.** A slow CML AND, a slow converter and a
+  weak driver into four gates were the causes. Limiting window taps, a merged AND-converter, a
+  larger NOR and a pole on the sampled taps bring every path within 60 ps.
+- **No pulse came out.** A CML XOR lost swing at its OR and the converter swallowed 250 ps
+  pulses. The XOR now sits after the conversion to CMOS.
+- **XNOR stuck at 1 V.** It could not charge four path gates. A two-inverter buffer drives them.
+- **Pulses of 405 and 253 ps for rising and falling data.** The XNOR took one converter's true and
+  inverted outputs, which differ by an inverter. Each polarity now has its own converter (240 ps
+  both ways).
+- **Replica tracked poorly.** At 0.3 scale on a quarter-scale bias, W was 0.47 UI at tt and 0.35 UI
+  at ss. At 0.25 scale, matching the bias, W is 0.54, 0.49 and 0.52 UI at tt, ss and ff.
+- **Pulse generator memory (open).** The pulse centre moves 21, 12 and 39 ps between one-bit and
+  five-bit runs at tt, ss and ff, which gives a density shift of 0.050 UI at ff.
+- **Bench phase drift.** A data UI taken from the ring's period before data drifted 0.1 UI per
+  segment. The bench now measures the UI after the first data segment and uses measured phases.
+- **Bench settling.** At density 0.25, C_S could not settle across the unstable zero in one segment.
+  Density 0.75 now runs first, and the 0.25 sweep starts just after the 0.75 curve's drop.
+
+## Ring and clock buffers
+
+- **vctrl device in the tail.** With vctrl on a device in series with the tail, the tail node sat
+  at 0.47 V and vctrl moved only about 0.1 mA a cell. A separate vctrl-to-current branch now feeds
+  the tail reference.
+- **Kvco near 560 MHz/V.** The reference is now split into a fixed part and a vctrl part with a
+  longer degeneration resistor, giving about 210 MHz/V. A knee remains near the bottom of the range
+  (135 MHz/V at ff).
+- **ckbuf load sensitivity.** Small drivers moved the edge by 8.7 ps for 10 fF of load. Drivers of
+  12/27 um bring that to about 4 ps.
+- **ckbuf delay of 387 ps.** Wire loads slowed the small first inverters. Larger first inverters and
+  pre-drivers give 290 ps.
+- **Short characterisation windows.** Windows under two periods failed at low frequency. Crossings
+  are now counted in both directions.
+- **Interpolation error of 1 %.** Three vctrl levels were too few. Four levels with a cubic spline
+  are within 0.09 % at mid range.
+- **Band steps that switch off several caps.** They settled with 0.25 to 0.39 % error. Such steps
+  now wait 4 ns longer.
+- **Floating plates of off band caps (open).** The plates swing 0.45 V below ground and their
+  junctions pump them slowly, so the frequency creeps 0.18 % over 270 ns. Weak keepers stopped the
+  creep but slowed band-step settling, so they were taken out again.
+- **Ring frequency 7 % off the estimate.** The detector loads the ring less than the 15 fF tap
+  estimate. The characterisation now loads the ring with the whole detector.
