@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 root = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
-runs = sorted(p for p in root.glob("*/spec/*/*") if p.is_dir())
+runs = sorted(p for p in root.glob("*/spec/*/*") if p.is_dir() and ".sim." not in p.parts[-4])
 if not runs:
     print(f"no bench runs under {root}", file=sys.stderr)
     sys.exit(1)

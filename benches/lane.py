@@ -50,15 +50,9 @@ def corner_setup(args):
     return Path(header), Path(netlist), folder, vdd, corner
 
 
-def rising_edges(time, volts, level):
-    above = volts > level
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    return time[index] + (time[index + 1] - time[index]) * (level - volts[index]) / (volts[index + 1] - volts[index])
-
-
 def received_bits(data, vdd, start):
     """Deserialiser words captured on clk250 rising, q0 first in time."""
-    edges = rising_edges(data["time"], data["v(clk250)"], vdd / 2)
+    edges = eye.rising_edges(data["time"], data["v(clk250)"], vdd / 2)
     edges = edges[edges >= start]
     words = np.stack([np.interp(edges, data["time"], data[f"v(q{bit})"]) > vdd / 2 for bit in range(8)], axis=1)
     return words.reshape(-1).astype(np.uint8), edges
@@ -66,7 +60,7 @@ def received_bits(data, vdd, start):
 
 def sampling_instants(data, vdd, start, stop):
     """Sampler clock edges (ck1, ck3, ck5, ck7 rising) between start and stop."""
-    clocks = [rising_edges(data["time"], data[f"v(xlane.ck{phase})"], vdd / 2) for phase in (1, 3, 5, 7)]
+    clocks = [eye.rising_edges(data["time"], data[f"v(xlane.ck{phase})"], vdd / 2) for phase in (1, 3, 5, 7)]
     instants = np.sort(np.concatenate(clocks))
     return instants[(instants >= start) & (instants < stop)]
 
@@ -98,7 +92,7 @@ def measure(folder, data, vdd, corner, plot):
     span = time_axis[window][-1] - time_axis[window][0]
     current = -np.trapezoid(data["i(vdd)"][window], time_axis[window]) / span
     pads = 0.5 * (data["v(padp)"] + data["v(padn)"])[window].mean()
-    ring = rising_edges(time_axis, data["v(xlane.s1p)"] - data["v(xlane.s1n)"], 0.0)
+    ring = eye.rising_edges(time_axis, data["v(xlane.s1p)"] - data["v(xlane.s1n)"], 0.0)
     ring = ring[(ring > 2e-9) & (ring < arrival)]
     ring_error = ((ring.size - 1) / (ring[-1] - ring[0]) / 500e6 - 1) * 100 if ring.size > 2 else float("nan")
 

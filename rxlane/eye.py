@@ -88,6 +88,14 @@ def crossing_times(time, volts, start=None, stop=None):
     return times
 
 
+def rising_edges(time, volts, level=0.0):
+    """Times at which the waveform rises through `level`, linearly interpolated."""
+    time, volts = _waveform(time, volts)
+    above = volts > level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    return time[index] + (time[index + 1] - time[index]) * (level - volts[index]) / (volts[index + 1] - volts[index])
+
+
 def eye_width(time, volts, instants, ui):
     """Inner eye width at 0 V and its centre, as (width, centre) in seconds.
 

@@ -41,12 +41,6 @@ def circular_mean(times, period=UI):
     return float((mean / (2 * np.pi) * period) % period)
 
 
-def rising(time, volts, level=0.0):
-    above = volts > level
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    return time[index] + (time[index + 1] - time[index]) * (level - volts[index]) / (volts[index + 1] - volts[index])
-
-
 def ring_run(folder, header, netlist, band, levels, dwell):
     """One stepped run of the loaded ring at a fixed band: rows (band, vctrl, f) at each vctrl level.
 
@@ -97,7 +91,7 @@ def delay_table(folder, header, netlist):
 def lock_phase(data, vdd, start, latency=0.0):
     """Lock phase of the detector from a slipping run.
 
-    Returns the data crossing at the sampler inputs relative to the next S1 rising zero crossing at the
+    Returns the data crossing at the sampler inputs after the latest S1 rising zero crossing at the
     ring, at the detector's stable zero, with the sampler clock's delay after S1 and the ring period.
     """
     time = data["time"]
@@ -105,12 +99,12 @@ def lock_phase(data, vdd, start, latency=0.0):
     ring_volts = data["v(xlane.s1p)"] - data["v(xlane.s1n)"]
     detector = data["v(xlane.pdp)"] - data["v(xlane.pdn)"]
 
-    s1 = rising(time, ring_volts)
+    s1 = eye.rising_edges(time, ring_volts)
     s1 = s1[s1 >= start]
     if s1.size < 8:
         raise spice.SimulationError("the ring did not run in the slipping run")
     period = float(np.median(np.diff(s1)))
-    clock = rising(time, data[f"v(xlane.ck1)"], vdd / 2)
+    clock = eye.rising_edges(time, data["v(xlane.ck1)"], vdd / 2)
     clock = clock[clock >= start]
     clock_delay = float(np.median([(edge - s1[s1 <= edge][-1]) for edge in clock if np.any(s1 <= edge)]))
 
@@ -168,11 +162,12 @@ def start_codes(folder, header, netlist, vdd, corner, bits, aggressor):
         delay_job = pool.submit(delay_table, folder / "delay", header, netlist)
         band, vctrl, table = ring_codes(folder / "ring", header, netlist, vdd, pool)
         delays = delay_job.result()
-    curves = ringchar.band_curves(table)
-    slow = ringchar.vctrl_for(*curves[band], RATE / 4 * (1 - SLIP))
-    fast = ringchar.vctrl_for(*curves[band], RATE / 4 * (1 + SLIP))
-    if slow is None or fast is None:
-        raise spice.SimulationError(f"band {band} does not reach 500 MHz +-{SLIP:.0%} for the slipping runs")
+    # vctrl a little either side, from the band's local Kvco: the slipping runs measure their own
+    # frequency, so the levels may lie a little outside the characterised points
+    points, rates = ringchar.band_curves(table)[band]
+    kvco = float(np.interp(vctrl, points[:-1] + np.diff(points) / 2, np.diff(rates) / np.diff(points)))
+    step = SLIP * RATE / 4 / kvco
+    slow, fast = max(vctrl - step, 0.2 * vdd), min(vctrl + step, 0.8 * vdd)
 
     slip_bits = bits[: SLIP_BITS + 40]
     with ThreadPoolExecutor(max_workers=2) as pool:

@@ -5,6 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import lane  # noqa: E402
+from rxlane import eye  # noqa: E402
 
 
 def deserialiser_waveforms(bits, vdd=1.8, period=4e-9, step=50e-12):
@@ -31,4 +32,5 @@ def test_words_read_q0_first():
 def test_rising_edges_only():
     time = np.linspace(0, 4, 9)
     volts = np.array([0, 0, 1, 1, 0, 0, 1, 1, 0], dtype=float)
-    assert np.allclose(lane.rising_edges(time, volts, 0.5), [0.75, 2.75])
+    assert np.allclose(eye.rising_edges(time, volts, 0.5), [0.75, 2.75])
+    assert np.allclose(eye.rising_edges(time, -volts, -0.5), [1.75, 3.75])

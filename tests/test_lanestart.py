@@ -56,9 +56,3 @@ def test_two_stable_zeros_fail():
     value = np.sin(4 * np.pi * phase / UI)
     with pytest.raises(ValueError):
         lanestart.stable_zero(phase, value, 1)
-
-
-def test_rising_edges_interpolate():
-    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    volts = np.array([-1.0, 1.0, -1.0, 3.0, 1.0])
-    assert np.allclose(lanestart.rising(time, volts), [0.5, 2.25])

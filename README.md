@@ -43,7 +43,29 @@ aggressor pair coupled at the receive breakout. It is a bench element, not part 
 Every figure below names the run that made it and whether it comes from the schematic (transistors
 with estimated wire loads), the model or an extracted layout. Nothing is drawn yet.
 
-RESULTS_TABLE
+The figures come from one whole run of `signoff run signoff/lane.toml` (every bench at every corner
+it names, transistors with estimated wire loads, so all are schematic figures). The lane row at tt
+compared 256 bits after 320 bits of settling, with the aggressor switching and 3 ps rms of random
+edge jitter at each driver.
+
+| row | limit | figure | corner | from |
+|---|---|---|---|---|
+| PRBS7 errors, aggressor on | 0 errors, at least 127 bits | 0 errors in 256 bits | tt | schematic, bench lane |
+| PRBS7 errors at every corner | 0 errors | not run to the end: the start-code search fails at ss and ff | ss, ff | schematic, bench lane |
+| eye at the sampler inputs | at least 100 mVppd and 0.45 UI at ss | 1240 mVppd and 0.815 UI at tt; ss not closed | tt | schematic, bench lane |
+| energy (stretch 18 pJ/bit) | at most 36 pJ/bit | 15.7 pJ/bit (17.5 mA) | tt | schematic, bench lane |
+| detector zero-crossing shift, density 0.25 to 0.75 | at most 0.03 UI | 0.015, 0.015, 0.052 UI | tt, ss, ff | schematic, bench pd |
+| delay range | at least 0.6 UI | 1.32, 1.56, 1.10 UI | tt, ss, ff | schematic, bench delay |
+| delay step | at most 25 ps | 15.0, 18.9, 11.5 ps | tt, ss, ff | schematic, bench delay |
+| differential return loss, 10 MHz to 1 GHz | at least 15 dB | 30.0, 20.9, 21.0 dB | tt, ss, ff | schematic, bench term |
+| sampler offset, 10 mismatch samples | at most 25 mV | 8.9 mV worst | tt | schematic, bench sampler |
+| jitter tolerance, model and AMI eye agreement, logic, flow | see `signoff/pending` | not built yet | | |
+
+![Eye at the sampler inputs at tt](doc/eye_tt.png)
+
+The lane bench also prints the pads' DC level (1.206 V), the ring frequency error at the handed band
+and vctrl before the data arrives (0.03 %), the start codes it found (band 5, vctrl 0.948 V, delay
+code 27) and the sampling instant's offset from the eye centre (-0.064 UI over the compared bits).
 
 A transient lane run proves no low error rate: ngspice's devices are silent in transient, so the
 count of bits compared is given beside every error count.

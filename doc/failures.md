@@ -138,3 +138,24 @@ Each entry is a failure met while designing, its cause and the fix now in the de
   creep but slowed band-step settling, so they were taken out again.
 - **Ring frequency 7 % off the estimate.** The detector loads the ring less than the 15 fF tap
   estimate. The characterisation now loads the ring with the whole detector.
+
+## Lane bench
+
+- **Ring 6 to 7 % faster in the lane than its characterisation said.** The characterisation
+  stepped band and vctrl in one run, and a band cap switched off mid-run keeps its floating plate's
+  history, which changes its load. At band 3 and 0.744 V the stepped table read 481 MHz, while a run
+  with the band fixed from the start, as in the lane, gave 512.6 MHz. The lane bench now looks at
+  four bands at mid vctrl, then steps vctrl alone in the two bands that bracket 500 MHz, each band
+  fixed from the start. The handed vctrl then lands within 0.05 % of 500 MHz.
+- **Data arrival taken from crosstalk.** The aggressor's near-end crosstalk toggles the limiter
+  before the victim's data arrives, so the first crossing at the sampler inputs came 7 ns early and
+  the detector steered the ring on crosstalk. Arrival is now found from the pads' swing (20 mV), and
+  the aggressor starts as the victim's data reaches the pads.
+- **Lane at 4 CPU-seconds a bit.** A 4 ps maximum step and the default solver were the cause. A
+  10 ps step with KLU gives about 1.6 s a bit on 1019 transistors.
+- **No slipping levels at ff.** Only band 15 reaches 500 MHz at ff, and 500 MHz +-4 % fell outside
+  its characterised points. The slipping levels now come from the band's local Kvco, since those
+  runs measure their own frequency.
+- **No single stable zero at ss (open).** In the slipping runs at ss the detector's output sits 25
+  to 40 mV positive, so the slow run shows two rising crossings and the fast run none. The lane at
+  ss stops there.
