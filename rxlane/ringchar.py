@@ -205,6 +205,10 @@ def measure(data, steps):
 def characterise(header, netlist, folder, bands=BANDS, levels=LEVELS, quick=False):
     """Run the stepped deck in folder and return the table as rows (band, vctrl, f).
 
+    Note that a band cap switched off mid-run keeps its floating plate's history, which moved f by
+    6 to 7 % against a run with the band fixed from the start. The lane bench therefore steps vctrl
+    alone at a fixed band (rxlane/lanestart.py), and this table serves design work only.
+
     The ring is loaded by the whole detector where the netlist has one, by its taps alone if quick."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -51,8 +51,8 @@ edge jitter at each driver.
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
 | PRBS7 errors, aggressor on | 0 errors, at least 127 bits | 0 errors in 256 bits | tt | schematic, bench lane |
-| PRBS7 errors at every corner | 0 errors | not run to the end: the start-code search fails at ss and ff | ss, ff | schematic, bench lane |
-| eye at the sampler inputs | at least 100 mVppd and 0.45 UI at ss | 1240 mVppd and 0.815 UI at tt; ss not closed | tt | schematic, bench lane |
+| PRBS7 errors at every corner | 0 errors | 0 errors in 256 bits at ff; at ss the start-code search finds no single stable detector zero, so the lane does not run | ss, ff | schematic, bench lane (ff from `signoff sim signoff/lane.toml lane --corner ff`) |
+| eye at the sampler inputs | at least 100 mVppd and 0.45 UI at ss | 1240 mVppd and 0.815 UI at tt, 1047 mVppd and 0.853 UI at ff; ss not run | tt, ff | schematic, bench lane |
 | energy (stretch 18 pJ/bit) | at most 36 pJ/bit | 15.7 pJ/bit (17.5 mA) | tt | schematic, bench lane |
 | detector zero-crossing shift, density 0.25 to 0.75 | at most 0.03 UI | 0.015, 0.015, 0.052 UI | tt, ss, ff | schematic, bench pd |
 | delay range | at least 0.6 UI | 1.32, 1.56, 1.10 UI | tt, ss, ff | schematic, bench delay |
