@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all venv tools channel lane behav test pytest signoff pending clean
+.PHONY: all venv tools channel lane behav benches test pytest signoff pending clean
 
 all: channel
 
@@ -27,6 +27,7 @@ tools:
 
 # generated channel netlist, committed; rebuilt here and compared
 channel: venv
+	mkdir -p build/channel
 	$(PY) channel/make_spice.py --output build/channel/channel.sp
 	cmp build/channel/channel.sp channel/channel.sp
 
@@ -39,6 +40,10 @@ lane: venv tools
 CORNER ?= tt
 bench-%: tools
 	tools/simdeck $(CORNER) benches/$*.sp
+
+# generated own benches (PRBS sources written into their templates)
+benches: venv
+	$(PY) benches/make_benches.py
 
 # the lane closed on behavioural stand-ins
 behav: venv tools

@@ -90,6 +90,11 @@ need ngspice and signoff on the PATH.
 | `make lane` | runs the transistor lane at tt through `signoff sim` and writes `doc/eye_tt.png` |
 | `make test` | regenerates and compares the channel netlist, runs pytest and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
+The project's own benches outside signoff run at one corner with `make bench-NAME CORNER=tt` (for
+example `bench-frontend`, `bench-des`, `bench-ring`, `bench-pd`), and `make behav` runs the lane
+closed on behavioural stand-ins. `benches/des.sp` and `benches/frontend.sp` are written by
+`benches/make_benches.py` (`make benches`) from `benches/templates/`.
+
 CI runs `bash .ci/run`, which installs the packages it uses, runs `make test` with an empty HOME and
 prints each bench's wall time.
 
