@@ -95,8 +95,8 @@ with the shortest run that shows it, where the part exists.
        the logic's synchronised reset release would wait for clock edges that never come.
      - lane never starts
      - The ring / 2 in des has no reset and starts by itself. rstb clears only the output register.
-     - des bench: clk250 runs at 4 ns from power-up with rstb held low (tt, ss, ff). The logic
-       bench case with clk250 stopped is not built yet.
+     - des bench (schematic, ``make bench-des``): clk250 runs at 4 ns from power-up with rstb held
+       low at tt, ss and ff. The logic bench case with clk250 stopped is not built yet.
    * - 2
      - The delay code is trained once, but the clock path's fixed part moves with temperature, so a
        lane trained cold and run hot samples off the eye centre.
@@ -116,9 +116,10 @@ with the shortest run that shows it, where the part exists.
        pulse centre moves with transition density.
      - density shift over its limit
      - The pulse generator uses two cells of about half a ring stage each, on a quarter-scale copy
-       of the ring's bias. W is 0.54 UI at tt. The pulse centre still moves 21, 12 and 39 ps between
-       one-bit and five-bit runs at tt, ss and ff.
-     - pd bench: density shift 0.015 UI at tt; 0.050 UI at ff is still over the limit and listed.
+       of the ring's bias. W is 0.53 UI at tt (schematic, bench pd). The pulse centre still moves
+       21, 12 and 39 ps between one-bit and five-bit runs at tt, ss and ff (the detector's own runs).
+     - pd bench (schematic, whole signoff run): density shift 0.015 UI at tt and ss; 0.052 UI at ff
+       is still over the limit and listed.
    * - 5
      - EYEW and the gm field are chosen from the corner, which a chip cannot know.
      - alignment off centre at ff

@@ -40,19 +40,19 @@ aggressor pair coupled at the receive breakout. It is a bench element, not part 
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the schematic (transistors
-with estimated wire loads), the model or an extracted layout. Nothing is drawn yet.
-
-The figures come from one whole run of `signoff run signoff/lane.toml` (every bench at every corner
-it names, transistors with estimated wire loads, so all are schematic figures). The lane row at tt
+The figures come from one whole run of `bash .ci/run` on a fresh clone (so `signoff run
+signoff/lane.toml`, every bench at every corner it names). That run was made just before this table
+was written and took 27 minutes on 8 cores. Only documents have changed since. All are schematic
+figures (transistors with estimated wire loads), since nothing is drawn yet and the model is not
+built. The lane row at tt
 compared 256 bits after 320 bits of settling, with the aggressor switching and 3 ps rms of random
 edge jitter at each driver.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
 | PRBS7 errors, aggressor on | 0 errors, at least 127 bits | 0 errors in 256 bits | tt | schematic, bench lane |
-| PRBS7 errors at every corner | 0 errors | 0 errors in 256 bits at ff; at ss the start-code search finds no single stable detector zero, so the lane does not run | ss, ff | schematic, bench lane (ff from `signoff sim signoff/lane.toml lane --corner ff`) |
-| eye at the sampler inputs | at least 100 mVppd and 0.45 UI at ss | 1240 mVppd and 0.815 UI at tt, 1047 mVppd and 0.853 UI at ff; ss not run | tt, ff | schematic, bench lane |
+| PRBS7 errors at every corner | 0 errors | 0 errors in 256 bits at ff; at ss the start-code search finds no single stable detector zero, so the lane does not run | ss, ff | schematic, bench lane |
+| eye at the sampler inputs | at least 100 mVppd and 0.45 UI at ss | 1241 mVppd and 0.815 UI at tt, 1047 mVppd and 0.853 UI at ff; ss not run | tt, ff | schematic, bench lane |
 | energy (stretch 18 pJ/bit) | at most 36 pJ/bit | 15.7 pJ/bit (17.5 mA) | tt | schematic, bench lane |
 | detector zero-crossing shift, density 0.25 to 0.75 | at most 0.03 UI | 0.015, 0.015, 0.052 UI | tt, ss, ff | schematic, bench pd |
 | delay range | at least 0.6 UI | 1.32, 1.56, 1.10 UI | tt, ss, ff | schematic, bench delay |
@@ -63,9 +63,14 @@ edge jitter at each driver.
 
 ![Eye at the sampler inputs at tt](doc/eye_tt.png)
 
-The lane bench also prints the pads' DC level (1.206 V), the ring frequency error at the handed band
-and vctrl before the data arrives (0.03 %), the start codes it found (band 5, vctrl 0.948 V, delay
-code 27) and the sampling instant's offset from the eye centre (-0.064 UI over the compared bits).
+The lane bench also prints the pads' DC level, the ring frequency error at the handed band and vctrl
+before the data arrives, the start codes it found and the sampling instant's offset from the eye
+centre over the compared bits:
+
+| corner | pads' DC level | ring frequency error | band, vctrl, delay code | sampling offset from eye centre |
+|---|---|---|---|---|
+| tt | 1.206 V | +0.06 % | 5, 0.948 V, 28 | -0.046 UI |
+| ff | 1.266 V | -0.43 % | 15, 0.732 V, 7 | +0.003 UI |
 
 A transient lane run proves no low error rate: ngspice's devices are silent in transient, so the
 count of bits compared is given beside every error count.

@@ -1,6 +1,8 @@
 # Design failures
 
-Each entry is a failure met while designing, its cause and the fix now in the design.
+Each entry is a failure met while designing, its cause and the fix now in the design. The figures
+come from the block's own benches run on the schematic (transistors with estimated wire loads) at
+the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says otherwise.
 
 ## Channel
 
