@@ -30,6 +30,7 @@ AGGRESSOR_SEED = 0x1ACE
 def corner_setup(args):
     """Model header, cell netlist, run folder and supply, from signoff or from the command line."""
     header = os.environ.get("SIGNOFF_HEADER")
+    os.environ.setdefault("SPICE_USERINIT_DIR", str(ROOT / "tools" / "spiceinit"))
     if not header:
         header = ROOT / "build" / "hdr" / f"{args.corner}.spice"
         header.parent.mkdir(parents=True, exist_ok=True)

@@ -1,9 +1,9 @@
 """Start codes for the transistor lane, found from block decks and short lane runs at the corner.
 
-The band and vctrl come from the loaded ring's stepped characterisation. The delay code comes from
-the detector's lock phase, measured in two short lane runs in which the ring is held a little off
-frequency so that the data slips through every phase, once each way. The ring then starts at the
-lock phase with its outputs at full swing.
+The band and vctrl come from short runs of the loaded ring, each at a fixed band with vctrl stepped.
+The delay code comes from the detector's lock phase, measured in two short lane runs in which the
+ring is held a little off frequency so that the data slips through every phase, once each way. The
+ring then starts at the lock phase with its outputs at full swing.
 """
 
 from concurrent.futures import ThreadPoolExecutor
@@ -23,7 +23,6 @@ RING_DWELL = 9e-9
 SLIP_BITS = 96
 PULSE_LATENCY = 600e-12
 ARRIVAL_MARGIN = 12e-9
-STEP = 4e-12
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -122,7 +121,7 @@ def lock_phase(data, vdd, start, latency=0.0):
 
 
 def stable_zero(phase, value, slip_sign, bins=12):
-    """Phase where the detector's output crosses zero falling with phase (its stable point).
+    """Phase where the detector's output rises through zero with phase (its stable point).
 
     The slip direction sets how the output lags the phase, and the mean of the zeros found for both
     directions cancels that lag.
@@ -137,9 +136,16 @@ def stable_zero(phase, value, slip_sign, bins=12):
     # positive output slows the ring
     following = np.roll(means, -1)
     found = np.flatnonzero((means < 0) & (following >= 0))
-    if found.size != 1:
+    if found.size == 0:
+        raise ValueError(f"no stable zero in one UI (slip {slip_sign:+d})")
+
+    # A few crossings a bin leave noise that can cross zero twice near a weak slope: keep the
+    # crossing with the clearly largest rise over two bins either side, and fail where none stands out.
+    rise = np.array([np.roll(means, -k - 1)[:2].sum() - np.roll(means, 1 - k)[:2].sum() for k in found])
+    order = np.argsort(rise)[::-1]
+    if found.size > 1 and rise[order[1]] > 0.5 * rise[order[0]]:
         raise ValueError(f"{found.size} stable zeros in one UI (slip {slip_sign:+d})")
-    k = int(found[0])
+    k = int(found[order[0]])
     fraction = means[k] / (means[k] - following[k])
     return float((centre[k] + fraction * UI / bins) % UI)
 
@@ -176,12 +182,11 @@ def start_codes(folder, header, netlist, vdd, corner, bits, aggressor):
         runs = [job.result() for job in jobs]
 
     start = lanedeck.arrival(runs[0]) + 4e-9
-    zeros, clock_delays, periods = [], [], []
+    zeros, clock_delays = [], []
     for run, sign in zip(runs, (-1, 1)):
-        phase, value, clock_delay, period = lock_phase(run, vdd, start, delays[0] * 1e-12 + PULSE_LATENCY)
+        phase, value, clock_delay, _ = lock_phase(run, vdd, start, delays[0] * 1e-12 + PULSE_LATENCY)
         zeros.append(stable_zero(phase, value, sign))
         clock_delays.append(clock_delay)
-        periods.append(period)
     lock = circular_mean(zeros)
     clock_delay = float(np.mean(clock_delays))
 

@@ -56,3 +56,13 @@ def test_two_stable_zeros_fail():
     value = np.sin(4 * np.pi * phase / UI)
     with pytest.raises(ValueError):
         lanestart.stable_zero(phase, value, 1)
+
+
+def test_noise_crossing_beside_the_stable_zero_is_passed_over():
+    # a strong rising zero at 0.25 UI and a small wiggle through zero at 0.75 UI
+    phase = np.linspace(0, UI, 480, endpoint=False)
+    value = np.sin(2 * np.pi * (phase - 0.25 * UI) / UI)
+    wiggle = np.abs(phase - 0.75 * UI) < 0.1 * UI
+    value[wiggle] = 0.05 * np.sin(2 * np.pi * (phase[wiggle] - 0.75 * UI) / (0.1 * UI))
+    found = lanestart.stable_zero(phase, value, 1)
+    assert abs(lanestart.wrap(found - 0.25 * UI)) < 0.02 * UI

@@ -161,3 +161,11 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
 - **No single stable zero at ss (open).** In the slipping runs at ss the detector's output sits 25
   to 40 mV positive, so the slow run shows two rising crossings and the fast run none. The lane at
   ss stops there.
+- **Two stable zeros in a slipping run.** With about four crossings a bin, noise near a weak slope
+  crossed zero twice and the start-code search stopped, in one run outside signoff. The search now
+  keeps the rising crossing whose rise over two bins either side is clearly the largest, and still
+  fails where none stands out.
+- **Runs outside signoff 0.6 % off.** signoff starts ngspice with the kit's compatibility mode
+  (ngbehavior=hsa, as the kit's own spinit asks), and runs outside it had none, so the ring ran
+  0.6 % faster there. `tools/simdeck` and the lane bench outside signoff now use the same start-up
+  file (tools/spiceinit).
