@@ -40,13 +40,12 @@ aggressor pair coupled at the receive breakout. It is a bench element, not part 
 
 ## Results
 
-The figures come from one whole run of `bash .ci/run` on a fresh clone (so `signoff run
-signoff/lane.toml`, every bench at every corner it names). That run was made just before this table
-was written and took 27 minutes on 8 cores (31 minutes in the last run, with the same figures). All are schematic
-figures (transistors with estimated wire loads), since nothing is drawn yet and the model is not
-built. The lane row at tt
-compared 256 bits after 320 bits of settling, with the aggressor switching and 3 ps rms of random
-edge jitter at each driver.
+The figures come from whole runs of `bash .ci/run` on a fresh clone (so `signoff run
+signoff/lane.toml`, every bench at every corner it names). The last one, on the code as it stands,
+took 31 minutes on 8 cores and gave the same figures as the one before it. All are schematic figures
+(transistors with estimated wire loads), since nothing is drawn yet and the model is not built. The
+lane row at tt compared 256 bits after 320 bits of settling, with the aggressor switching and 3 ps
+rms of random edge jitter at each driver.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
