@@ -7,7 +7,6 @@ import os
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,13 +17,12 @@ sys.path.insert(0, str(ROOT))
 from rxlane import eye, lanedeck, prbs, spice  # noqa: E402
 from rxlane.lanestart import start_codes  # noqa: E402
 
-UI = 500e-12
+UI = lanedeck.UI
 SETTLE_BITS = 320
 COMPARE_BITS = 256
 TAIL_BITS = 24
 VICTIM_SEED = 0x7F
 AGGRESSOR_SEED = 0x1ACE
-
 
 
 def corner_setup(args):
@@ -83,12 +81,12 @@ def measure(folder, data, vdd, corner, plot):
     start, stop = settle_end, settle_end + COMPARE_BITS * UI
     instants = sampling_instants(data, vdd, start, stop)
     sampled = (np.interp(instants, time_axis, volts) > 0).astype(np.uint8)
-    _, _, lag = prbs.count_errors(sampled, pattern)
+    sampler_errors, _, lag = prbs.count_errors(sampled, pattern)
     expected = pattern[(np.arange(instants.size) + lag) % pattern.size]
     lane_eye = eye.measure_eye(time_axis, volts, instants, expected, UI)
     first = eye.eye_width(time_axis, volts, instants[:32], UI)[1]
 
-    # supply current, pads and ring before the data arrives
+    # supply current and pads over the compared bits, ring frequency before the data arrives
     window = (time_axis >= start) & (time_axis < stop)
     span = time_axis[window][-1] - time_axis[window][0]
     current = -np.trapezoid(data["i(vdd)"][window], time_axis[window]) / span
@@ -111,7 +109,7 @@ def measure(folder, data, vdd, corner, plot):
         "ring_freq_err_pct": ring_error,
         "sample_offset_ui": -lane_eye.centre / UI,
         "phase_error_first_ui": -first / UI,
-        "sampler_bits_errors": int(prbs.count_errors(sampled, pattern)[0]),
+        "sampler_bits_errors": sampler_errors,
     }
 
 

@@ -13,7 +13,7 @@ import numpy as np
 
 from rxlane import delaytab, eye, lanedeck, ringchar, spice
 
-UI = 500e-12
+UI = lanedeck.UI
 RATE = 2e9
 SLIP = 0.04
 PROBE_BANDS = (0, 5, 10, 15)

@@ -11,7 +11,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from rxlane import spice
+from rxlane import eye, spice
 
 BANDS = tuple(range(16))
 LEVELS = (0.30, 0.4333, 0.5667, 0.70)
@@ -155,27 +155,12 @@ def deck_body(steps, detector=()):
     return "\n".join(lines)
 
 
-def crossings(time, signal):
-    """Times where signal crosses zero in either direction, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise ValueError("time and signal must be equal-length vectors")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise ValueError("time or signal is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time is not increasing")
-    index = np.nonzero((signal[:-1] < 0) != (signal[1:] < 0))[0]
-    fraction = -signal[index] / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def frequency(time, signal, start, stop):
     """Mean frequency of a differential signal from its zero crossings between start and stop.
 
     Both directions count, so a window of one period is enough. A differential ring has no offset,
     so its half periods are equal."""
-    found = crossings(time, signal)
+    found = eye.crossing_times(time, signal)
     found = found[(found >= start) & (found <= stop)]
     if found.size < 2:
         raise ValueError(f"fewer than two zero crossings in {start:.4g}..{stop:.4g} s")
