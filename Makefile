@@ -31,10 +31,9 @@ channel: venv
 	$(PY) channel/make_spice.py --output build/channel/channel.sp
 	cmp build/channel/channel.sp channel/channel.sp
 
-# the lane at tt, with a small eye plot
+# the lane at tt, with a small eye plot; rows the bench does not print yet are listed, not judged
 lane: venv tools
-	$(SIGNOFF) sim signoff/lane.toml lane --corner tt
-	cp build/signoff/lane.sim.lane/spec/lane/tt/eye.png doc/eye_tt.png
+	$(PY) tools/simlane.py --corner tt --plot doc/eye_tt.png
 
 # the project's own benches outside signoff, at one corner: make bench-frontend CORNER=ss
 CORNER ?= tt

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from channel.driver import driver_subckt  # noqa: E402
+from rxlane.driver import driver_subckt  # noqa: E402
 from rxlane import prbs  # noqa: E402
 
 UI_PS = 500
@@ -34,7 +34,7 @@ def des_pattern():
 def frontend_drivers():
     victim = driver_subckt("frontend_victim", prbs.prbs7(300), seed=1)
     aggressor = driver_subckt("frontend_aggressor", prbs.prbs15(300, 0x1234), seed=2)
-    note = ("* bench drivers from channel/driver.py: victim prbs7(300) jitter seed 1, "
+    note = ("* bench drivers from rxlane/driver.py: victim prbs7(300) jitter seed 1, "
             "aggressor prbs15(300, seed=0x1234) jitter seed 2")
     return "\n".join([note, victim.rstrip(), "", aggressor.rstrip()])
 

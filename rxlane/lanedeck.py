@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from channel.driver import driver_subckt
+from rxlane.driver import driver_subckt
 from rxlane import spice
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from channel import channel as model
-from channel import driver, make_spice
+from channel import make_spice
+from rxlane import driver
 from rxlane import spice
 
 ROOT = Path(__file__).resolve().parent.parent

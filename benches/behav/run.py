@@ -13,8 +13,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from channel.driver import driver_subckt  # noqa: E402
+from rxlane.driver import driver_subckt  # noqa: E402
 from rxlane.eye import crossing_times, measure_eye, plot_eye  # noqa: E402
+from rxlane import zc  # noqa: E402
 from rxlane.prbs import count_errors, prbs7, prbs15  # noqa: E402
 
 UI = 500e-12
@@ -159,19 +160,6 @@ def characteristic(errors, outputs, bins=40):
     return centres, means
 
 
-def zeros(centres, means):
-    """Zero crossings of a periodic curve, each with the sign of its slope."""
-    found = []
-    for k in range(centres.size):
-        a, b = means[k], means[(k + 1) % centres.size]
-        if (a < 0) != (b < 0):
-            left = centres[k]
-            right = centres[(k + 1) % centres.size] + (1.0 if k + 1 == centres.size else 0.0)
-            zero = left + (right - left) * a / (a - b)
-            found.append((np.mod(zero + 0.5, 1.0) - 0.5, (b - a) / (right - left)))
-    return found
-
-
 def sweep(arguments, deck):
     """Open loop: the ring runs SLIP fast, then slow, so the data phase sweeps the detector."""
     stop = START + SWEEP_TIME
@@ -196,7 +184,7 @@ def sweep(arguments, deck):
     errors = np.concatenate([r[2] for r in results])
     outputs = np.concatenate([r[3] for r in results])
     centres, means = characteristic(errors, outputs)
-    found = zeros(centres, means)
+    found = [(float(zc.wrap(zero)), slope) for zero, slope in zc.zeros(centres, means)]
     stable = [z for z in found if z[1] > 0]
     unstable = [z for z in found if z[1] < 0]
 

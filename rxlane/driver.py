@@ -2,14 +2,7 @@
 
 import numpy as np
 
-try:
-    from rxlane.prbs import prbs7, prbs15
-except ImportError:
-    import sys
-    from pathlib import Path
-
-    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-    from rxlane.prbs import prbs7, prbs15
+from rxlane.prbs import prbs7, prbs15
 
 __all__ = ["driver_subckt", "edge_times", "pwl_points", "prbs7", "prbs15"]
 

@@ -1,0 +1,103 @@
+# Lane model
+
+The C++ model in `model/` runs the lane's loops fast enough to train the logic and to count a million
+bits. It steps once a UI with sub-UI event times, one class a block, and takes every number from
+`params.json`, which the characterisation in `rxlane/` writes from block decks at one corner. The
+same classes are the receive AMI model.
+
+## Time references
+
+Every phase in the model is referred to two waveforms of the transistor lane, so that a figure read
+on the model can be found again on the transistors.
+
+- **Data** is the limiter's differential output at the sampler inputs, `v(dp) - v(dn)`.
+- **Ring boundaries** are the rising zero crossings of `S1 = v(s1p) - v(s1n)` at the ring's own
+  outputs, and every quarter of the ring period after them (0, 90, 180 and 270 degrees).
+- **Detector phase** `e` of a data crossing is its time after the latest ring boundary, in UI, in
+  [0, 1). The detector's curve is its settled output against `e`.
+- **Sampling instant** of the sampler on ck(2j+1) is the rising zero crossing of S(j+2) at the ring
+  plus `t_ckbuf_s + t_ap_s`. S2 crosses 45 degrees (half a UI) after S1.
+
+Positive `v(pdp) - v(pdn)` on a stable lock means the data came late against the ring.
+
+## params.json
+
+All values are SI (seconds, volts, hertz, ohms, farads). Voltages are differential unless named
+otherwise. A missing key, a wrong type, a list of the wrong length or a value that is not finite is
+an error that names the key.
+
+| key | what |
+|---|---|
+| `format` | 1 |
+| `corner`, `vdd`, `temp_c`, `source` | the corner, and `schematic` or `extracted` |
+| `ui_s` | 500e-12 |
+| `channel.dt_s` | sample step of the pulse responses, `ui_s / 32` |
+| `channel.thru_v` | differential pad voltage for a one-UI pulse of +1 V differential driver EMF (60 ps edges, first edge starting at t = 0), receiver loaded by its termination and pads, from t = 0 |
+| `channel.next_v` | the same from the aggressor's driver (NEXT at the receive breakout) |
+| `driver.swing_v` | differential EMF of the bench driver, peak to peak (1.6) |
+| `common_mode.final_v` | pads' settled DC level (centre tap) |
+| `common_mode.tau_s` | time constant of the coupling capacitors charging through the divider |
+| `common_mode.ctle_min_v` | pad common mode below which the CTLE passes no signal |
+| `frontend.ctle_gain` | CTLE DC gain, pads to limiter input |
+| `frontend.ctle_zeros_hz`, `frontend.ctle_poles_hz` | real zeros and poles of the CTLE |
+| `frontend.lim_gain`, `frontend.lim_vsat_v` | limiter as `vsat * tanh(gain * x / vsat)` |
+| `frontend.lim_poles_hz` | real poles after the limiter's tanh |
+| `frontend.latency_s` | pure delay from pads to sampler inputs beyond the poles |
+| `delay.code_s` | 64 delays of dly, input to output, code 0 to 63 |
+| `pd.curve_phase_ui`, `pd.curve_v` | the detector's settled output against `e` over one UI, offset included, at `pd.curve_code` with the lane's loads |
+| `pd.curve_code`, `pd.curve_rd`, `pd.curve_cs` | delay code and R_D, C_S fields of the curve |
+| `pd.width_s`, `pd.t_pg_s` | pulse width and the pulse's start after the data crossing at dly's output |
+| `pd.rd_ohm`, `pd.cs_f` | R_D and C_S by field (4 each) |
+| `pd.kpd_v_per_rad` | slope at the stable zero per radian of ring phase (information) |
+| `gmlf.gm_a_per_v` | transconductance by g field (4) |
+| `gmlf.offset_v` | gm input offset, added to the detector's output |
+| `gmlf.droop_v_per_s` | vctrl drift in hold (signed) |
+| `gmlf.r_ohm`, `gmlf.c1_f`, `gmlf.c2_f` | loop filter |
+| `gmlf.reset_v` | vctrl with lf_rst high |
+| `gmlf.fll_v` | differential gm input forced by fll_up (fll_dn forces the negative) |
+| `gmlf.sign` | +1 where a positive gm input raises vctrl, else -1 |
+| `gmlf.vctrl_min_v`, `gmlf.vctrl_max_v` | vctrl's range |
+| `ring.bands` | 16 entries `{band, vctrl_v[], f_hz[]}`, the loaded ring's points, vctrl rising |
+| `ring.stage_jitter_s` | rms jitter of one stage crossing, from .noise of one stage |
+| `clock_path.t_tap_s`, `clock_path.t_ckbuf_s`, `clock_path.t_ap_s` | detector tap, clock buffer and sampler aperture delays |
+| `sampler.offset_v` | the four samplers' offsets |
+| `sampler.noise_v_rms` | input-referred noise of one decision |
+
+## Verilator interface
+
+`model/dpi.cpp` exports, for the SystemVerilog testbench:
+
+```
+import "DPI-C" function int  rxm_init(input string params, input string options);
+import "DPI-C" function void rxm_step(input bit [31:0] controls, output bit [63:0] result);
+import "DPI-C" function real rxm_read(input int what);
+import "DPI-C" function void rxm_set(input string key, input real value);
+```
+
+`rxm_init` returns 0, or prints the reason and returns non-zero. Options are `key=value` words:
+`seed`, `ppm` (driver rate against 2 Gb/s), `aggressor` (0 or 1), `cm_start_v` (pads' initial DC
+level, default `common_mode.final_v`), `gm_offset_v` (added to `gmlf.offset_v`), `ring_scale`
+(multiplies every ring frequency), `kvco_scale` (multiplies the ring's frequency change from the
+vctrl of its band's reset point), `sample_shift_ui` (moves every sampling instant). `rxm_set` changes
+one of them while running. The defaults are 1, 200, 1, final, 0, 1, 1 and 0.
+
+Each `rxm_step` runs the lane for one clk250 period under the controls given and returns the eight
+bits the deserialiser launches on the next falling edge of clk250, with that period's two halves.
+
+| controls bits | port | result bits | what |
+|---|---|---|---|
+| 3:0 | band | 7:0 | d8, bit 0 earliest |
+| 9:4 | dly | 31:8 | clk250 high time, fs |
+| 11:10 | rd | 55:32 | clk250 low time, fs |
+| 13:12 | cs | 63:56 | 0 |
+| 15:14 | gm | | |
+| 16 | pd_en | | |
+| 17 | fll_up | | |
+| 18 | fll_dn | | |
+| 19 | lf_rst | | |
+| 20 | rstb | | |
+
+`rxm_read` gives 0 time (s), 1 vctrl (V), 2 detector output with gm offset (V), 3 phase error against
+the stable zero (UI), 4 bits compared, 5 bit errors, 6 ring frequency (Hz), 7 pads' common mode (V),
+8 sampling offset from the eye centre (UI), 9 the delay code whose sampling instant lies nearest
+the eye centre, 10 C1's voltage (V), 11 S1's phase (rad, 0 at its rising zero crossing).
