@@ -1,0 +1,51 @@
+// Self-seeding PRBS7 checker, 16 bits a clk_word cycle.
+// Each received bit is predicted from the received bits seven and six before it
+// (b[n] = b[n-7] ^ b[n-6]), so the checker needs no seed and recovers seven bits after any
+// slip. A single wrong bit shows as up to three errors.
+`timescale 1ns / 1ps
+
+module prbs7_check (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [15:0] word,
+  input  logic        word_valid,
+  output logic [4:0]  errors,
+  output logic        errors_valid
+);
+
+  logic [6:0]  history;
+  logic        primed;
+  logic [22:0] stream;
+  logic [15:0] mismatch;
+
+  // oldest bit in stream[0]
+  assign stream = {word, history};
+
+  always_comb begin
+    for (int k = 0; k < 16; k++) begin
+      mismatch[k] = stream[k + 7] ^ stream[k] ^ stream[k + 1];
+    end
+  end
+
+  function automatic logic [4:0] ones(input logic [15:0] bits);
+    ones = '0;
+    for (int k = 0; k < 16; k++) begin
+      ones = ones + {4'd0, bits[k]};
+    end
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      history      <= '0;
+      primed       <= 1'b0;
+      errors       <= '0;
+      errors_valid <= 1'b0;
+    end else begin
+      history      <= word[15:9];
+      primed       <= word_valid;
+      errors_valid <= word_valid && primed;
+      errors       <= (word_valid && primed) ? ones(mismatch) : 5'd0;
+    end
+  end
+
+endmodule

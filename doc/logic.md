@@ -1,0 +1,147 @@
+# Lane logic
+
+`rx_logic` trains the receive lane and delivers its data. It takes the deserialiser's bytes and
+clock, divides clk250 by two into clk_word, and pairs the bytes into 16-bit words on clk_word. From
+reset it waits for the coupling capacitors to charge, picks the ring's band, brings the ring to
+500 MHz with the frequency loop, hands over to the phase detector, sweeps the delay code for the
+widest error-free PRBS7 window and then runs. In RUN a PRBS7 checker counts errors and frequency
+windows against ref_clk go on, so a lost lock is reported.
+
+Frequency is measured in windows of 256 ref_clk periods (10.24 µs at 25 MHz), in which clk_word
+counts 1280 cycles with the ring at 500 MHz. ref_clk is asynchronous and passes a two-flop
+synchroniser. The PRBS7 checker predicts each bit from the received bits seven and six before it
+(b[n] = b[n-7] ^ b[n-6]), so it needs no seed and shows a single wrong bit as up to three errors.
+
+The sequencer, the checker and the registers sit on clk_word. Only the reset synchroniser, the
+divider and the gearbox's byte stage run on clk250, and the gearbox hands each byte pair over as
+clk_word falls, half a clk_word period before it is taken. rst_n is asserted asynchronously and
+released on clk250, one clk250 period before the first clk_word edge. clk250 runs free from the ring and has no reset, so
+the logic can leave reset while the deserialiser is still held by rstb. The lane's control outputs
+are registered decodes of the sequencer state and never glitch.
+
+## Ports
+
+| port | dir | width | what |
+|---|---|---|---|
+| clk250 | in | 1 | deserialiser clock, free-running |
+| rst_n | in | 1 | reset, asserted asynchronously, released on clk250 |
+| ref_clk | in | 1 | 25 MHz reference, asynchronous |
+| d8 | in | 8 | deserialiser q0 to q7, bit 0 earliest, launched on clk250 falling and sampled on clk250 rising |
+| clk_word | out | 1 | clk250 / 2 from a register, 125 MHz at lock |
+| word | out | 16 | data word, bit 0 earliest |
+| word_valid | out | 1 | high from the fifth word after rstb rises |
+| band | out | 4 | ring band |
+| dly | out | 6 | delay code |
+| rd, cs | out | 2 each | detector R_D and C_S fields, from LOOP |
+| gm | out | 2 | transconductance field, from the band table or LOOP |
+| pd_en, fll_up, fll_dn, lf_rst | out | 1 each | loop filter controls |
+| rstb | out | 1 | deserialiser reset, low in RESET and FAIL |
+| locked | out | 1 | frequency lock, from LOCK until loss of lock or FAIL |
+| fail | out | 1 | sequencer in FAIL |
+| reg_addr, reg_wdata, reg_we | in | 4, 16, 1 | register write port, sampled on clk_word rising |
+| reg_rdata | out | 16 | register read data, one clk_word cycle after reg_addr |
+
+## Registers
+
+Fields not listed read as 0. Addresses 11 to 15 read as 0.
+
+| address | register | field | bits | reset | meaning |
+|---|---|---|---|---|---|
+| 0 | CTRL | restart | 0 | 0 | write 1 to restart from RESET, from any state; reads 0 |
+| | | manual | 1 | 0 | EYEW and gm from the registers instead of the band table |
+| | | retrain | 2 | 0 | on loss of lock in RUN, train again from BAND |
+| 1 | STATUS | state | 2:0 | 0 | 0 RESET, 1 BAND, 2 FLL, 3 LOCK, 4 ALIGN, 5 RUN, 6 FAIL |
+| | | locked | 3 | 0 | as the locked port |
+| | | no_band | 4 | 0 | no band within BANDTOL of 1280, or BAND time-out |
+| | | fll_timeout | 5 | 0 | frequency loop did not converge |
+| | | lock_timeout | 6 | 0 | no four good windows in 32 |
+| | | align_fail | 7 | 0 | no error-free delay code |
+| | | lol | 8 | 0 | loss of lock in RUN, held until reset or restart |
+| 2 | BAND | band | 3:0 | 0 | band in use, read only |
+| 3 | DLY | dly | 5:0 | 0 | delay code in use, read only |
+| 4 | LOOP | rd | 1:0 | 1 | R_D field |
+| | | cs | 3:2 | 1 | C_S field |
+| | | gm | 5:4 | 2 | written: gm used with CTRL.manual; read: gm in use |
+| 5 | EYEW | eyew | 6:0 | 40 | written: expected eye width in codes used with CTRL.manual; read: the width in use |
+| 6 | EYE | low | 5:0 | 0 | first code of the longest error-free run |
+| | | high | 11:6 | 0 | last code of that run |
+| | | cut_low | 12 | 0 | the run ends at code 0 |
+| | | cut_high | 13 | 0 | the run ends at code 63 |
+| 7 | ERRCNT | errcnt | 15:0 | 0 | PRBS7 errors in RUN, saturating; cleared on entering RUN and by any write |
+| 8 | FCOUNT | fcount | 15:0 | 0 | count of the last window; 0xFFFF for a window with no end |
+| 9 | CMWAIT | cmwait | 15:0 | 0xFFFF | RESET lasts cmwait × 16 clk_word cycles |
+| 10 | BANDTOL | bandtol | 15:0 | 128 | largest distance from 1280 that BAND accepts |
+
+Without CTRL.manual, EYEW and gm come from one constant table in `rx_pkg`, indexed by the band in
+use. The table is the same at every corner and is made from the model at the three corners.
+
+## Sequencer
+
+All times are in clk_word cycles. A window is 256 ref_clk periods and ends within 4103 cycles, or
+it ends with FCOUNT 0xFFFF. The time-out of a state ends it in FAIL with the reason shown.
+
+| state | lane controls | operation | leaves for | time-out |
+|---|---|---|---|---|
+| RESET | lf_rst, rstb low | waits CMWAIT × 16 cycles for the coupling capacitors (0.8 ms time constant) | BAND | its own length |
+| BAND | lf_rst | for bands 0 to 15, settles 64 cycles and counts a window; takes the band nearest 1280 | FLL, or FAIL no_band beyond BANDTOL | 66672 cycles, no_band |
+| FLL | hold, pumps | switches to the chosen band, settles 64 cycles and counts it again; then pumps fll_up (count low) or fll_dn for N cycles and counts, N starting at 64 and halving at each change of sign down to 1 | LOCK at \|count − 1280\| ≤ 1, FAIL fll_timeout after 64 packets | 275015 cycles, fll_timeout |
+| LOCK | pd_en | counts windows; locked after 4 in a row within ±2 | ALIGN, FAIL lock_timeout after 32 windows | 131296 cycles, lock_timeout |
+| ALIGN | pd_en | for codes 0 to 63, settles 64 words and counts errors over 64 words; settles 64 words at the chosen code | RUN, FAIL align_fail with no error-free code | 8272 cycles, align_fail |
+| RUN | pd_en | counts errors into ERRCNT and windows; two windows in a row beyond ±8 set lol and drop locked | BAND with CTRL.retrain | none |
+| FAIL | lf_rst, rstb low | holds; STATUS gives the reason | RESET on CTRL.restart | none |
+
+RESET counts clk_word cycles of the ring in band 0 at 0.5·VDD, which runs faster than at lock, so
+the reset value of CMWAIT lasts less than 8.4 ms. A band 0 that counts 1484, for example, gives
+7.2 ms, still nine time constants of the coupling capacitors.
+
+Between FLL's packets none of pd_en, fll_up, fll_dn and lf_rst is high, so the loop filter holds
+and the gm's offset cannot move vctrl. The FLL's first window re-counts the chosen band because the
+ring may sit differently after the sweep has switched every band.
+
+ALIGN settles at the centre of the longest error-free run of codes (the lowest run on a tie). Where
+that run ends at code 0 or code 63 and is shorter than EYEW, the delay range has cut the eye, and
+the centre of the run is not the centre of the eye. ALIGN then settles EYEW/2 codes inside the run's
+inner edge, clamped to the range. For example, with EYEW 40 a run over codes 0 to 29 settles at
+code 9. EYE gives both ends of the run and which end was cut.
+
+## Verification
+
+The RTL is checked by `make -C rtl lint` (Verilator `-Wall` and Icarus `-Wall`, both without
+warnings), `make -C rtl synth` (Yosys with read_slang; the target fails on any latch or SR cell) and
+`make -C rtl reset`. `make -C rtl align` runs align alone against known maps of error-free codes
+(inside the range, cut at either end, clamped, longest and lowest of several runs, none). The reset test runs rx_logic under Icarus with both clocks running, holds
+rst_n low for 50 clk250 cycles, releases it and counts the output bits that are X or Z at any
+clk250 edge over the next 4000 cycles, with reg_addr stepping through every register.
+
+The closed-loop testbench runs rx_logic under Verilator with the lane model through DPI. The model
+gives each clk250 period and the bits launched on its falling edge, and the testbench gives ref_clk
+and drives the register port. A checker module asserts that the state is one-hot, that pd_en is
+never high with fll_up, fll_dn or lf_rst, that fll_up and fll_dn are never high together, that the
+codes are known and that the delay code in RUN lies in the reported run, and that every state but
+RUN and FAIL is left within its time-out. An assertion that fires fails the case.
+
+| case | options | passes when |
+|---|---|---|
+| bringup_tt, bringup_ff | none, on params_tt or params_ff | RUN and locked, no ERRCNT over 20 µs of RUN, delay code within 3 of the model's best |
+| no_band | ring_scale=1.6 | FAIL with no_band only, locked never high |
+| gm_offset_pos, gm_offset_neg | gm_offset_v=±0.005 | as bringup_tt |
+| clk_stopped_reset | none | controls at reset while clk250 is stopped and rst_n released; then a locked RUN |
+| cm_settle | cm_start_v=0, CMWAIT at reset | as bringup_tt |
+| align_cut_low, align_cut_high | sample_shift_ui found by the case | the run ends at code 0 (63) alone, EYE names that end, the delay code is EYEW/2 inside its inner edge |
+| fll_timeout | kvco_scale=0, ring_scale found by the case | FAIL with fll_timeout only, locked never high |
+| loss_of_lock | ppm 20000 after RUN | lol set and locked low |
+
+Every case except cm_settle writes CMWAIT = 1 after reset. Two cases find their option on the
+model at hand, so that they hold for any parameters. fll_timeout runs a first band search with
+kvco_scale=0, takes the bands counting just above and below 1280, and sets ring_scale so that 1280
+lies halfway between them before it restarts. A band is then chosen, but the FLL cannot close half
+a band step. The alignment cases train once, take the eye's centre from the model's best code, its
+width from EYE and the codes a UI from the best code at sample_shift_ui ±0.1, and shift the
+sampling instant so that the run is cut by one end of the range and is still the longest. This is
+possible only where 64 codes span less than 1 UI plus the eye, and the case fails with that reason
+otherwise. `benches/logic.py` runs the cases two
+at a time and the reset test, and prints `logic.failures`, `logic.cases` and
+`logic.reset_unknown_bits`. The case train_long belongs to the model bench. It trains from reset
+values with discharged coupling capacitors, runs at least 10^6 bits in RUN and prints the model's
+errors, bits, training time and the codes found. With `+trace=FILE` the testbench writes a CSV line
+every microsecond (time_us, state, band, fcount, vctrl_v, dly, errcnt).
