@@ -1,0 +1,136 @@
+import numpy as np
+import pytest
+
+from rxlane import gmlfchar
+from rxlane.spice import SimulationError
+
+
+def test_transconductance_gm_sign_and_offset():
+    drive = np.linspace(-0.01, 0.01, 5)
+    gm, sign, offset = gmlfchar.transconductance(drive, -20e-6 * (drive + 0.002))
+    assert (gm, sign, offset) == (pytest.approx(20e-6), -1, pytest.approx(0.002))
+    gm, sign, offset = gmlfchar.transconductance(drive, 10e-6 * (drive - 0.001))
+    assert (gm, sign, offset) == (pytest.approx(10e-6), 1, pytest.approx(-0.001))
+
+
+def test_transconductance_garbled_or_flat_fails():
+    with pytest.raises(ValueError):
+        gmlfchar.transconductance([0.0, 0.01], [0.0, 1e-7])
+    with pytest.raises(ValueError):
+        gmlfchar.transconductance([0.0, 0.01, 0.02], [0.0, np.nan, 1e-7])
+    with pytest.raises(ValueError):
+        gmlfchar.transconductance([0.0, 0.01, 0.02], [1e-7, 1e-7, 1e-7])
+
+
+def test_step_currents_by_field():
+    spans = gmlfchar.level_spans()
+    time = (np.arange(20000) + 0.5) * spans[-1][3] / 20000
+    current = np.zeros_like(time)
+    for field, level, start, stop in spans:
+        current[(time >= start) & (time < stop)] = -(10e-6 + 5e-6 * field) * (level + 0.001)
+    found = gmlfchar.step_currents(time, current)
+    assert sorted(found) == list(gmlfchar.FIELDS)
+    for field, (inputs, currents) in found.items():
+        gm, sign, offset = gmlfchar.transconductance(inputs, currents)
+        assert gm == pytest.approx(10e-6 + 5e-6 * field, rel=1e-6)
+        assert (sign, offset) == (-1, pytest.approx(0.001))
+
+
+def test_hold_droop_of_a_ramp():
+    time = np.linspace(0, 12e-6, 601)
+    assert gmlfchar.hold_droop(time, 0.8 + 40.0 * time) == pytest.approx(40.0)
+    assert gmlfchar.hold_droop(time, 0.8 - 40.0 * time) == pytest.approx(-40.0)
+
+
+def test_hold_droop_short_run_fails():
+    time = np.linspace(0, 5e-6, 100)
+    with pytest.raises(ValueError):
+        gmlfchar.hold_droop(time, time)
+
+
+def test_slope_at_end_of_a_pump():
+    time = np.linspace(0, 2e-6, 2001)
+    volts = np.where(time < 1e-6, 0.8 + 0.1e6 * time, 0.9 - 0.05e6 * (time - 1e-6))
+    assert gmlfchar.slope_at_end(time, volts, (0, 1e-6)) == pytest.approx(0.1e6)
+    assert gmlfchar.slope_at_end(time, volts, (1e-6, 2e-6)) == pytest.approx(-0.05e6)
+    with pytest.raises(ValueError):
+        gmlfchar.slope_at_end(time, volts, (3e-6, 4e-6))
+
+
+def test_output_range_where_the_current_halves():
+    vctrl = np.linspace(0.05, 1.75, 171)
+    current = 2e-6 * np.clip((vctrl - 0.2) / 0.2, 0, 1) * np.clip((1.6 - vctrl) / 0.2, 0, 1)
+    low, high = gmlfchar.output_range(vctrl, current, 0.9)
+    assert (low, high) == (pytest.approx(0.3, abs=1e-6), pytest.approx(1.5, abs=1e-6))
+    low, high = gmlfchar.output_range(vctrl, -current, 0.9)
+    assert (low, high) == (pytest.approx(0.3, abs=1e-6), pytest.approx(1.5, abs=1e-6))
+
+
+def test_output_range_bad_sweeps_fail():
+    vctrl = np.linspace(0.05, 1.75, 50)
+    with pytest.raises(ValueError):
+        gmlfchar.output_range(vctrl, np.zeros_like(vctrl), 0.9)
+    with pytest.raises(ValueError):
+        gmlfchar.output_range(vctrl[::-1], np.ones_like(vctrl), 0.9)
+    with pytest.raises(ValueError):
+        gmlfchar.output_range(vctrl, np.ones_like(vctrl), 1.8)
+
+
+def test_narrowest_range_in_both_orders():
+    ranges = [(0.30, 1.55), (0.25, 1.60)]
+    assert gmlfchar.narrowest(ranges) == (0.30, 1.55)
+    assert gmlfchar.narrowest(ranges[::-1]) == (0.30, 1.55)
+    assert gmlfchar.narrowest([(0.30, 1.60), (0.25, 1.55)]) == (0.30, 1.55)
+    with pytest.raises(ValueError):
+        gmlfchar.narrowest([(0.3, 0.5), (0.6, 1.0)])
+    with pytest.raises(ValueError):
+        gmlfchar.narrowest([])
+
+
+def test_log_figures_read_and_garbled(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: x\ngmlfchar r_ohm = 1.0e4\ngmlfchar c1_f = 2e-11\n")
+    assert gmlfchar.log_figures(log) == {"r_ohm": 1e4, "c1_f": 2e-11}
+    log.write_text("gmlfchar r_ohm = 1.0e4x\n")
+    with pytest.raises(SimulationError):
+        gmlfchar.log_figures(log)
+
+
+def filter_netlist(tmp_path, extra=""):
+    cells = tmp_path / "cells.sp"
+    gmlf = tmp_path / "gmlf.sp"
+    gmlf.write_text("\n".join([
+        ".subckt gmlf pdp pdn vctrl vss",
+        "XRIN pdp pdn vss sky130_fd_pr__res_high_po w=0.35 l=158",
+        "XR1 vctrl vz vss sky130_fd_pr__res_high_po w=1.41 l=46    ; 10 kohm",
+        "XC1 vz vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100",
+        "XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
+        "Cwvz vz vss 4f",
+        extra,
+        ".ends gmlf",
+    ]))
+    cells.write_text(".include gmlf.sp\n")
+    return cells
+
+
+def test_filter_devices_through_an_include(tmp_path):
+    resistor, c1, c2 = gmlfchar.filter_devices(filter_netlist(tmp_path))
+    assert (resistor[0], c1[0], c2[0]) == ("XR1", "XC1", "XC2")
+    assert c1[3] == ["w=100", "l=100"]
+    body = "\n".join(gmlfchar.passives_body(resistor, c1, c2))
+    assert "XR1_char nr 0 0 sky130_fd_pr__res_high_po w=1.41 l=46" in body
+
+
+def test_filter_devices_ambiguous_or_missing_fails(tmp_path):
+    with pytest.raises(SimulationError, match="resistors on vctrl"):
+        gmlfchar.filter_devices(filter_netlist(tmp_path, "XR2 vctrl vx vss sky130_fd_pr__res_high_po w=1 l=4"))
+    empty = tmp_path / "empty.sp"
+    empty.write_text("* nothing\n")
+    with pytest.raises(SimulationError, match="no subckt"):
+        gmlfchar.filter_devices(empty)
+
+
+def test_schedule_order():
+    spans = gmlfchar.schedule()
+    assert spans["hold"][1] >= gmlfchar.HOLD_START + gmlfchar.HOLD_TIME
+    assert spans["hold"][1] <= spans["fll_up"][0] < spans["fll_up"][1] < spans["fll_dn"][0] < spans["stop"]
