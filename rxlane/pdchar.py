@@ -496,6 +496,7 @@ def characterise(header, netlist, folder, vdd, band, vctrl, workers=2, ring_hz=5
         "rd_ohm": resistances,
         "cs_f": capacitances,
         "kpd_v_per_rad": slope / (math.pi / 2),
+        "update": update,
     }
 
 

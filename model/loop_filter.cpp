@@ -1,0 +1,64 @@
+// gmlf: transconductor into R + C1 with C2 shunt
+#include "loop_filter.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace rxm {
+
+LoopFilter::LoopFilter(const Params& params)
+    : r_(params.gmlf.r),
+      c1_(params.gmlf.c1),
+      c2_(params.gmlf.c2),
+      resetV_(params.gmlf.resetV),
+      droop_(params.gmlf.droop),
+      offset_(params.gmlf.offset),
+      vmin_(params.gmlf.vctrlMin),
+      vmax_(params.gmlf.vctrlMax),
+      sign_(params.gmlf.sign),
+      tau_(params.gmlf.r * params.gmlf.c1 * params.gmlf.c2 / (params.gmlf.c1 + params.gmlf.c2)),
+      vz_(params.gmlf.resetV) {
+  for (int i = 0; i < kFields; ++i) gm_[i] = params.gmlf.gm[static_cast<std::size_t>(i)];
+}
+
+void LoopFilter::set(double vctrl, double vz) {
+  vz_ = vz;
+  across_ = vctrl - vz;
+  clamp();
+}
+
+double LoopFilter::current(Mode mode, double input, int gmField) const {
+  switch (mode) {
+    case Mode::Pump:
+    case Mode::Track:
+      return sign_ * gm_[gmField] * (input + inputOffset());
+    case Mode::Hold:
+    case Mode::Reset:
+      break;
+  }
+  return 0;
+}
+
+void LoopFilter::advance(double h, Mode mode, double input, int gmField) {
+  if (mode == Mode::Reset) {
+    vz_ = resetV_ + (vz_ - resetV_) * std::exp(-h / (r_ * c1_));
+    across_ = resetV_ - vz_;
+    return;
+  }
+
+  // total charge takes the current; the voltage across R relaxes with R (C1 series C2)
+  double i = current(mode, input, gmField);
+  double charge = c1_ * vz_ + c2_ * vctrl() + i * h;
+  double settled = i * tau_ / c2_;
+  across_ = settled + (across_ - settled) * std::exp(-h / tau_);
+  vz_ = (charge - c2_ * across_) / (c1_ + c2_);
+  if (mode == Mode::Hold) vz_ += droop_ * h;
+  clamp();
+}
+
+void LoopFilter::clamp() {
+  vz_ = std::clamp(vz_, vmin_, vmax_);
+  across_ = std::clamp(vz_ + across_, vmin_, vmax_) - vz_;
+}
+
+}  // namespace rxm

@@ -15,10 +15,14 @@ on the model can be found again on the transistors.
   outputs, and every quarter of the ring period after them (0, 90, 180 and 270 degrees).
 - **Detector phase** `e` of a data crossing is its time after the latest ring boundary, in UI, in
   [0, 1). The detector's curve is its settled output against `e`.
-- **Sampling instant** of the sampler on ck(2j+1) is the rising zero crossing of S(j+2) at the ring
-  plus `t_ckbuf_s + t_ap_s`. S2 crosses 45 degrees (half a UI) after S1.
+- **Sampling instants** of the samplers on ck1, ck3, ck5 and ck7 are the rising zero crossings of
+  S2, S4, -S2 and -S4 at the ring plus `t_ckbuf_s + t_ap_s`. S2 crosses 45 degrees (half a UI) after
+  S1.
 
-Positive `v(pdp) - v(pdn)` on a stable lock means the data came late against the ring.
+A zero of the detector's curve (with the gm's offset added) is stable where its slope times
+`gmlf.sign` is negative, because the ring's frequency rises with vctrl. On this lane `gmlf.sign` is
+-1, so the stable zero is where the output rises with `e`: data that comes late makes the output
+positive, which lowers vctrl and slows the ring.
 
 ## params.json
 
@@ -49,6 +53,7 @@ an error that names the key.
 | `pd.width_s`, `pd.t_pg_s` | pulse width and the pulse's start after the data crossing at dly's output |
 | `pd.rd_ohm`, `pd.cs_f` | R_D and C_S by field (4 each) |
 | `pd.kpd_v_per_rad` | slope at the stable zero per radian of ring phase (information) |
+| `pd.update` | fraction of the way to the curve that one pulse moves V_CS at the curve's fields; other fields scale its time constant by R_D C_S |
 | `gmlf.gm_a_per_v` | transconductance by g field (4) |
 | `gmlf.offset_v` | gm input offset, added to the detector's output |
 | `gmlf.droop_v_per_s` | vctrl drift in hold (signed) |
@@ -101,3 +106,29 @@ bits the deserialiser launches on the next falling edge of clk250, with that per
 the stable zero (UI), 4 bits compared, 5 bit errors, 6 ring frequency (Hz), 7 pads' common mode (V),
 8 sampling offset from the eye centre (UI), 9 the delay code whose sampling instant lies nearest
 the eye centre, 10 C1's voltage (V), 11 S1's phase (rad, 0 at its rising zero crossing).
+
+Bits are compared in blocks of 256 decisions, each block at the best of 64 lags against the sent
+pattern, so a slip costs the errors of one block at most. The eye centre of reads 8 and 9 is the mean
+data crossing plus half a UI. While rstb is low and lf_rst is high the model skips the data path and
+only runs the ring, the common mode and the loop filter; on leaving that state it runs the data path
+64 UI before it samples again. Any failed call (an exception, an unknown key for `rxm_set`, an index
+that `rxm_read` does not know) prints the reason and ends the simulation with status 2.
+
+## Command line
+
+`build/model/rxmodel` runs the model without the logic. Each subcommand prints `name = value` lines,
+the noise and jitter it assumes as `# ` lines, and exits non-zero on any error.
+
+| subcommand | what |
+|---|---|
+| `check PARAMS` | the curve plus the gm's offset has exactly one stable zero and 20 mV of restoring output on its weaker side, else exit 3 |
+| `loop PARAMS --band B --vctrl V --gm G --rd R --cs C` | crossover and phase margin of the type-II loop |
+| `run PARAMS --band B --code D --vctrl V --bits N` | the lane locked with fixed codes, errors over N bits |
+| `eye PARAMS ... --bits-file F --start T0 --settle N --compare M --out CSV` | the waveform at the sampler inputs and the sampling instants, and the ring's phase for the transistor lane's start |
+| `jtol PARAMS --band B --code D --vctrl V` | sinusoidal jitter tolerated at 4 MHz |
+| `jitter PARAMS --band B --vctrl V --gm G --rd R --cs C` | recovered-clock jitter from the ring's stage jitter, filtered by the loop |
+
+The eye CSV has the columns `kind,time_s,value`: `wave` rows at UI/32 and `sample` rows carrying the
+sent bit. `--edges-file` takes the driver's edge times of the transistor deck, so both lanes see the
+same jitter. `handoff.ring_phase_rad` is S1's phase at t = 0, run back from the first compared bit at
+a quarter of the data rate.
