@@ -2,7 +2,7 @@
 
 ROOT := $(abspath ..)
 BUILD := $(ROOT)/build/rtl
-RTL := $(addprefix $(ROOT)/rtl/,rx_pkg.sv gearbox.sv prbs7_check.sv fcount.sv align.sv seq.sv regs.sv rx_logic.sv)
+RTL := $(addprefix $(ROOT)/rtl/,rx_pkg.sv band_table_pkg.sv gearbox.sv prbs7_check.sv fcount.sv align.sv seq.sv regs.sv rx_logic.sv)
 TB := $(ROOT)/rtl/tb
 MODEL_LIB ?= $(ROOT)/build/model/librxmodel.a
 MODEL_LDFLAGS ?=

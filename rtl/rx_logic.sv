@@ -7,6 +7,7 @@
 
 module rx_logic
   import rx_pkg::*;
+  import band_table_pkg::BAND_TABLE;
 (
   input  logic        clk250,
   input  logic        rst_n,

@@ -50,33 +50,11 @@ package rx_pkg;
     S_FAIL  = 7'b1000000
   } state_t;
 
-  // expected eye width (codes) and gm field by the band found
+  // expected eye width (codes) and gm field by the band found, tabled in band_table_pkg
   typedef struct packed {
     logic [6:0] eyew;
     logic [1:0] gm;
   } band_entry_t;
-
-  // Ascending so that the entries read in band order.
-  /* verilator lint_off ASCRANGE */
-  localparam band_entry_t [0:15] BAND_TABLE = {
-    {7'd40, 2'd2},  // band 0
-    {7'd40, 2'd2},  // band 1
-    {7'd40, 2'd2},  // band 2
-    {7'd40, 2'd2},  // band 3
-    {7'd40, 2'd2},  // band 4
-    {7'd40, 2'd2},  // band 5
-    {7'd40, 2'd2},  // band 6
-    {7'd40, 2'd2},  // band 7
-    {7'd40, 2'd2},  // band 8
-    {7'd40, 2'd2},  // band 9
-    {7'd40, 2'd2},  // band 10
-    {7'd40, 2'd2},  // band 11
-    {7'd40, 2'd2},  // band 12
-    {7'd40, 2'd2},  // band 13
-    {7'd40, 2'd2},  // band 14
-    {7'd40, 2'd2}   // band 15
-  };
-  /* verilator lint_on ASCRANGE */
 
   function automatic logic [15:0] distance(input logic [15:0] count);
     distance = (count >= FCOUNT_TARGET) ? count - FCOUNT_TARGET : FCOUNT_TARGET - count;

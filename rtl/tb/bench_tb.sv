@@ -204,6 +204,7 @@ module bench_tb;
     int status;
     int errors;
     int code;
+    int eye;
     real best;
 
     start(short_wait);
@@ -223,6 +224,7 @@ module bench_tb;
     reg_read(A_ERRCNT, errors);
     reg_read(A_STATUS, status);
     reg_read(A_DLY, code);
+    reg_read(A_EYE, eye);
     best = rxm_read(M_BEST_CODE);
     if (state_of(status) != ST_RUN || (status & 8) == 0) begin
       verdict(1'b0, $sformatf("left RUN or lock (STATUS 0x%04h)", status));
@@ -231,7 +233,8 @@ module bench_tb;
       verdict(1'b0, $sformatf("%0d PRBS7 errors over %0.0f us in RUN", errors, RUN_CHECK_US));
     end
     if (real'(code) - best > 3.0 || best - real'(code) > 3.0) begin
-      verdict(1'b0, $sformatf("delay code %0d, model's best %0.0f", code, best));
+      verdict(1'b0, $sformatf("delay code %0d, model's best %0.0f (error-free run %0d..%0d, cut %0d)", code, best,
+                              eye & 63, (eye >> 6) & 63, (eye >> 12) & 3));
     end
   endtask
 
@@ -492,7 +495,7 @@ module bench_tb;
     void'($value$plusargs("options=%s", extra));
 
     case (case_name)
-      "no_band":         options = "ring_scale=1.6";
+      "no_band":         options = "ring_scale=2.5";
       "gm_offset_pos":   options = "gm_offset_v=0.005";
       "gm_offset_neg":   options = "gm_offset_v=-0.005";
       "cm_settle":       options = "cm_start_v=0";
@@ -536,7 +539,10 @@ module bench_tb;
       end
       "loss_of_lock": begin
         bring_up(1'b1, BRINGUP_US);
-        rxm_set("ppm", 20000.0);
+        // The ring stops following vctrl and steps 3 %, so the count leaves 1280. A data rate
+        // step alone can leave the ring where it was once the loop no longer pulls in.
+        rxm_set("kvco_scale", 0.0);
+        rxm_set("ring_scale", 1.03);
         wait_state(ST_FAIL, 100.0, status);
         reg_read(A_STATUS, status);
         if ((status & LOL) == 0) begin

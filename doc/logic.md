@@ -72,8 +72,13 @@ Fields not listed read as 0. Addresses 11 to 15 read as 0.
 | 9 | CMWAIT | cmwait | 15:0 | 0xFFFF | RESET lasts cmwait × 16 clk_word cycles |
 | 10 | BANDTOL | bandtol | 15:0 | 128 | largest distance from 1280 that BAND accepts |
 
-Without CTRL.manual, EYEW and gm come from one constant table in `rx_pkg`, indexed by the band in
-use. The table is the same at every corner and is made from the model at the three corners.
+Without CTRL.manual, EYEW and gm come from one constant table in `band_table_pkg`, indexed by the
+band in use. The table is the same at every corner. `tools/make_band_table.py` writes it from the
+model at each corner whose parameters are committed: the band that corner lands in, the gm field
+whose crossover lies in 8 to 12 MHz nearest 10 MHz, and the model's eye width in delay codes. Every
+other band takes the entry of the corner whose band lies nearest. The committed table comes from
+tt (band 4: gm field 1, 37 codes) and ff (band 15: gm field 3, 48 codes); no ss parameters exist
+yet, so bands 0 to 9 carry tt's entry.
 
 ## Sequencer
 
