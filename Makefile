@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all venv tools channel lane behav benches test pytest signoff pending clean
+.PHONY: all venv tools channel model rtl build lane behav benches test pytest modeltest signoff pending clean
 
 all: channel
 
@@ -21,7 +21,7 @@ $(VENV)/.done: requirements.txt
 
 # tools that the benches call; a missing one stops the build
 tools:
-	@for t in ngspice $(SIGNOFF); do \
+	@for t in ngspice $(SIGNOFF) verilator iverilog yosys g++; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; \
 	done
 
@@ -31,8 +31,17 @@ channel: venv
 	$(PY) channel/make_spice.py --output build/channel/channel.sp
 	cmp build/channel/channel.sp channel/channel.sp
 
+# the lane model (library, command line, tests) and rx_logic (lint, synthesis, reset test, bench)
+model:
+	$(MAKE) -C model
+
+rtl: model
+	$(MAKE) -C rtl lint synth reset align bench
+
+build: channel model rtl
+
 # the lane at tt, with a small eye plot; rows the bench does not print yet are listed, not judged
-lane: venv tools
+lane: venv tools build
 	$(PY) tools/simlane.py --corner tt --plot doc/eye_tt.png
 
 # the project's own benches outside signoff, at one corner: make bench-frontend CORNER=ss
@@ -48,11 +57,14 @@ benches: venv
 behav: venv tools
 	$(PY) benches/behav/run.py
 
-pytest: venv tools
+pytest: venv tools build
 	$(PY) -m pytest -q
 
+modeltest: model
+	build/model/test_model
+
 # every configuration, whole; only SIGNOFF FAIL or ERROR stops the build
-signoff: venv tools
+signoff: venv tools build
 	@mkdir -p build; status=0; \
 	for c in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  log=build/$$(basename $$c .toml).signoff.log; \
@@ -65,7 +77,7 @@ signoff: venv tools
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: channel pytest signoff pending
+test: build modeltest pytest signoff pending
 
 clean:
 	rm -rf build

@@ -31,7 +31,12 @@ xgm pdp pdn high low low low g0 g1 vctrl vbn vdd 0 gmlf
 * second copy: in hold, its filter charged to the lock level, loaded by the ring's control input
 xhold cm cm low low low low low low vhold vbn vdd 0 gmlf
 Cwvhold vhold 0 22f
-xringbias vhold nb vbp vdd 0 ring_bias
+* the ring's vctrl branch as in ring_bias: the gate of its wide long nfet over its degeneration
+XMrv rpg vhold rdg 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRrv rdg 0 0 sky130_fd_pr__res_high_po w=0.69 l=36
+XMrp rpg rpg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cwrpg rpg 0 3f
+Cwrdg rdg 0 2f
 .ic v(vhold)={vlock} v(xhold.vz)={vlock}
 
 .control

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""Transistor lane bench: start codes from block decks, then PRBS7 through pads and channel."""
+"""Transistor lane bench: rx_logic trains on the model at the corner, then PRBS7 through pads and channel."""
 
 import argparse
 import json
-import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -14,8 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rxlane import eye, lanedeck, prbs, spice  # noqa: E402
-from rxlane.lanestart import start_codes  # noqa: E402
+from rxlane import benchenv, characterise, driver, eye, lanedeck, prbs, spice, training  # noqa: E402
 
 UI = lanedeck.UI
 SETTLE_BITS = 320
@@ -23,30 +20,6 @@ COMPARE_BITS = 256
 TAIL_BITS = 24
 VICTIM_SEED = 0x7F
 AGGRESSOR_SEED = 0x1ACE
-
-
-def corner_setup(args):
-    """Model header, cell netlist, run folder and supply, from signoff or from the command line."""
-    header = os.environ.get("SIGNOFF_HEADER")
-    os.environ.setdefault("SPICE_USERINIT_DIR", str(ROOT / "tools" / "spiceinit"))
-    if not header:
-        header = ROOT / "build" / "hdr" / f"{args.corner}.spice"
-        header.parent.mkdir(parents=True, exist_ok=True)
-        header.write_text(subprocess.run([str(ROOT / "tools" / "header"), args.corner], check=True,
-                                         capture_output=True, text=True).stdout)
-    netlist = os.environ.get("SIGNOFF_NETLIST") or args.netlist
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / args.corner)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or args.vdd)
-    corner = os.environ.get("SIGNOFF_CORNER") or args.corner
-    folder.mkdir(parents=True, exist_ok=True)
-    if netlist is None:
-        netlist = folder / "cells.spice"
-        netlist.write_text("".join(f".include {path}\n" for path in sorted((ROOT / "lane").glob("*.sp"))
-                                   if path.name != "rx_lane.sp"))
-    for path in (header, netlist):
-        if not Path(path).is_file():
-            raise SystemExit(f"lane: missing {path}")
-    return Path(header), Path(netlist), folder, vdd, corner
 
 
 def received_bits(data, vdd, start):
@@ -113,29 +86,100 @@ def measure(folder, data, vdd, corner, plot):
     }
 
 
+def read_model_eye(path):
+    """Waveform and compared sampling instants with their sent bits, from rxmodel's eye file."""
+    waves, samples = [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if line.startswith("#") or not line.strip():
+            continue
+        kind, *values = line.split(",")
+        try:
+            row = (float(values[0]), float(values[1]))
+        except (ValueError, IndexError) as error:
+            raise training.ModelError(f"{path}:{number}: {line!r}") from error
+        if kind == "wave":
+            waves.append(row)
+        elif kind == "sample":
+            samples.append(row)
+        else:
+            raise training.ModelError(f"{path}:{number}: kind {kind!r}")
+    if len(waves) < 64 or len(samples) < 32:
+        raise training.ModelError(f"{path}: {len(waves)} waveform rows and {len(samples)} samples")
+    waves, samples = np.array(waves), np.array(samples)
+    return waves[:, 0], waves[:, 1], samples[:, 0], samples[:, 1].astype(np.uint8)
+
+
+def model_eye(folder, params, codes, bits):
+    """The model on the same bits and driver edges as the transistor deck, and its hand-off state."""
+    bits_file, edges_file, out = folder / "bits.txt", folder / "edges.txt", folder / "model_eye.csv"
+    bits_file.write_text("\n".join(str(int(bit)) for bit in bits) + "\n")
+    edges = driver.edge_times(bits.size, UI, 3e-12, lanedeck.JITTER_SEED, lanedeck.DRIVER_START)
+    edges_file.write_text("\n".join(f"{edge:.6e}" for edge in edges) + "\n")
+    command = [training.MODEL, "eye", folder / "params.json", "--band", codes["band"], "--code", codes["delay_code"],
+               "--vctrl", f"{codes['vctrl_v']:.6f}", "--gm", codes["gm"], "--rd", codes["rd"], "--cs", codes["cs"],
+               "--bits-file", bits_file, "--start", f"{lanedeck.DRIVER_START:.6e}", "--settle", SETTLE_BITS,
+               "--compare", COMPARE_BITS, "--out", out, "--edges-file", edges_file]
+    found, _ = training.run(command, timeout=300)
+    training.require(found, ("handoff.ring_phase_rad", "handoff.vctrl_v", "handoff.vz_v", "model.eye_errors"),
+                     "rxmodel eye")
+    time_axis, volts, instants, sent = read_model_eye(out)
+    return found, eye.measure_eye(time_axis, volts, instants, sent, UI), (time_axis, volts, instants)
+
+
+def error_pct(model, transistors):
+    """Model figure against the transistors' in percent of the transistors'; a closed eye has no figure."""
+    if transistors <= 0:
+        raise ValueError(f"the transistors' eye is closed ({transistors:.4g}), so the model has nothing to match")
+    return abs(model - transistors) / transistors * 100
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--vdd", default=1.8, type=float)
-    parser.add_argument("--netlist", default=None)
     parser.add_argument("--no-plot", action="store_true")
     args = parser.parse_args()
     started = time.time()
-    header, netlist, folder, vdd, corner = corner_setup(args)
+    setup = benchenv.corner_setup(args.corner)
+    folder = setup.folder
+
+    # the model at this corner, and rx_logic trained on it from reset
+    params = characterise.characterise(setup.header, setup.netlist, folder / "char", setup.corner, setup.vdd,
+                                       setup.temp, workers=2)
+    (folder / "params.json").write_text(json.dumps(params, indent=1))
+    figures = {"characterise_s": time.time() - started}
+    training.check(folder / "params.json")
+    trained = training.train(folder / "params.json", folder / "train")
+    codes = training.codes(trained)
+    figures["train_s"] = time.time() - started - figures["characterise_s"]
 
     total = SETTLE_BITS + COMPARE_BITS + TAIL_BITS
     bits = prbs.prbs7(total, VICTIM_SEED)
     aggressor = prbs.prbs15(total, AGGRESSOR_SEED)
+    handoff, model, model_wave = model_eye(folder, params, codes, bits)
 
-    codes, initial, start = start_codes(folder / "start", header, netlist, vdd, corner, bits, aggressor)
-    (folder / "start.json").write_text(json.dumps({"codes": codes, "initial": initial, "figures": start}, indent=1))
-
+    # the transistor lane from the model's hand-off: codes, vctrl on C1 and C2, ring phase at full swing
+    initial = lanedeck.ring_state(handoff["handoff.ring_phase_rad"])
+    initial.update(lanedeck.vctrl_state(handoff["handoff.vctrl_v"], handoff["handoff.vz_v"]))
+    controls = lanedeck.codes_from(codes["band"], codes["delay_code"], pd_en=True, rd=codes["rd"], cs=codes["cs"],
+                                   gm=codes["gm"])
     stop = lanedeck.DRIVER_START + (total + 24) * UI
-    deck = lanedeck.write(folder, "lane", header, netlist, vdd, codes, initial, bits, aggressor, stop)
+    deck = lanedeck.write(folder, "lane", setup.header, setup.netlist, setup.vdd, controls, initial, bits, aggressor,
+                          stop)
     spice.run(deck, folder, timeout=7200)
     data = spice.read_wrdata(folder / "lane.txt")
-    figures = measure(folder, data, vdd, corner, not args.no_plot)
-    figures.update(start)
+    figures.update(measure(folder, data, setup.vdd, setup.corner, not args.no_plot))
+
+    # the model's eye on the same bits, defined alike
+    figures["model_eye_height_mv"] = model.height * 1e3
+    figures["model_eye_width_ui"] = model.width / UI
+    figures["model_sample_offset_ui"] = -model.centre / UI
+    figures["model_phase_error_first_ui"] = -eye.eye_width(model_wave[0], model_wave[1], model_wave[2][:32], UI)[1] / UI
+    figures["model_eye_errors"] = handoff["model.eye_errors"]
+    figures["model_pad_dc_v"] = params["common_mode"]["final_v"]
+    figures["model_height_err_pct"] = error_pct(model.height * 1e3, figures["eye_height_mv"])
+    figures["model_width_err_pct"] = error_pct(model.width / UI, figures["eye_width_ui"])
+    figures.update({f"start_{name}": value for name, value in codes.items()})
+    figures["start_ring_phase_rad"] = handoff["handoff.ring_phase_rad"]
     figures["wall_s"] = time.time() - started
     for name, value in figures.items():
         if np.isfinite(value):
@@ -143,10 +187,9 @@ def main():
         else:
             print(f"{name}: not measured")
 
-
 if __name__ == "__main__":
     try:
         main()
-    except spice.SimulationError as error:
-        print(f"lane: simulation failed: {error}", file=sys.stderr)
+    except (spice.SimulationError, training.ModelError, ValueError, OSError) as error:
+        print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

@@ -94,9 +94,9 @@ def main(argv=None):
 
     for _, line in results:
         print(line)
-    print(f"logic.failures = {sum(not passed for passed, _ in results)}")
-    print(f"logic.cases = {len(results)}")
-    print(f"logic.reset_unknown_bits = {unknown}")
+    print(f"failures = {sum(not passed for passed, _ in results)}")
+    print(f"cases = {len(results)}")
+    print(f"reset_unknown_bits = {unknown}")
     return 0
 
 

@@ -10,8 +10,9 @@ xbias iref vbn vdd 0 bias
 Cwvbn vbn 0 70f
 
 * ring on a bench control voltage through the filter's impedance
-* Band and vctrl for 500 MHz at each corner, keyed by its supply: tt band 4, ss band 0, ff band 15.
-.param vctl = {vdd < 1.75 ? 1.0 : (vdd > 1.85 ? 0.95 : 0.81)}
+* Band and vctrl for 500 MHz at each corner from the ring characterisation, keyed by its supply:
+* tt band 4, ss band 0, ff band 15.
+.param vctl = {vdd < 1.75 ? 0.922 : (vdd > 1.85 ? 0.758 : 0.883)}
 .param band2 = {vdd < 1.75 ? 0 : vdd}
 .param band013 = {vdd > 1.85 ? vdd : 0}
 Vctl vset 0 {vctl}

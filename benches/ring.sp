@@ -1,4 +1,4 @@
-* ring: loaded ring and clock buffers at the tt default band and vctrl
+* ring: loaded ring and clock buffers at the tt default band and vctrl, then band changes
 
 * supplies, ring and clock buffers on their own sources for current
 Vdd vdd 0 {vdd}
@@ -15,11 +15,11 @@ Vctl vset 0 pwl(0 0.93 40n 0.93 40.1n 0.83 80n 0.83 80.1n 1.03)
 Rctl vset vctrl 10k
 Cctl vctrl 0 0.2p
 
-* band 5
-Vb0 b0s 0 {vdd}
-Vb1 b1s 0 0
-Vb2 b2s 0 {vdd}
-Vb3 b3s 0 0
+* band 5, band 10 from 120 ns and band 5 again from 150 ns, so every cap switches twice
+Vb0 b0s 0 pwl(0 {vdd} 120n {vdd} 120.1n 0 150n 0 150.1n {vdd})
+Vb1 b1s 0 pwl(0 0 120n 0 120.1n {vdd} 150n {vdd} 150.1n 0)
+Vb2 b2s 0 pwl(0 {vdd} 120n {vdd} 120.1n 0 150n 0 150.1n {vdd})
+Vb3 b3s 0 pwl(0 0 120n 0 120.1n {vdd} 150n {vdd} 150.1n 0)
 Rb0 b0s b0 1k
 Rb1 b1s b1 1k
 Rb2 b2s b2 1k
@@ -83,7 +83,7 @@ Cck6 ck6 0 20f
 .control
 set num_threads=1
 option klu
-tran 5p 120n
+tran 5p 226n
 
 * every measurement starts at -1 and is checked before use
 let ta = -1
@@ -92,19 +92,34 @@ let tlow = -1
 let tlow2 = -1
 let thigh = -1
 let thigh2 = -1
+let tearly = -1
+let tearly2 = -1
+let tlate = -1
+let tlate2 = -1
 meas tran ta when v(s1p)=v(s1n) rise=1 td=24n
 meas tran tb when v(s1p)=v(s1n) rise=4 td=24n
 meas tran tlow when v(s1p)=v(s1n) rise=1 td=64n
 meas tran tlow2 when v(s1p)=v(s1n) rise=4 td=64n
 meas tran thigh when v(s1p)=v(s1n) rise=1 td=104n
 meas tran thigh2 when v(s1p)=v(s1n) rise=4 td=104n
-if ta < 0 or tb < 0 or tlow < 0 or tlow2 < 0 or thigh < 0 or thigh2 < 0
+meas tran tearly when v(s1p)=v(s1n) rise=1 td=170n
+meas tran tearly2 when v(s1p)=v(s1n) rise=4 td=170n
+meas tran tlate when v(s1p)=v(s1n) rise=1 td=214n
+meas tran tlate2 when v(s1p)=v(s1n) rise=4 td=214n
+if ta < 0 or tb < 0 or tlow < 0 or tlow2 < 0 or thigh < 0 or thigh2 < 0 or tearly < 0 or tearly2 < 0 or tlate < 0 or tlate2 < 0
   echo ring: the ring did not oscillate in every segment
   quit 1
 end
 let period = (tb - ta)/3
 let f_mhz = 1e-6/period
 let kvco = 1e-6*(3/(thigh2 - thigh) - 3/(tlow2 - tlow))/0.2
+
+* band 5 at 1.03 V settled after the trip through band 10 against before it, then its drift over 44 ns
+let f_before = 3/(thigh2 - thigh)
+let f_early = 3/(tearly2 - tearly)
+let f_late = 3/(tlate2 - tlate)
+let back = 100*abs(f_early - f_before)/f_before
+let drift = 100*abs(f_late - f_early)/f_early
 
 * currents and levels over whole periods
 let iring = 1
@@ -180,6 +195,8 @@ let duty_err = vecmax(abs(duty))
 let ckbuf_current = -1e3*ickbuf/4
 echo ring.f_mhz = $&f_mhz
 echo ring.kvco_mhz_per_v = $&kvco
+echo ring.band_return_pct = $&back
+echo ring.band_drift_pct = $&drift
 echo ring.current_ma = $&current
 echo ring.cm_v = $&cm
 echo ring.swing_vppd = $&swing

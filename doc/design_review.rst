@@ -36,9 +36,9 @@ First review
      - The clock path (clock buffer, tap and sampler aperture) was missing from the start-code
        arithmetic, which puts the samplers 0.3 to 0.4 UI off the eye centre.
      - breaks prbs and model-eye rows
-     - The lane bench measures the clock path at the corner and picks the delay code from it. The
-       model's clock path is not built yet.
-     - bench lane prints the sampling instant's offset from the eye centre.
+     - The characterisation measures the clock path (tap, clock buffer and sampler aperture) at the
+       corner, and the model samples there.
+     - bench lane prints the transistors' and the model's sampling offset from the eye centre.
    * - R4
      - The termination's divider cannot hold the pad common mode against a DC-coupled driver.
      - breaks ss lane rows
@@ -48,9 +48,9 @@ First review
    * - R5
      - Between pumps the gm offset still drives the loop filter, so the frequency loop hunts.
      - breaks bring-up
-     - gmlf steers its output off the filter unless pd_en or a pump is on (hold). The FLL packets
-       belong to the logic, which is not built yet.
-     - gmlf hold droop from its own bench; the logic bench case with a gm offset is not built yet.
+     - gmlf steers its output off the filter unless pd_en or a pump is on (hold). The FLL pumps
+       packets of N clk_word cycles and halves N at each sign change.
+     - bench gmlf prints offset and hold droop; logic bench cases gm_offset_pos and gm_offset_neg.
    * - R6
      - The loop's slow pole is longer than the settling window, and the ring starts from its
        balanced point.
@@ -62,13 +62,14 @@ First review
      - A 0.6 UI delay range centred at tt cannot reach the eye centre at ff.
      - breaks prbs at ff
      - Delay range of at least 1 UI at ff, step at most 25 ps at ss, no stage over 0.15 UI at ss.
-       Alignment's end handling belongs to the logic, which is not built yet.
-     - delay bench prints range and largest step at each corner.
+       Where the error-free run touches code 0 or 63, alignment settles EYEW/2 inside its inner edge.
+     - delay bench prints range and largest step; logic bench cases align_cut_low and
+       align_cut_high.
    * - R8
      - R_D and C_S barely move Kpd, so nothing trims the loop's crossover.
      - costs jitter tolerance margin
-     - A 2-bit gm field (10, 15, 20, 30 uA/V) in gmlf.
-     - The model's crossover and margin print is not built yet.
+     - A 2-bit gm field (10, 15, 20, 30 uA/V) in gmlf, chosen by band from the model.
+     - bench model prints crossover and phase margin at each corner.
    * - R9
      - CI time past the 30-minute aim.
      - costs CI margin
@@ -96,7 +97,7 @@ with the shortest run that shows it, where the part exists.
      - lane never starts
      - The ring / 2 in des has no reset and starts by itself. rstb clears only the output register.
      - des bench (schematic, ``make bench-des``): clk250 runs at 4 ns from power-up with rstb held
-       low at tt, ss and ff. The logic bench case with clk250 stopped is not built yet.
+       low at tt, ss and ff. Logic bench case clk_stopped_reset.
    * - 2
      - The delay code is trained once, but the clock path's fixed part moves with temperature, so a
        lane trained cold and run hot samples off the eye centre.
@@ -108,9 +109,9 @@ with the shortest run that shows it, where the part exists.
        with a 0.8 ms time constant, longer than the bring-up sequence before the detector is
        enabled.
      - bring-up fails on a good link
-     - Not built yet: the sequencer must hold in reset until the common mode has settled, or the
-       centre tap must be precharged. The arithmetic holds for the drawn divider.
-     - Listed in ``signoff/pending``.
+     - The sequencer holds RESET for CMWAIT x 16 clk_word cycles (reset value 0xFFFF, about 7 to 9 ms
+       with the ring in band 0), and the model charges the pads' common mode from 0 V.
+     - Logic bench case cm_settle; bench model trains from discharged capacitors.
    * - 4
      - Two full ring cells make a 1 UI pulse, and a slow cell remembers the previous run, so the
        pulse centre moves with transition density.
@@ -123,6 +124,122 @@ with the shortest run that shows it, where the part exists.
    * - 5
      - EYEW and the gm field are chosen from the corner, which a chip cannot know.
      - alignment off centre at ff
-     - Not built yet: the logic takes both from a fixed table indexed by the band it found, from the
-       same register reset values at every corner.
-     - Listed in ``signoff/pending``.
+     - The logic takes both from one constant table indexed by the band it found, the same at
+       every corner, written from the model at each corner by ``tools/make_band_table.py``.
+     - Logic bench cases bringup_tt and bringup_ff.
+
+Review of the first lane
+------------------------
+
+The first lane's netlists, its lane bench and its start-code search were read, and its waveforms at
+tt and ff and the slipping runs at tt, ss and ff were measured. Seven findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The held C_S voltage spans about 65 mV either way in the slipping runs at tt, against about
+       230 mV that Kpd implies, and at ss the whole curve sits positive, so the lane at ss does not
+       start.
+     - breaks every ss row
+     - The cause was the measurement: at ss one pulse moves C_S 13 to 15 % of the way, so held values
+       in a 4 % slip trail the phase and flatten the curve to its mean. The detector's curve is now
+       solved from a slow and a fast slip with the per-pulse update fitted, and has one stable zero
+       at tt, ss and ff. The curve's offset at ss (+30 mV mean) follows the window centre's shift
+       with the corner, which is corner work.
+     - bench model prints the stable zero and the restoring range at each corner (``rxmodel
+       check``). The ss lane rows are judged in bench lane once the ss model trains the logic.
+   * - L2
+     - The gm's input offset holds the lock point off the detector's zero.
+     - costs margin, drift
+     - The gmlf bench measures offset and hold droop at every corner (0.5, 0.6 and 1.8 mV; under
+       3 uV per 10 us), and the model carries both. Cutting the offset is corner work.
+     - bench gmlf; logic bench cases with +5 mV and -5 mV of gm offset.
+   * - L3
+     - An off band switch leaves its capacitor's lower plate floating, so the ring creeps and a
+       stepped-band table is wrong.
+     - breaks model agreement and hand-off
+     - Every off lower plate is tied to its own top plate by a keeper on while its band bit is low,
+       in the ring and in the detector's replica cells. The ring is characterised with bands stepped
+       in one transient.
+     - ring bench (``make bench-ring``) prints the drift after a band change; the characterisation
+       compares a stepped and a fixed-band run at the chosen band.
+   * - L4
+     - The detector's data path and the samplers' clock path do not track, so a lane trained cold
+       samples off centre hot.
+     - bit errors after warm-up
+     - Not built yet (corner work): drift budget of 0.1 UI at fixed band and code.
+     - Listed in ``signoff/pending`` (drift_case).
+   * - L5
+     - At ff the ring needs band 15, the top band.
+     - no band on some dies
+     - Not built yet (corner work): crossed-corner runs of the ring and a re-centred band range.
+     - The model bench prints the band found at each corner (15 at ff).
+   * - L6
+     - The lane bench at ff took 21.6 of CI's 22 minutes.
+     - costs the 30-minute aim
+     - The model's hand-off replaces the start search. Characterisation takes about 2.5 minutes a
+       corner on two workers, training on the model under 20 s.
+     - CI prints each bench's wall time.
+   * - L7
+     - Three zero finders for the detector curve, and the lane code imports the bench driver from
+       the channel, a higher floor.
+     - costs clarity
+     - One zero finder (``rxlane.zc``), used by the detector bench, the detector characterisation
+       and the behavioural lane; the start search has gone. The driver is ``rxlane.driver``, below
+       both the lane code and the channel.
+     - tests/test_zc.py, tests/test_channel.py.
+
+Review of the extended plan
+---------------------------
+
+One more reading of the specification, the plan and the first lane's figures, by a reviewer who
+had no part in the plan, without simulation. Five findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - At ff the ring reaches 500 MHz only in band 15 at 0.73 V, so at mid vctrl band 15 counts 74
+       to 114 high, beyond a 38-count BANDTOL, and BAND fails a good ff die.
+     - breaks ff bring-up
+     - BANDTOL resets to 128 counts, and the FLL's first window counts the chosen band again.
+     - logic bench case bringup_ff on ff parameters; bench model at ff. Re-centring the band range is
+       corner work.
+   * - N2
+     - With floating off plates a stepped-band run reads 6.6 % off a fixed-band run.
+     - breaks prbs and model-eye rows
+     - Off plates held (L3); the characterisation checks a stepped run against a fixed-band run at
+       the chosen band.
+     - the ring characterisation in benches model and lane; bench lane prints the ring's frequency
+       error at the handed band and vctrl.
+   * - N3
+     - A model built from zero and slope alone locks where the transistors do not.
+     - false pass of jtol
+     - The model carries the detector's whole curve with the lane's loads, plus the gm's offset, and
+       bench model fails without one stable zero and 20 mV of restoring range on the weaker side.
+     - bench model (``rxmodel check``). The mismatch run of the gm and detector offsets is not built
+       yet (corner work).
+   * - N4
+     - ORFS with slow and fast corners reads Liberty files the stock platform does not set.
+     - breaks the flow rows
+     - Not built yet: the flow script sets them.
+     - Listed in ``signoff/pending`` (flow).
+   * - N5
+     - An IBIS DC sweep with the centre tap free shows the divider's 4 kOhm, and no bench compares
+       the AMI model with the transistors.
+     - wrong release, ami rows never judged
+     - Not built yet.
+     - Listed in ``signoff/pending`` (ibis, ami).

@@ -238,14 +238,16 @@ XM5 outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd
 XM6 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM7 tail nb vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=2 ad=3.262 as=3.262 pd=23.37 ps=23.37
 * band caps as switched gate caps, about a tenth of the ring's
-XCP0 xp0 outp xp0 vss sky130_fd_pr__nfet_01v8 w=0.833 l=0.15 nf=1 ad=0.242 as=0.242 pd=2.246 ps=2.246
-XCP1 xp1 outp xp1 vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.15 nf=1 ad=0.484 as=0.484 pd=3.92 ps=3.92
-XCP2 xp2 outp xp2 vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 nf=1 ad=0.966 as=0.966 pd=7.24 ps=7.24
-XCP3 xp3 outp xp3 vss sky130_fd_pr__nfet_01v8 w=6.67 l=0.15 nf=1 ad=1.934 as=1.934 pd=13.92 ps=13.92
-XCN0 xn0 outn xn0 vss sky130_fd_pr__nfet_01v8 w=0.833 l=0.15 nf=1 ad=0.242 as=0.242 pd=2.246 ps=2.246
-XCN1 xn1 outn xn1 vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.15 nf=1 ad=0.484 as=0.484 pd=3.92 ps=3.92
-XCN2 xn2 outn xn2 vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 nf=1 ad=0.966 as=0.966 pd=7.24 ps=7.24
-XCN3 xn3 outn xn3 vss sky130_fd_pr__nfet_01v8 w=6.67 l=0.15 nf=1 ad=1.934 as=1.934 pd=13.92 ps=13.92
+* An off cap adds little with its plate at vdd, so the fixed load carries the rest of each stage's
+* share. Two cells then take 221, 237 and 282 ps at bands 0, 4 and 15 (tt, vctrl 0.86 V).
+XCP0 xp0 outp xp0 vss sky130_fd_pr__nfet_01v8 w=0.615 l=0.15 nf=1 ad=0.179 as=0.179 pd=1.812 ps=1.812
+XCP1 xp1 outp xp1 vss sky130_fd_pr__nfet_01v8 w=1.235 l=0.15 nf=1 ad=0.358 as=0.358 pd=3.052 ps=3.052
+XCP2 xp2 outp xp2 vss sky130_fd_pr__nfet_01v8 w=2.465 l=0.15 nf=1 ad=0.715 as=0.715 pd=5.508 ps=5.508
+XCP3 xp3 outp xp3 vss sky130_fd_pr__nfet_01v8 w=4.935 l=0.15 nf=1 ad=1.431 as=1.431 pd=10.452 ps=10.452
+XCN0 xn0 outn xn0 vss sky130_fd_pr__nfet_01v8 w=0.615 l=0.15 nf=1 ad=0.179 as=0.179 pd=1.812 ps=1.812
+XCN1 xn1 outn xn1 vss sky130_fd_pr__nfet_01v8 w=1.235 l=0.15 nf=1 ad=0.358 as=0.358 pd=3.052 ps=3.052
+XCN2 xn2 outn xn2 vss sky130_fd_pr__nfet_01v8 w=2.465 l=0.15 nf=1 ad=0.715 as=0.715 pd=5.508 ps=5.508
+XCN3 xn3 outn xn3 vss sky130_fd_pr__nfet_01v8 w=4.935 l=0.15 nf=1 ad=1.431 as=1.431 pd=10.452 ps=10.452
 XKP0 xp0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XKP1 xp1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XKP2 xp2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -254,9 +256,20 @@ XKN0 xn0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122
 XKN1 xn1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XKN2 xn2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XKN3 xn3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* keepers, on while their band bit is low
+* An off gate cap's plate is held at vdd rather than at its output as in the ring. The cap then sits
+* below inversion with no junction forward-biased, and the keeper's own gate stays off the output.
+XHP0 xp0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHP1 xp1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHP2 xp2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHP3 xp3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHN0 xn0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHN1 xn1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHN2 xn2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHN3 xn3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * fixed load, brings two cells to one ring stage and keeps some MIM in the mix as in the ring
-XCFP outp vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
-XCFN outn vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+XCFP outp vss sky130_fd_pr__cap_mim_m3_1 w=1.88 l=1.88
+XCFN outn vss sky130_fd_pr__cap_mim_m3_1 w=1.88 l=1.88
 Cwtail tail vss 1f
 Cwxp0 xp0 vss 0.5f
 Cwxp1 xp1 vss 0.5f

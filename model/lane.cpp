@@ -364,17 +364,19 @@ void Lane::compare(double t, int bit) {
   sampleMean_ += (std::polar(1.0, 2 * M_PI * (position - std::floor(position))) - sampleMean_) / kCentreMemory;
   double phase = std::arg(sampleMean_) / (2 * M_PI);
   samplePhase_ = phase + std::round(samplePhase_ - phase);
+  // The lags cover 128 bits, a whole PRBS7 period, because the smoothed phase can gain whole UI while
+  // the ring runs far off the data rate (band search), and the name then trails the bit sampled.
   auto k = static_cast<long long>(std::llround(position - samplePhase_));
-  if (k < 64) return;
+  if (k < 128) return;
   if (k == sentBoundary_ + 1) {
-    sent_ = sent_ << 1 | static_cast<std::uint64_t>(victim().bit(k));
+    sent_ = sent_ << 1 | static_cast<unsigned __int128>(victim().bit(k));
   } else if (k != sentBoundary_) {
     sent_ = 0;
-    for (long long lag = 63; lag >= 0; --lag) sent_ = sent_ << 1 | static_cast<std::uint64_t>(victim().bit(k - lag));
+    for (long long lag = 127; lag >= 0; --lag) sent_ = sent_ << 1 | static_cast<unsigned __int128>(victim().bit(k - lag));
   }
   sentBoundary_ = k;
 
-  std::uint64_t wrong = bit ? ~sent_ : sent_;
+  unsigned __int128 wrong = bit ? ~sent_ : sent_;
   for (std::size_t lag = 0; lag < lagErrors_.size(); ++lag) lagErrors_[lag] += static_cast<int>(wrong >> lag & 1);
   if (++blockCount_ < kBlock) return;
   errors_ += *std::min_element(lagErrors_.begin(), lagErrors_.end());

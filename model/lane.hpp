@@ -163,11 +163,11 @@ class Lane {
   std::complex<double> crossingMean_{0, 0};
 
   // error count: each 256 decisions at the lag with the fewest errors
-  std::array<int, 64> lagErrors_{};
+  std::array<int, 128> lagErrors_{};
   int blockCount_ = 0;
   std::complex<double> sampleMean_{0, 0};
   double samplePhase_ = 0;
-  std::uint64_t sent_ = 0;
+  unsigned __int128 sent_ = 0;
   long long sentBoundary_ = -2;
   long long bits_ = 0, errors_ = 0;
 

@@ -59,6 +59,8 @@ bench: $(BUILD)/rx_bench
 
 $(BUILD)/rx_bench: $(RTL) $(TB)/rx_check.sv $(TB)/bench_tb.sv $(wildcard $(MODEL_LIB)) Makefile | $(BUILD)
 	@test -f $(MODEL_LIB) || { echo "missing $(MODEL_LIB): build the lane model first" >&2; exit 1; }
+	@# Verilator's own make does not relink for a newer library, so the binary goes first
+	rm -f $@
 	verilator --binary --timing --assert --x-initial-edge -Wall -O2 --top-module bench_tb -j $(JOBS) \
 	  --Mdir $(BUILD)/bench_obj -o $@ -CFLAGS -O2 \
 	  $(RTL) $(TB)/rx_check.sv $(TB)/bench_tb.sv $(abspath $(MODEL_LIB)) \

@@ -101,9 +101,9 @@ wrdata {name}.txt {probes}
     return spice.write_deck(Path(folder) / f"{name}.sp", f"* receive lane: {name}", includes, body)
 
 
-def vctrl_state(vctrl):
-    """Loop filter charged to vctrl: the control node and C1 behind the filter's resistor."""
-    return {"xlane.vctrl": vctrl, "xlane.xgmlf.vz": vctrl}
+def vctrl_state(vctrl, vz=None):
+    """Loop filter charged: the control node at vctrl, C1 behind the filter's resistor at vz (vctrl if not given)."""
+    return {"xlane.vctrl": vctrl, "xlane.xgmlf.vz": vctrl if vz is None else vz}
 
 
 def arrival(data):

@@ -24,7 +24,7 @@ SETTLE_BITS = 8
 SLIP_BITS = 44
 TAIL_BITS = 3
 BINS = 24
-UPDATE_LEAST = 0.1
+UPDATE_LEAST = 0.05
 # Weight of the curve's second difference against the pulses' misfit. At 0.02 the pattern's scatter
 # left two stable zeros at ss and ff; at 2 the tt peaks fall by about 5 %.
 SMOOTH = 0.5

@@ -1,4 +1,5 @@
-"""Ring characterisation: f(band, vctrl) of the loaded ring from one stepped transient."""
+"""Ring characterisation: a survey of every band in one stepped transient, the chosen band's
+f(vctrl) with the band fixed, and the jitter of one stage crossing from .noise."""
 
 import argparse
 import re
@@ -20,10 +21,19 @@ START = 20e-9
 FIRST = 12e-9
 DWELL = 7e-9
 MEASURE = 4.5e-9
-# A band cap that switches off leaves its bottom plate to find a new level through the switch's junction,
-# which takes a few periods, so steps that switch off 3 LSB or more wait longer.
-RELEASE = 4e-9
 EDGE = 100e-12
+TARGET = 500e6
+# A band step that switches a cap on pulls the outputs' common mode down, and the ring recovers through
+# its tail bias in about 2 ns, so a one-transient table good to 0.1 % needs some 10 ns a step. The
+# survey therefore runs at mid vctrl on the detector's taps with 4 ns to settle, and the chosen band
+# runs fixed.
+SURVEY_LEVEL = 0.5
+SURVEY_DWELL = 8e-9
+SURVEY_MEASURE = 4e-9
+# survey against the fixed-band run at the chosen band, beyond which the survey is broken
+SURVEY_AGREEMENT = 0.02
+NOISE_START = 1e6
+NOISE_STOP = 100e9
 
 
 @dataclass
@@ -32,13 +42,14 @@ class Step:
     level: float
     start: float
     stop: float
+    measure: float = MEASURE
 
     @property
     def window(self):
-        return self.stop - MEASURE, self.stop
+        return self.stop - self.measure, self.stop
 
 
-def schedule(bands=BANDS, levels=LEVELS):
+def schedule(bands=BANDS, levels=LEVELS, dwell=DWELL, measure=MEASURE):
     """Steps in run order: every band at each vctrl level, bands serpentine so each change is one LSB."""
     steps = []
     time = 0.0
@@ -46,14 +57,13 @@ def schedule(bands=BANDS, levels=LEVELS):
         order = list(bands) if index % 2 == 0 else list(reversed(bands))
         for position, band in enumerate(order):
             if not steps:
-                dwell = START
+                length = START
             elif position == 0:
-                dwell = FIRST
+                length = FIRST
             else:
-                released = steps[-1].band & ~band
-                dwell = DWELL + (RELEASE if released >= 3 else 0.0)
-            steps.append(Step(band, level, time, time + dwell))
-            time += dwell
+                length = dwell
+            steps.append(Step(band, level, time, time + length, measure))
+            time += length
     return steps
 
 
@@ -83,8 +93,8 @@ def has_subckt(netlist, name):
 def detector_taps(netlist):
     """The detector's instance lines that touch a ring phase (its taps), with their own loads only.
 
-    A quick load for design work: it costs a third of the run with the whole detector, but at tt it reads
-    0.2 % low because the taps' outputs lack the detector's loads."""
+    A light load for the band survey: it costs a third of the run with the whole detector, but at tt it
+    reads 0.2 % low because the taps' outputs lack the detector's loads."""
     taps = []
     inside = False
     for line in Path(netlist).read_text().splitlines():
@@ -187,36 +197,264 @@ def measure(data, steps):
     return rows
 
 
-def characterise(header, netlist, folder, bands=BANDS, levels=LEVELS, quick=False):
-    """Run the stepped deck in folder and return the table as rows (band, vctrl, f).
+def slope(time, signal, start, stop):
+    """Mean magnitude of a signal's slope at its zero crossings between start and stop, in V/s."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    positive = signal > 0
+    index = np.flatnonzero(positive[1:] != positive[:-1])
+    index = index[(time[index] >= start) & (time[index + 1] <= stop)]
+    if index.size < 2:
+        raise ValueError(f"fewer than two zero crossings in {start:.4g}..{stop:.4g} s")
+    rates = np.abs(signal[index + 1] - signal[index]) / (time[index + 1] - time[index])
+    if not np.all(np.isfinite(rates)):
+        raise ValueError("slope that is not finite")
+    return float(np.mean(rates))
 
-    Note that a band cap switched off mid-run keeps its floating plate's history, which moved f by
-    6 to 7 % against a run with the band fixed from the start. The lane bench therefore steps vctrl
-    alone at a fixed band (rxlane/lanestart.py), and this table serves design work only.
 
-    The ring is loaded by the whole detector where the netlist has one, by its taps alone if quick."""
+def _inputs(header, netlist, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for path in (header, netlist):
         if not Path(path).is_file():
             raise spice.SimulationError(f"no such file {path}")
-    steps = schedule(bands, levels)
+    return folder
+
+
+def _detector(netlist, quick=False):
     if not has_subckt(netlist, "pd"):
-        detector = ()
-    elif quick:
-        detector = detector_taps(netlist)
-    else:
-        detector = DETECTOR
+        return ()
+    return detector_taps(netlist) if quick else DETECTOR
+
+
+def _run(header, netlist, folder, steps, detector, title):
     body = deck_body(steps, detector)
-    deck = spice.write_deck(folder / "ringchar.sp", "* ringchar: loaded ring, band and vctrl stepped",
-                            [header, netlist], body)
+    deck = spice.write_deck(folder / "ringchar.sp", title, [header, netlist], body)
     output = folder / "ringchar.txt"
     if output.exists():
         output.unlink()
     spice.run(deck, folder)
-    rows = measure(spice.read_wrdata(output), steps)
+    return spice.read_wrdata(output)
+
+
+def characterise(header, netlist, folder, bands=BANDS, levels=LEVELS, quick=False, dwell=DWELL, window=MEASURE):
+    """Run the stepped deck in folder and return the table as rows (band, vctrl, f).
+
+    The ring is loaded by the whole detector where the netlist has one, by its taps alone if quick."""
+    folder = _inputs(header, netlist, folder)
+    steps = schedule(bands, levels, dwell, window)
+    data = _run(header, netlist, folder, steps, _detector(netlist, quick),
+                "* ringchar: loaded ring, band and vctrl stepped")
+    rows = measure(data, steps)
     write_table(rows, folder / "ringchar.csv")
     return rows
+
+
+def fixed_band(header, netlist, folder, band, levels=LEVELS):
+    """vctrl stepped at one band held from the start, as in the lane, with the whole detector.
+
+    Returns rows (band, vctrl, f) and the slope of S1 at its crossings in each step, in V/s."""
+    folder = _inputs(header, netlist, folder)
+    steps, time = [], 0.0
+    for index, level in enumerate(levels):
+        length = START if index == 0 else FIRST
+        steps.append(Step(band, level, time, time + length))
+        time += length
+    data = _run(header, netlist, folder, steps, _detector(netlist), f"* ringchar: loaded ring, band {band} fixed")
+    rows = measure(data, steps)
+    slopes = []
+    for step in steps:
+        try:
+            slopes.append(slope(data["time"], data["sdiff"], *step.window))
+        except ValueError as error:
+            raise spice.SimulationError(f"band {band} fixed: {error}") from error
+    return rows, slopes
+
+
+def noise_body(band, vctrl, detector=()):
+    """The ring opened before its first stage, that stage's inputs held at the balanced level, every
+    stage, tap and clock buffer loaded as in the ring; .noise of the first stage's differential output."""
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        "Iref vdd iref 50u",
+        "xbias iref vbn vdd 0 bias",
+        "Cwvbn vbn 0 70f",
+        f"Vctl vset 0 {vctrl:.6g}",
+        "Rctl vset vctrl 1k",
+        "Cctl vctrl 0 0.2p",
+    ]
+    for bit in range(4):
+        lines.append(f"Vb{bit} b{bit}s 0 {'{vdd}' if band >> bit & 1 else '0'}")
+        lines.append(f"Rb{bit} b{bit}s b{bit} 1k")
+        lines.append(f"Cwb{bit} b{bit} 0 28f")
+    lines += [
+        "xringbias vctrl nb vbp vdd 0 ring_bias",
+        "",
+        "* balanced level, from a stage in unity feedback",
+        "xlevel ln lp lp ln nb vbp b0 b1 b2 b3 vdd 0 ring_cell",
+        "Vip ip 0 dc 1.2 ac 1",
+        "Vin in 0 1.2",
+        "",
+        "* stages, and a fifth in the first one's place on S4",
+        "x1 ip in s1p s1n nb vbp b0 b1 b2 b3 vdd 0 ring_cell",
+        "x2 s1p s1n s2p s2n nb vbp b0 b1 b2 b3 vdd 0 ring_cell",
+        "x3 s2p s2n s3p s3n nb vbp b0 b1 b2 b3 vdd 0 ring_cell",
+        "x4 s3p s3n s4p s4n nb vbp b0 b1 b2 b3 vdd 0 ring_cell",
+        "x5 s4n s4p s5p s5n nb vbp b0 b1 b2 b3 vdd 0 ring_cell",
+    ]
+    lines += list(detector)
+    lines += [f"C{node} {node} 0 {14 if detector else 29}f" for node in PHASES]
+    for index, (positive, negative) in enumerate((("s1p", "s1n"), ("s2p", "s2n"), ("s3p", "s3n"), ("s4p", "s4n"))):
+        lines.append(f"xck{index} {positive} {negative} ck{index} ck{index + 4} vbn vdd 0 ckbuf")
+    lines += [f"Cck{phase} ck{phase} 0 {37 if phase % 2 else 27}f" for phase in range(8)]
+    # KLU breaks .noise, so the default solver runs here
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let level = v(lp)",
+        "let skew = v(lp) - v(ln)",
+        "echo ringnoise.level_v = $&level",
+        "echo ringnoise.skew_v = $&skew",
+        "alter vip dc = $&level",
+        "alter vin dc = $&level",
+        f"noise v(s1p,s1n) vip dec 20 {NOISE_START:.6g} {NOISE_STOP:.6g}",
+        "let total = onoise_total",
+        "echo ringnoise.onoise_v = $&total",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def read_echo(text, key):
+    """The value of an `echo key = value` line in an ngspice log."""
+    found = re.findall(rf"^\s*{re.escape(key)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise spice.SimulationError(f"{len(found)} lines of {key} in the log")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise spice.SimulationError(f"{key} = {found[0]!r} is not a number") from error
+    if not np.isfinite(value):
+        raise spice.SimulationError(f"{key} is not finite")
+    return value
+
+
+def stage_noise(header, netlist, folder, band, vctrl):
+    """rms differential output noise of one loaded stage at its balanced point, in V."""
+    folder = _inputs(header, netlist, folder)
+    body = noise_body(band, vctrl, _detector(netlist))
+    deck = spice.write_deck(folder / "ringnoise.sp", f"* ringnoise: one ring stage, band {band}",
+                            [header, netlist], body)
+    log = spice.run(deck, folder)
+    text = log.read_text()
+    if abs(read_echo(text, "ringnoise.skew_v")) > 1e-3:
+        raise spice.SimulationError("the level stage is not balanced")
+    noise = read_echo(text, "ringnoise.onoise_v")
+    if noise <= 0:
+        raise spice.SimulationError(f"output noise {noise} V")
+    return noise
+
+
+@dataclass
+class Result:
+    table: list
+    band: int
+    vctrl: float
+    survey_error: float
+    slope_v_per_s: float
+    noise_v: float
+    cpu_s: float
+
+    # rms .noise of a loaded stage's output at its balanced point (1 MHz to 100 GHz) over S1's slope at its crossings
+    # It leaves out the pair's steering at a real crossing, noise that stages share through bias and supply,
+    # flicker below 1 MHz, and the detector's and clock buffers' own noise.
+    @property
+    def stage_jitter_s(self):
+        return self.noise_v / self.slope_v_per_s
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def survey_pick(survey, target):
+    """Band whose survey frequency lies nearest the target, as a ratio."""
+    return min(survey, key=lambda row: abs(np.log(row[2] / target)))[0]
+
+
+def scaled(survey, fixed, band):
+    """The table: every fixed band's own rows, and every other band's as the given band's fixed curve
+    times that band's survey ratio to it."""
+    rates = {row[0]: row[2] for row in survey}
+    if sorted(rates) != list(BANDS) or len(survey) != len(BANDS):
+        raise spice.SimulationError(f"survey holds bands {sorted(rates)}")
+    own = {row[0] for row in fixed}
+    table = list(fixed)
+    for other in BANDS:
+        if other not in own:
+            table += [(other, vctrl, rate * rates[other] / rates[band])
+                      for owner, vctrl, rate in fixed if owner == band]
+    return table
+
+
+def run(header, netlist, folder, vdd, target=TARGET):
+    """Survey, chosen band fixed, handed vctrl, and the stage noise there."""
+    folder = _inputs(header, netlist, folder)
+    if not has_subckt(netlist, "pd"):
+        raise spice.SimulationError(f"{netlist} holds no detector to load the ring as in the lane")
+    before = cpu_seconds()
+    survey = characterise(header, netlist, folder / "survey", levels=(SURVEY_LEVEL,), quick=True,
+                          dwell=SURVEY_DWELL, window=SURVEY_MEASURE)
+
+    # A fixed band whose table moves the choice to another band gets that band fixed as well.
+    band = survey_pick(survey, target)
+    fixed, slopes = [], {}
+    for attempt in range(2):
+        rows, slopes[band] = fixed_band(header, netlist, folder / f"band{band}", band)
+        fixed += rows
+        table = scaled(survey, fixed, band)
+        try:
+            band, vctrl = pick(table, target, middle=0.5 * vdd)
+        except ValueError as error:
+            raise spice.SimulationError(f"ring table: {error}") from error
+        if band in slopes:
+            break
+    else:
+        raise spice.SimulationError(f"band choice moves on to band {band}")
+
+    points, rates = band_curves(fixed)[band]
+    survey_rate = next(row[2] for row in survey if row[0] == band)
+    error = survey_rate / curve(points, rates)(SURVEY_LEVEL * vdd) - 1
+    if abs(error) > SURVEY_AGREEMENT:
+        raise spice.SimulationError(f"survey and fixed-band run differ by {100 * error:+.2f} % at band {band}")
+
+    rate_of_change = float(np.interp(vctrl, points, slopes[band]))
+    noise = stage_noise(header, netlist, folder / "noise", band, vctrl)
+    return Result(table, band, vctrl, error, rate_of_change, noise, cpu_seconds() - before)
+
+
+def to_params(result):
+    """The `ring` entry of params.json."""
+    try:
+        curves = band_curves(result.table)
+    except ValueError as error:
+        raise spice.SimulationError(f"ring table: {error}") from error
+    if sorted(curves) != list(BANDS):
+        raise spice.SimulationError(f"ring table holds bands {sorted(curves)}")
+    bands = [{"band": band, "vctrl_v": [float(item) for item in curves[band][0]],
+              "f_hz": [float(item) for item in curves[band][1]]} for band in BANDS]
+    return {"bands": bands, "stage_jitter_s": float(result.stage_jitter_s)}
+
+
+def params(header, netlist, folder, vdd):
+    """The `ring` entry of params.json from the loaded ring at this corner; raises spice.SimulationError
+    where a run fails.
+
+    Only the chosen band's points come from a fixed-band run with the whole detector. Every other band
+    carries that curve scaled by the survey, good to about 1 % for a band search but not for a hand-off."""
+    return to_params(run(header, netlist, folder, vdd))
 
 
 def write_table(rows, path):
@@ -308,24 +546,26 @@ def pick(table, f=500e6, middle=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("header", help="model header of the corner")
-    parser.add_argument("netlist", help="cell netlist with ring, ckbuf and bias")
+    parser.add_argument("netlist", help="cell netlist with ring, ckbuf, pd and bias")
     parser.add_argument("folder", help="work folder")
-    parser.add_argument("--target", type=float, default=500e6)
-    parser.add_argument("--quick", action="store_true", help="load the ring with the detector's taps alone")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--target", type=float, default=TARGET)
     args = parser.parse_args(argv)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        table = characterise(args.header, args.netlist, args.folder, quick=args.quick)
-        band, vctrl = pick(table, args.target)
+        result = run(args.header, args.netlist, args.folder, args.vdd, args.target)
+        to_params(result)
     except (spice.SimulationError, ValueError) as error:
         print(f"ringchar: {error}", file=sys.stderr)
         return 1
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for row in table:
+    for row in sorted(result.table):
         print(f"band {row[0]:2d}  vctrl {row[1]:.4f} V  f {row[2] / 1e6:8.2f} MHz")
-    print(f"ringchar.band = {band}")
-    print(f"ringchar.vctrl = {vctrl:.4f}")
-    print(f"ringchar.cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
+    print(f"ringchar.band = {result.band}")
+    print(f"ringchar.vctrl = {result.vctrl:.4f}")
+    print(f"ringchar.survey_error_pct = {100 * result.survey_error:+.3f}")
+    print(f"ringchar.slope_v_per_ns = {result.slope_v_per_s * 1e-9:.4f}")
+    print(f"ringchar.noise_mv = {result.noise_v * 1e3:.4f}")
+    print(f"ringchar.stage_jitter_fs = {result.stage_jitter_s * 1e15:.2f}")
+    print(f"ringchar.cpu_s = {result.cpu_s:.1f}")
     return 0
 
 

@@ -2,6 +2,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import lane  # noqa: E402
@@ -34,3 +35,38 @@ def test_rising_edges_only():
     volts = np.array([0, 0, 1, 1, 0, 0, 1, 1, 0], dtype=float)
     assert np.allclose(eye.rising_edges(time, volts, 0.5), [0.75, 2.75])
     assert np.allclose(eye.rising_edges(time, -volts, -0.5), [1.75, 3.75])
+
+
+def test_model_eye_file_read(tmp_path):
+    path = tmp_path / "eye.csv"
+    rows = ["# kind,time_s,value"]
+    rows += [f"wave,{k * 15.625e-12:.9e},{0.4 * np.sin(k / 5):.6e}" for k in range(200)]
+    rows += [f"sample,{(k + 1) * 500e-12:.9e},{k % 2}" for k in range(40)]
+    path.write_text("\n".join(rows) + "\n")
+    time, volts, instants, bits = lane.read_model_eye(path)
+    assert time.size == 200 and instants.size == 40
+    assert list(bits[:4]) == [0, 1, 0, 1]
+    assert np.isclose(instants[1] - instants[0], 500e-12)
+
+
+@pytest.mark.parametrize("bad", ["wave,1e-9\n", "eye,1e-9,0.1\n", "wave,x,0.1\n"])
+def test_model_eye_file_garbled(tmp_path, bad):
+    path = tmp_path / "eye.csv"
+    path.write_text("".join(f"wave,{k}e-12,0.1\n" for k in range(100)) + bad)
+    with pytest.raises(lane.training.ModelError):
+        lane.read_model_eye(path)
+
+
+def test_model_eye_file_short(tmp_path):
+    path = tmp_path / "eye.csv"
+    path.write_text("wave,0,0.1\nsample,0,1\n")
+    with pytest.raises(lane.training.ModelError):
+        lane.read_model_eye(path)
+
+
+def test_model_error_percent():
+    assert lane.error_pct(900, 1000) == pytest.approx(10)
+    assert lane.error_pct(1100, 1000) == pytest.approx(10)
+    assert lane.error_pct(0.6, 0.8) == pytest.approx(25)
+    with pytest.raises(ValueError):
+        lane.error_pct(0.5, -0.1)

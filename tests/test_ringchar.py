@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from rxlane import ringchar, spice
+
+CASES = Path(__file__).parent / "cases"
 
 
 def sine(rate, start=0.0, stop=40e-9, points=7919):
@@ -131,3 +135,157 @@ def test_detector_taps_load_the_ring(tmp_path):
     steps = ringchar.schedule(bands=range(2), levels=(0.3, 0.7))
     assert taps[0] in ringchar.deck_body(steps, taps).splitlines()
     assert "Cs1p s1p 0 29f" in ringchar.deck_body(steps).splitlines()
+
+
+def test_slope_of_sine():
+    time, signal = sine(437e6)
+    assert ringchar.slope(time, signal, 10e-9, 15e-9) == pytest.approx(0.8 * 2 * np.pi * 437e6, rel=2e-3)
+
+
+def test_slope_needs_crossings():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(ValueError):
+        ringchar.slope(time, 0.1 + 0 * time, 0, 10e-9)
+
+
+def test_read_echo():
+    text = (CASES / "ringnoise.log").read_text()
+    assert ringchar.read_echo(text, "ringnoise.onoise_v") == pytest.approx(1.23456e-3)
+    assert ringchar.read_echo(text, "ringnoise.level_v") == pytest.approx(1.2134)
+    with pytest.raises(spice.SimulationError):
+        ringchar.read_echo(text, "ringnoise.missing")
+    with pytest.raises(spice.SimulationError):
+        ringchar.read_echo(text + "ringnoise.onoise_v = 2e-3\n", "ringnoise.onoise_v")
+    with pytest.raises(spice.SimulationError):
+        ringchar.read_echo("ringnoise.onoise_v = nan\n", "ringnoise.onoise_v")
+    with pytest.raises(spice.SimulationError):
+        ringchar.read_echo("ringnoise.onoise_v = 1.2e-3V\n", "ringnoise.onoise_v")
+
+
+def test_noise_deck_uses_default_solver_and_band():
+    body = ringchar.noise_body(9, 0.9).lower()
+    assert "klu" not in body
+    assert "noise v(s1p,s1n) vip" in body
+    bits = {line.split()[0]: line.split()[3] for line in body.splitlines() if line.startswith("vb")}
+    assert bits == {"vb0": "{vdd}", "vb1": "0", "vb2": "0", "vb3": "{vdd}"}
+
+
+def full_table(scale=1.0, levels=(1.26, 0.54, 1.02, 0.78)):
+    # f = 900 MHz - 30 MHz a band + 200 MHz/V about 0.9 V: 500 MHz at 0.85 V in band 13, 1.0 V in band 14
+    return [(band, vctrl, scale * (900e6 - 30e6 * band + 200e6 * (vctrl - 0.9)))
+            for band in range(16) for vctrl in levels]
+
+
+def result(table):
+    return ringchar.Result(table, 13, 0.85, 0.01, 2e9, 1.5e-3, 1.0)
+
+
+def test_params_known_answer(monkeypatch):
+    monkeypatch.setattr(ringchar, "run", lambda *args, **kwargs: result(full_table()))
+    ring = ringchar.params("header", "netlist", "folder", 1.8)
+    assert ring["stage_jitter_s"] == pytest.approx(0.75e-12)
+    assert [entry["band"] for entry in ring["bands"]] == list(range(16))
+    entry = ring["bands"][3]
+    assert entry["vctrl_v"] == [0.54, 0.78, 1.02, 1.26]
+    assert entry["f_hz"] == pytest.approx([900e6 - 90e6 + 200e6 * (v - 0.9) for v in (0.54, 0.78, 1.02, 1.26)])
+
+
+def test_params_missing_band_raises(monkeypatch):
+    table = [row for row in full_table() if row[0] != 7]
+    monkeypatch.setattr(ringchar, "run", lambda *args, **kwargs: result(table))
+    with pytest.raises(spice.SimulationError):
+        ringchar.params("header", "netlist", "folder", 1.8)
+
+
+def survey(scale=1.0):
+    return [row[:2] + (row[2] * scale,) for row in full_table(levels=(0.9,))]
+
+
+def test_scaled_follows_the_fixed_band():
+    fixed = [row for row in full_table() if row[0] == 12]
+    table = ringchar.scaled(survey(), fixed, 12)
+    assert len(table) == 64
+    band_zero = sorted(row for row in table if row[0] == 0)
+    # band 0 runs 900/540 times faster than band 12 at 0.9 V in the survey
+    expected = [rate * 900 / 540 for _, _, rate in sorted(fixed)]
+    assert [row[2] for row in band_zero] == pytest.approx(expected, rel=1e-12)
+    assert [row for row in table if row[0] == 12] == fixed
+
+
+def test_scaled_needs_every_band():
+    fixed = [row for row in full_table() if row[0] == 12]
+    with pytest.raises(spice.SimulationError):
+        ringchar.scaled(survey()[:-1], fixed, 12)
+    with pytest.raises(spice.SimulationError):
+        ringchar.scaled(survey() + survey()[:1], fixed, 12)
+
+
+def test_survey_pick_both_sides():
+    rows = [(0, 0.9, 520e6), (1, 0.9, 490e6), (2, 0.9, 470e6)]
+    assert ringchar.survey_pick(rows, 500e6) == 1
+    assert ringchar.survey_pick(list(reversed(rows)), 500e6) == 1
+    assert ringchar.survey_pick([(0, 0.9, 509e6), (1, 0.9, 490e6)], 500e6) == 0
+
+
+def inputs(folder):
+    header = folder / "header.spice"
+    header.write_text("* header\n")
+    netlist = folder / "cells.sp"
+    netlist.write_text(".subckt ring a b\n.ends ring\n.subckt pd a b\n.ends pd\n")
+    return header, netlist
+
+
+def fake_runs(monkeypatch, survey_scale, calls, truth=full_table):
+    monkeypatch.setattr(ringchar, "characterise", lambda *args, **kwargs: survey(survey_scale))
+
+    def fixed_band(header, netlist, folder, band, levels=ringchar.LEVELS):
+        calls.append(band)
+        rows = [row for row in truth() if row[0] == band]
+        return sorted(rows), [2e9 + 1e8 * index for index in range(4)]
+
+    monkeypatch.setattr(ringchar, "fixed_band", fixed_band)
+    monkeypatch.setattr(ringchar, "stage_noise", lambda *args: 1e-3)
+
+
+def test_run_fixes_the_chosen_band(monkeypatch, tmp_path):
+    calls = []
+    fake_runs(monkeypatch, 0.995, calls)
+    result = ringchar.run(*inputs(tmp_path), tmp_path / "run", 1.8)
+    # the survey's band 13 (510 MHz at 0.9 V) hands 0.85 V
+    assert calls == [13]
+    assert (result.band, result.vctrl) == (13, pytest.approx(0.85, abs=1e-6))
+    assert result.survey_error == pytest.approx(-0.005)
+    # slope interpolated between 0.78 V and 1.02 V
+    assert result.slope_v_per_s == pytest.approx(2.1e9 + 0.1e9 * 0.07 / 0.24)
+    assert result.stage_jitter_s == pytest.approx(1e-3 / result.slope_v_per_s)
+
+
+def test_run_moves_to_the_better_band(monkeypatch, tmp_path):
+    # band 12 hands 0.7 V, so its table moves the choice to band 13 at 0.85 V, which is then fixed
+    calls = []
+    fake_runs(monkeypatch, 1.0, calls)
+    monkeypatch.setattr(ringchar, "survey_pick", lambda rows, target: 12)
+    result = ringchar.run(*inputs(tmp_path), tmp_path / "run", 1.8)
+    assert calls == [12, 13]
+    assert (result.band, result.vctrl) == (13, pytest.approx(0.85, abs=1e-6))
+
+
+def test_run_rejects_a_broken_survey(monkeypatch, tmp_path):
+    for scale in (0.97, 1.03):
+        fake_runs(monkeypatch, scale, [])
+        with pytest.raises(spice.SimulationError, match="survey and fixed-band"):
+            ringchar.run(*inputs(tmp_path), tmp_path / "run", 1.8)
+
+
+def test_params_missing_inputs_raise(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        ringchar.params(tmp_path / "none.spice", tmp_path / "none.sp", tmp_path / "run", 1.8)
+
+
+def test_run_needs_the_detector(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt ring a b\n.ends ring\n")
+    with pytest.raises(spice.SimulationError, match="no detector"):
+        ringchar.run(header, netlist, tmp_path / "run", 1.8)

@@ -38,6 +38,15 @@ sampling clocks to the eye centre. The circuits are hand-written SPICE, one bloc
 of 10 cm of board trace, two connectors, 1.5 m of twinax and 10 cm of receive board trace, with one
 aggressor pair coupled at the receive breakout. It is a bench element, not part of the IP.
 
+The lane trains itself. `rtl/rx_logic.sv` runs on the word clock: it waits for the pads' common mode
+to settle, picks the band by counting the ring against a 25 MHz reference, pulls vctrl in with a
+packet frequency loop, enables the detector, then scans the delay code across the PRBS7 checker's
+errors and settles at the eye centre (`doc/logic.md`). The C++ model in `model/` closes the same loops
+about a thousand times faster than ngspice. Its parameters come from block decks at the corner
+(`rxlane/characterise.py`), and the logic trains on it under Verilator through DPI (`doc/model.md`).
+The transistor lane then starts from the band, vctrl and delay code that the logic found on the
+model at that corner.
+
 ## Results
 
 The figures come from whole runs of `bash .ci/run` on a fresh clone (so `signoff run
@@ -86,23 +95,30 @@ locked copy of the specification's limits.
 
 ## Commands
 
-Both commands install what they need (a Python virtual environment from `requirements.txt`) and
-need ngspice and signoff on the PATH.
+The commands install what they need (a Python virtual environment from `requirements.txt`) and need
+ngspice, signoff, Verilator, Icarus, Yosys, g++ and nlohmann-json (Debian's nlohmann-json3-dev) on
+the machine.
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the transistor lane at tt through `signoff sim` and writes `doc/eye_tt.png` |
-| `make test` | regenerates and compares the channel netlist, runs pytest and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make lane` | builds the model and the logic, then runs bench lane at tt through `signoff sim`: characterisation, training on the model, the transistor lane from the logic's codes. It writes `doc/eye_tt.png` and lists every row it did not judge, with its reason from `signoff/pending` |
+| `make test` | builds everything (channel netlist, model, logic), runs the model's own tests, pytest and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make build` | the channel netlist, `build/model/` (library, `rxmodel`, tests) and `build/rtl/` (lint, synthesis, Icarus reset test, the Verilator bench `rx_bench`) |
 
 The project's own benches outside signoff run at one corner with `make bench-NAME CORNER=tt` (for
-example `bench-frontend`, `bench-des`, `bench-ring`, `bench-pd`), and `make behav` runs the lane
-closed on behavioural stand-ins. `benches/des.sp` and `benches/frontend.sp` are written by
-`benches/make_benches.py` (`make benches`) from `benches/templates/`.
+example `bench-frontend`, `bench-des`, `bench-ring`, `bench-pd`, `bench-gmlf`), and `make behav` runs
+the lane closed on behavioural stand-ins. `benches/des.sp` and `benches/frontend.sp` are written by
+`benches/make_benches.py` (`make benches`) from `benches/templates/`. The committed model parameters
+in `tests/cases/params_*.json`, which the logic bench runs on, are written by `python -m
+rxlane.characterise --corner CORNER --out tests/cases/params_CORNER.json`, and `rtl/band_table_pkg.sv`
+by `tools/make_band_table.py` from them.
 
 CI runs `bash .ci/run`, which installs the packages it uses, runs `make test` with an empty HOME and
 prints each bench's wall time.
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, each failing case with its fix and the run that covers it.
+- `doc/logic.md`: rx_logic's ports, registers and sequencer.
+- `doc/model.md`: the model's time references, parameters, DPI interface and command line.
+- `doc/design_review.rst`: the reviews of the plan and of the first lane, each failing case with its fix and the run that covers it.
 - `doc/failures.md`: design failures met so far, with cause and fix.

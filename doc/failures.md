@@ -135,9 +135,23 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
   are within 0.09 % at mid range.
 - **Band steps that switch off several caps.** They settled with 0.25 to 0.39 % error. Such steps
   now wait 4 ns longer.
-- **Floating plates of off band caps (open).** The plates swing 0.45 V below ground and their
-  junctions pump them slowly, so the frequency creeps 0.18 % over 270 ns. Weak keepers stopped the
-  creep but slowed band-step settling, so they were taken out again.
+- **Floating plates of off band caps.** The plates swung 0.45 V below ground and their junctions
+  pumped them slowly, so the frequency crept 0.18 % over 270 ns and came back 0.1 % off after a band
+  round trip. Every off lower plate is now tied to its own top plate by a minimum-length PMOS keeper,
+  on while its band bit is low, so it follows the output with no DC across the cap. The ring bench's
+  return and drift after a band change went from 0.104 % and 0.029 % to under its resolution at tt
+  (ss and ff alike). The keepers' gates load the outputs, so the ring runs 1.8 % slower (488.7 MHz
+  at band 5 and 0.93 V, tt).
+- **Replica W at 0.405 UI at ss.** Holding the pulse generator's off gate caps at vdd lost the
+  floating plate's inverted-channel load. Narrower gate caps and a larger fixed MIM bring the two
+  cells' delay within 0.2 % of the old cells at tt (+1.2 % at ss, -3 % at ff).
+- **Slow band steps with keepers.** A cap switching on kicks the outputs' common mode down about 85
+  mV, and the tail bias settles in about 2 ns, so a one-transient table with 7 ns steps read up to
+  1.3 % off a fixed-band run, and 0.1 % needs about 10 ns a step (6 CPU-minutes). The table is now a
+  stepped survey of every band at mid vctrl, then four vctrl levels with the chosen band fixed from
+  the start; the other bands take the chosen band's curve scaled by the survey (about 1 %).
+- **Noise deck failed.** The .noise input source needs an `ac` value, and vectors of the operating
+  point are gone after .noise, so they are echoed first.
 - **Ring frequency 7 % off the estimate.** The detector loads the ring less than the 15 fF tap
   estimate. The characterisation now loads the ring with the whole detector.
 
@@ -158,9 +172,15 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
 - **No slipping levels at ff.** Only band 15 reaches 500 MHz at ff, and 500 MHz +-4 % fell outside
   its characterised points. The slipping levels now come from the band's local Kvco, since those
   runs measure their own frequency.
-- **No single stable zero at ss (open).** In the slipping runs at ss the detector's output sits 25
-  to 40 mV positive, so the slow run shows two rising crossings and the fast run none. The lane at
-  ss stops there.
+- **No single stable zero at ss.** In the slipping runs at ss the detector's output sat 25 to 40 mV
+  positive, so the slow run showed two rising crossings and the fast run none, and the lane at ss
+  stopped there. The cause was the measurement. At ss one pulse moves C_S only 13 % of the way to
+  its target, so held values read in a 4 % slip trail the phase by about half a UI and flatten the
+  curve to its mean (+30 mV). The detector characterisation now fits the per-pulse update from a slow
+  and a fast slip together and solves the settled curve, which has one stable zero at ss (bench
+  model's characterisation, schematic). The curve is lopsided there (+140 mV against -85 mV), because
+  each window's centre moves against its sampled crossing with the corner (+14 ps at ss, -23 ps at
+  tt, -52 ps at ff). The start-code search has gone.
 - **Two stable zeros in a slipping run.** With about four crossings a bin, noise near a weak slope
   crossed zero twice and the start-code search stopped, in one run outside signoff. The search now
   keeps the rising crossing whose rise over two bins either side is clearly the largest, and still
@@ -169,3 +189,63 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
   (ngbehavior=hsa, as the kit's own spinit asks), and runs outside it had none, so the ring ran
   0.6 % faster there. `tools/simdeck` and the lane bench outside signoff now use the same start-up
   file (tools/spiceinit).
+
+## Detector and loop-filter characterisation
+
+- **Detector curve deck at 232 CPU-seconds.** A 10 ps step, the samplers in the deck and two 96-bit
+  sweeps. A 25 ps step, the samplers as their measured input capacitance and two 55-bit sweeps bring
+  it to about 60 s.
+- **Peaks blunted by 40 % and two stable zeros at ss and ff.** Averaging the slow and fast sweeps'
+  held values blunts the curve, and inverting each pulse's update alone amplifies noise where the
+  update is small. The curve is now the least-squares solution over both sweeps with light smoothing.
+- **gm off by up to 7 %.** 50 ns input steps had not settled the mirrors (about 100 ns). The gmlf
+  deck and bench now step every 250 ns.
+- **gmlf DC sweeps at 160 CPU-seconds.** Hundreds of Newton iterations a point with gmin stepping. One
+  transient with stepped inputs and ramped outputs replaced them.
+- **Model updated C_S too fast.** 1 - exp(-W / R_D C_S) gives 0.58 a pulse at tt, while the detector
+  moves 0.26 to 0.32 (the switches' and followers' resistance add to R_D). The characterisation now
+  hands the measured update (`pd.update`) to the model.
+
+## Model characterisation
+
+- **Ring table without its detector load.** The ring's characterisation looked for the detector in
+  the netlist's own text, and a netlist of `.include` lines has none, so the table missed the
+  detector's load and the ring ran 6.7 % fast at the picked point. Outside signoff the
+  characterisation now writes a flat netlist, as signoff does.
+- **Front-end deck at 48 to 70 CPU-seconds.** The whole delay line as the limiter's load forced gmin
+  stepping at every operating point, and a PWL point every 5 ps was a breakpoint each. The limiter now
+  sees the delay line's first stages, the PWL has 20 ps points and the deck runs under KLU (13 to 24 s).
+- **Pulse check from the wrong level.** ngspice took the source's DC value, not its first PWL point,
+  for the operating point. The check pattern now starts at 0 V at the pads.
+- **Aperture sweep missed the flip.** The data crossing at the sampler pins lags the source edge by
+  about 18 ps. The fine sweep is now aimed from the coarse run's offsets, one centre per edge direction.
+- **Detector fit at ss stopped at its lower bound.** At ss the per-pulse update's misfit is flat
+  near 0.1, the lower end of its search, and the fit refused it. The search now starts at 0.05 and
+  finds 0.15 at ss, where the settled curve has one stable zero.
+
+## Logic and model
+
+- **No reset edge under Verilator.** Verilator starts every variable at 0 with no edge, so the
+  reset synchroniser never fired the asynchronous resets. The bench builds with --x-initial-edge.
+- **ERRCNT counted the switch to the final code.** ALIGN now settles 64 words at the chosen code
+  before RUN.
+- **Model stalled in its fast path.** Rounding put the next clk250 edge back on the current phase,
+  and the step returned empty half-periods. The model counts clk250 edges as integers.
+- **Model eye labels off by one bit.** Instants near a driver boundary flipped between two bits, and
+  12 of 256 bits carried the wrong sent bit. Bits are now labelled against the mean sampling phase.
+- **Model at 23 us a UI.** Every channel edge was summed sample by sample. The tail is kept as a
+  staircase, far edges are anchored every 4 UI and tanh is tabled; a brute-force superposition test
+  guards the result (0.3 mV worst).
+- **NaN in params named no key.** Python's json writes NaN and Infinity, which nlohmann rejects
+  without a key. They are marked before parsing, so the error names the key.
+- **ff alignment 5 codes off the eye centre.** A placeholder EYEW of 40 codes for every band put the
+  cut run's code at 54 against the model's best 59 at ff, where the eye is 48 codes wide. EYEW and gm
+  now come from the model at each corner (tools/make_band_table.py).
+- **No loss of lock from a data-rate step.** A 2 % data step beyond the loop's pull-in leaves the ring
+  where it was, so the count stays at 1280 and lol is never set. The case now makes the ring stop
+  following vctrl and step 3 %, as a stuck loop filter would.
+- **Model counted half the bits wrong at ff.** The model compared each decision with the sent
+  pattern at the best of 64 lags, half a PRBS7 period, and its smoothed sampling phase gains whole UI
+  while the ring runs far off the data rate during the band search. The lags now cover 128 bits.
+- **Bench not relinked after a model change.** Verilator's own make does not relink for a newer
+  model library, so the bench ran an old model. The bench's make rule removes the binary first.

@@ -62,7 +62,7 @@ an error that names the key.
 | `gmlf.fll_v` | differential gm input forced by fll_up (fll_dn forces the negative) |
 | `gmlf.sign` | +1 where a positive gm input raises vctrl, else -1 |
 | `gmlf.vctrl_min_v`, `gmlf.vctrl_max_v` | vctrl's range |
-| `ring.bands` | 16 entries `{band, vctrl_v[], f_hz[]}`, the loaded ring's points, vctrl rising |
+| `ring.bands` | 16 entries `{band, vctrl_v[], f_hz[]}`, vctrl rising: the loaded ring's points at the band chosen for 500 MHz, and every other band that curve scaled by a stepped survey at mid vctrl (about 1 %) |
 | `ring.stage_jitter_s` | rms jitter of one stage crossing, from .noise of one stage |
 | `clock_path.t_tap_s`, `clock_path.t_ckbuf_s`, `clock_path.t_ap_s` | detector tap, clock buffer and sampler aperture delays |
 | `sampler.offset_v` | the four samplers' offsets |
