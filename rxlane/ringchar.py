@@ -122,6 +122,18 @@ DETECTOR = [
 ]
 
 
+def ring_loads(detector=()):
+    """The ring's loads in the lane: detector lines (or a tap estimate), wires, four clock buffers and their loads."""
+    # 60 um of wire a phase
+    lines = list(detector)
+    lines += [f"C{node} {node} 0 {14 if detector else 29}f" for node in PHASES]
+    for index, (positive, negative) in enumerate((("s1p", "s1n"), ("s2p", "s2n"), ("s3p", "s3n"), ("s4p", "s4n"))):
+        lines.append(f"xck{index} {positive} {negative} ck{index} ck{index + 4} vbn vdd 0 ckbuf")
+    # sampler clocks on the odd phases, deserialiser flops on the even ones, each with 80 um of wire
+    lines += [f"Cck{phase} ck{phase} 0 {37 if phase % 2 else 27}f" for phase in range(8)]
+    return lines
+
+
 def deck_body(steps, detector=()):
     """The loaded ring: bias, ring, detector lines (or a 15 fF tap estimate), four clock buffers, loads."""
     stop = steps[-1].stop
@@ -143,13 +155,7 @@ def deck_body(steps, detector=()):
         "xring vctrl b0 b1 b2 b3 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring",
         ".ic v(s1p)=1.7 v(s1n)=0.9",
     ]
-    # 60 um of wire a phase
-    lines += list(detector)
-    lines += [f"C{node} {node} 0 {14 if detector else 29}f" for node in PHASES]
-    for index, (positive, negative) in enumerate((("s1p", "s1n"), ("s2p", "s2n"), ("s3p", "s3n"), ("s4p", "s4n"))):
-        lines.append(f"xck{index} {positive} {negative} ck{index} ck{index + 4} vbn vdd 0 ckbuf")
-    # sampler clocks on the odd phases, deserialiser flops on the even ones, each with 80 um of wire
-    lines += [f"Cck{phase} ck{phase} 0 {37 if phase % 2 else 27}f" for phase in range(8)]
+    lines += ring_loads(detector)
     lines += [
         ".control",
         "set num_threads=1",
@@ -302,11 +308,7 @@ def noise_body(band, vctrl, detector=()):
         "x4 s3p s3n s4p s4n nb vbp b0 b1 b2 b3 vdd 0 ring_cell",
         "x5 s4n s4p s5p s5n nb vbp b0 b1 b2 b3 vdd 0 ring_cell",
     ]
-    lines += list(detector)
-    lines += [f"C{node} {node} 0 {14 if detector else 29}f" for node in PHASES]
-    for index, (positive, negative) in enumerate((("s1p", "s1n"), ("s2p", "s2n"), ("s3p", "s3n"), ("s4p", "s4n"))):
-        lines.append(f"xck{index} {positive} {negative} ck{index} ck{index + 4} vbn vdd 0 ckbuf")
-    lines += [f"Cck{phase} ck{phase} 0 {37 if phase % 2 else 27}f" for phase in range(8)]
+    lines += ring_loads(detector)
     # KLU breaks .noise, so the default solver runs here
     lines += [
         ".control",
