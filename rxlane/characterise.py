@@ -1,7 +1,6 @@
 """params.json of the lane model from block decks at one corner."""
 
 import argparse
-import importlib
 import json
 import math
 import multiprocessing
@@ -13,7 +12,7 @@ import sys
 import time
 from pathlib import Path
 
-from rxlane import benchenv, chanchar, clockchar, delaytab, frontchar, spice
+from rxlane import benchenv, chanchar, clockchar, delaytab, frontchar, gmlfchar, pdchar, ringchar, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 UI = 500e-12
@@ -34,13 +33,6 @@ def _cpu():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def _external(module, function, block):
-    try:
-        return getattr(importlib.import_module(f"rxlane.{module}"), function)
-    except (ImportError, AttributeError) as error:
-        raise CharacterisationError(f"{block}: rxlane.{module}.{function} is missing ({error})") from error
 
 
 # blocks, each run in a process of its own so that its CPU time is its own
@@ -72,23 +64,20 @@ def block_delay(setup):
 
 
 def block_ring(setup):
-    params = _external("ringchar", "params", "ring")
-    return params(setup["header"], setup["netlist"], setup["folder"] / "ring", setup["vdd"]), {}
+    return ringchar.params(setup["header"], setup["netlist"], setup["folder"] / "ring", setup["vdd"]), {}
 
 
 def block_pd(setup, band, vctrl):
     # one worker inside, since two blocks already run side by side
-    characterise = _external("pdchar", "characterise", "pd")
     figures = {}
-    params = characterise(setup["header"], setup["netlist"], setup["folder"] / "pd", setup["vdd"], band, vctrl,
+    params = pdchar.characterise(setup["header"], setup["netlist"], setup["folder"] / "pd", setup["vdd"], band, vctrl,
                           workers=1, figures=figures)
     return params, figures
 
 
 def block_gmlf(setup, vctrl):
-    characterise = _external("gmlfchar", "characterise", "gmlf")
     figures = {}
-    params = characterise(setup["header"], setup["netlist"], setup["folder"] / "gmlf", setup["vdd"],
+    params = gmlfchar.characterise(setup["header"], setup["netlist"], setup["folder"] / "gmlf", setup["vdd"],
                           vctrl_v=vctrl, figures=figures)
     return params, figures
 
@@ -117,7 +106,6 @@ def _timed(name, function, arguments):
 
 def ring_point(ring, vdd):
     """Band and vctrl for 500 MHz from the ring's table, vctrl nearest mid range."""
-    ringchar = importlib.import_module("rxlane.ringchar")
     table = [(entry["band"], vctrl, rate) for entry in ring["bands"]
              for vctrl, rate in zip(entry["vctrl_v"], entry["f_hz"])]
     return ringchar.pick(table, RING_TARGET_HZ, middle=0.5 * vdd)

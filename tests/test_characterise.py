@@ -177,11 +177,6 @@ def test_validate_names_the_block(key, value, words):
         characterise.validate(params)
 
 
-def test_missing_function_is_an_error_of_its_block():
-    with pytest.raises(characterise.CharacterisationError, match="^pd: rxlane.ringchar.no_such_function"):
-        characterise._external("ringchar", "no_such_function", "pd")
-
-
 def test_failed_block_is_named():
     def broken():
         raise ValueError("garbled table")
