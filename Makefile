@@ -33,7 +33,7 @@ channel: venv
 
 # the lane model (library, command line, tests) and rx_logic (lint, synthesis, reset test, bench)
 model:
-	$(MAKE) -C model
+	$(MAKE) -C model -j4
 
 rtl: model
 	$(MAKE) -C rtl lint synth reset align bench

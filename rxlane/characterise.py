@@ -75,10 +75,10 @@ def block_pd(setup, band, vctrl):
     return params, figures
 
 
-def block_gmlf(setup, vctrl):
+def block_gmlf(setup, vctrl, common_mode):
     figures = {}
     params = gmlfchar.characterise(setup["header"], setup["netlist"], setup["folder"] / "gmlf", setup["vdd"],
-                          vctrl_v=vctrl, figures=figures)
+                                   common_mode_v=common_mode, vctrl_v=vctrl, figures=figures)
     return params, figures
 
 
@@ -160,8 +160,10 @@ def run_blocks(setup, workers=2):
                     continue
                 checks["ring"] = {"band": band, "vctrl_v": vctrl}
                 queue[:0] = [("pd", block_pd, (setup, band, vctrl)),
-                             ("clock_path", block_clock_path, (setup, band, vctrl)),
-                             ("gmlf", block_gmlf, (setup, vctrl))]
+                             ("clock_path", block_clock_path, (setup, band, vctrl))]
+            # the gm's offset is measured with its inputs at the detector's own common mode
+            if name == "pd":
+                queue.insert(0, ("gmlf", block_gmlf, (setup, checks["ring"]["vctrl_v"], check["common_mode_v"])))
             if name == "common_mode":
                 queue.append(("channel", block_channel, (setup, check)))
     if failure:
