@@ -49,39 +49,61 @@ model at that corner.
 
 ## Results
 
-The figures come from whole runs of `bash .ci/run` on a fresh clone (so `signoff run
-signoff/lane.toml`, every bench at every corner it names). The last one, on the code as it stands,
-took 31 minutes on 8 cores and gave the same figures as the one before it. All are schematic figures
-(transistors with estimated wire loads), since nothing is drawn yet and the model is not built. The
-lane row at tt compared 256 bits after 320 bits of settling, with the aggressor switching and 3 ps
-rms of random edge jitter at each driver.
+The figures come from a whole run of `bash .ci/run` on a fresh clone of the code as it stands (so
+`signoff run signoff/lane.toml`, every bench at every corner it names), which took 30 minutes on 8
+cores. The transistor figures are schematic (transistors with estimated wire loads), since nothing is
+drawn yet. Each lane run started from the codes that rx_logic found on the model at that corner,
+settled 320 bits and compared 256, with the aggressor switching and 3 ps rms of random edge jitter
+at each driver. Model figures are estimates from parameters characterised in the same run at the
+same corner.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
-| PRBS7 errors, aggressor on | 0 errors, at least 127 bits | 0 errors in 256 bits | tt | schematic, bench lane |
-| PRBS7 errors at every corner | 0 errors | 0 errors in 256 bits at ff; at ss the start-code search finds no single stable detector zero, so the lane does not run | ss, ff | schematic, bench lane |
-| eye at the sampler inputs | at least 100 mVppd and 0.45 UI at ss | 1241 mVppd and 0.815 UI at tt, 1047 mVppd and 0.853 UI at ff; ss not run | tt, ff | schematic, bench lane |
-| energy (stretch 18 pJ/bit) | at most 36 pJ/bit | 15.7 pJ/bit (17.5 mA) | tt | schematic, bench lane |
-| detector zero-crossing shift, density 0.25 to 0.75 | at most 0.03 UI | 0.015, 0.015, 0.052 UI | tt, ss, ff | schematic, bench pd |
+| PRBS7 errors, aggressor on | 0 errors, at least 127 bits | 0 errors in 256 bits at each corner | tt, ss, ff | schematic, bench lane |
+| eye at the sampler inputs | at least 100 mVppd and 0.45 UI at ss | 1435 mVppd and 0.768 UI at ss (1238 mVppd and 0.822 UI at tt, 1042 mVppd and 0.855 UI at ff) | ss | schematic, bench lane |
+| energy (stretch 18 pJ/bit) | at most 36 pJ/bit | 15.6 pJ/bit (17.4 mA) | tt | schematic, bench lane |
+| model eye against transistors, height and width | within 20 % | 0.1 % and 1.3 % at tt, 1.8 % and 2.7 % at ss (2.0 % and 1.6 % at ff) | tt, ss | model against schematic, bench lane |
+| long PRBS7 run on the model with the logic | 0 errors, at least 1e6 bits | 0 errors in 1000192 bits at each corner | tt, ss, ff | model, bench model |
+| jitter tolerance at 4 MHz | at least 0.25 UIpp at ss | 0.73 UIpp at ss (0.76 at tt and ff) | ss | model, bench model |
+| recovered-clock jitter (stretch) | at most 5 ps rms | 2.2, 3.3, 1.9 ps rms | tt, ss, ff | model, bench model |
+| logic bench | 0 failures, at least 5 cases | 0 failures in 11 cases | | Verilator bench on committed tt and ff parameters |
+| logic reset test | 0 unknown output bits | 0 | | Icarus |
+| detector zero-crossing shift, density 0.25 to 0.75 | at most 0.03 UI | 0.018, 0.009, 0.065 UI | tt, ss, ff | schematic, bench pd |
 | delay range | at least 0.6 UI | 1.32, 1.56, 1.10 UI | tt, ss, ff | schematic, bench delay |
 | delay step | at most 25 ps | 15.0, 18.9, 11.5 ps | tt, ss, ff | schematic, bench delay |
 | differential return loss, 10 MHz to 1 GHz | at least 15 dB | 30.0, 20.9, 21.0 dB | tt, ss, ff | schematic, bench term |
 | sampler offset, 10 mismatch samples | at most 25 mV | 8.9 mV worst | tt | schematic, bench sampler |
-| jitter tolerance, model and AMI eye agreement, logic, flow | see `signoff/pending` | not built yet | | |
+| gmlf hold droop (the plan's budget, a project row) | at most 1 mV per 10 us | 0.0001, 0.0028, 0.0004 mV | tt, ss, ff | schematic, bench gmlf |
+| AMI eye agreement, flow | see `signoff/pending` | not built yet | | |
 
-![Eye at the sampler inputs at tt](doc/eye_tt.png)
+The model's noise and jitter assumptions are printed by bench model: 3 ps rms random jitter at the
+driver and on the recovered clock, added as Q = 7.03 (BER 1e-12) against the timing margin for the
+jitter tolerance, and the ring's phase noise as a random walk from the stage jitter of one ring
+stage's .noise (278, 350 and 264 fs at tt, ss and ff), high-passed by the closed loop, for the clock
+jitter. The model bench also prints what training found and the loop it gives:
 
-The lane bench also prints the pads' DC level, the ring frequency error at the handed band and vctrl
-before the data arrives, the start codes it found and the sampling instant's offset from the eye
-centre over the compared bits:
-
-| corner | pads' DC level | ring frequency error | band, vctrl, delay code | sampling offset from eye centre |
+| corner | band, vctrl, delay code, gm field | training from reset | crossover, phase margin | detector zero, weaker restoring side |
 |---|---|---|---|---|
-| tt | 1.206 V | +0.06 % | 5, 0.948 V, 28 | -0.046 UI |
-| ff | 1.266 V | -0.43 % | 15, 0.732 V, 7 | +0.003 UI |
+| tt | 4, 0.883 V, 25, 1 | 7.12 ms | 11.1 MHz, 43 degrees | 0.49 UI, 115 mV |
+| ss | 0, 0.922 V, 39, 1 | 9.02 ms | 9.4 MHz, 32 degrees | 0.93 UI, 79 mV |
+| ff | 15, 0.758 V, 3, 3 | 4.70 ms | 12.0 MHz, 49.97 degrees | 0.93 UI, 110 mV |
+
+The eyes at tt and ss and the training trace at tt below come from the same run.
+
+![Eye at the sampler inputs at tt](doc/eye_tt.png) ![Eye at the sampler inputs at ss](doc/eye_ss.png) ![Training on the model at tt](doc/training_tt.png)
+
+Beside each transistor figure the lane bench prints the model's, on the same bits:
+
+| corner | pads' DC level | ring frequency error at the handed vctrl | sampling offset from eye centre, transistors and model | phase error at the first compared bit, transistors and model |
+|---|---|---|---|---|
+| tt | 1.206 V | +0.02 % | -0.085 and -0.022 UI | -0.095 and -0.016 UI |
+| ss | 1.146 V | +0.13 % | -0.110 and -0.024 UI | -0.149 and -0.042 UI |
+| ff | 1.266 V | -0.39 % | -0.087 and -0.013 UI | -0.075 and -0.025 UI |
 
 A transient lane run proves no low error rate: ngspice's devices are silent in transient, so the
-count of bits compared is given beside every error count.
+count of bits compared is given beside every error count. In CI, bench lane costs 24 to 28 minutes a
+corner, of which 4.6 to 5.9 minutes are characterisation on two workers (2 to 3.4 minutes on an
+otherwise idle machine) and under 20 s training; the three corners run side by side.
 
 ## Sign-off
 
