@@ -3,7 +3,7 @@
 The C++ model in `model/` runs the lane's loops fast enough to train the logic and to count a million
 bits. It steps once a UI with sub-UI event times, one class a block, and takes every number from
 `params.json`, which the characterisation in `rxlane/` writes from block decks at one corner. The
-same classes are the receive AMI model.
+receive AMI model, which is not built yet, is to wrap the same classes.
 
 ## Time references
 
@@ -28,7 +28,8 @@ positive, which lowers vctrl and slows the ring.
 
 All values are SI (seconds, volts, hertz, ohms, farads). Voltages are differential unless named
 otherwise. A missing key, a wrong type, a list of the wrong length or a value that is not finite is
-an error that names the key.
+an error that names the key. The characterisation also writes `generated_by`, `notes`, `cpu_s` and
+`checks`, which the model does not read.
 
 | key | what |
 |---|---|
