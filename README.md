@@ -102,7 +102,7 @@ Beside each transistor figure the lane bench prints the model's, on the same bit
 
 A transient lane run proves no low error rate: ngspice's devices are silent in transient, so the
 count of bits compared is given beside every error count. In CI, bench lane costs 24 to 28 minutes a
-corner, of which 4.6 to 5.9 minutes are characterisation on two workers (2 to 3.4 minutes on an
+corner, of which 4.1 to 5.8 minutes are characterisation on two workers (2 to 3.4 minutes on an
 otherwise idle machine) and under 20 s training; the three corners run side by side.
 
 ## Sign-off
