@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all venv tools channel model rtl build lane behav benches test pytest modeltest signoff pending clean
+.PHONY: all venv tools channel model ami rtl build lane behav benches test pytest modeltest signoff pending clean
 
 all: channel
 
@@ -35,10 +35,14 @@ channel: venv
 model:
 	$(MAKE) -C model -j4
 
+# the receive AMI library, build/ami/rx.so, for pyibis-ami with ami/rx.ami
+ami: model
+	$(MAKE) -C model ami
+
 rtl: model
 	$(MAKE) -C rtl lint synth reset align bench
 
-build: channel model rtl
+build: channel model ami rtl
 
 # the lane at tt, with a small eye plot; rows the bench does not print yet are listed, not judged
 lane: venv tools build

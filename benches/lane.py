@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rxlane import benchenv, characterise, driver, eye, lanedeck, prbs, spice, training  # noqa: E402
+from rxlane import ami, benchenv, characterise, driver, eye, lanedeck, prbs, spice, training  # noqa: E402
 
 UI = lanedeck.UI
 SETTLE_BITS = 320
@@ -20,6 +20,7 @@ COMPARE_BITS = 256
 TAIL_BITS = 24
 VICTIM_SEED = 0x7F
 AGGRESSOR_SEED = 0x1ACE
+DRIVER_JITTER = 3e-12
 
 
 def received_bits(data, vdd, start):
@@ -109,11 +110,16 @@ def read_model_eye(path):
     return waves[:, 0], waves[:, 1], samples[:, 0], samples[:, 1].astype(np.uint8)
 
 
+def driver_edges(count, seed, start):
+    """Edge times of a bench driver, as the deck's PWL source has them."""
+    return driver.edge_times(count, UI, DRIVER_JITTER, seed, start)
+
+
 def model_eye(folder, params, codes, bits):
     """The model on the same bits and driver edges as the transistor deck, and its hand-off state."""
     bits_file, edges_file, out = folder / "bits.txt", folder / "edges.txt", folder / "model_eye.csv"
     bits_file.write_text("\n".join(str(int(bit)) for bit in bits) + "\n")
-    edges = driver.edge_times(bits.size, UI, 3e-12, lanedeck.JITTER_SEED, lanedeck.DRIVER_START)
+    edges = driver_edges(bits.size, lanedeck.JITTER_SEED, lanedeck.DRIVER_START)
     edges_file.write_text("\n".join(f"{edge:.6e}" for edge in edges) + "\n")
     command = [training.MODEL, "eye", folder / "params.json", "--band", codes["band"], "--code", codes["delay_code"],
                "--vctrl", f"{codes['vctrl_v']:.6f}", "--gm", codes["gm"], "--rd", codes["rd"], "--cs", codes["cs"],
@@ -124,6 +130,23 @@ def model_eye(folder, params, codes, bits):
                      "rxmodel eye")
     time_axis, volts, instants, sent = read_model_eye(out)
     return found, eye.measure_eye(time_axis, volts, instants, sent, UI), (time_axis, volts, instants)
+
+
+def ami_eye(folder, codes, bits, aggressor, stop):
+    """The AMI library through pyibis-ami on the pads' waveform of the same bits, edges and aggressor."""
+    victim_edges = driver_edges(bits.size, lanedeck.JITTER_SEED, lanedeck.DRIVER_START)
+    aggressor_edges = driver_edges(aggressor.size, lanedeck.AGGRESSOR_JITTER_SEED, lanedeck.AGGRESSOR_START)
+    found, errors, _ = ami.lane_eye(folder / "params.json", codes, bits, victim_edges, aggressor, aggressor_edges,
+                                    SETTLE_BITS, COMPARE_BITS, lanedeck.DRIVER_START, stop)
+    return found, errors
+
+
+def ami_figures(found, errors, figures):
+    """The AMI eye's figures and its errors against the transistors' eye, as the model's."""
+    height, width = found.height * 1e3, found.width / UI
+    return {"ami_eye_height_mv": height, "ami_eye_width_ui": width, "ami_eye_errors": errors,
+            "ami_height_err_pct": error_pct(height, figures["eye_height_mv"]),
+            "ami_width_err_pct": error_pct(width, figures["eye_width_ui"])}
 
 
 def error_pct(model, transistors):
@@ -156,13 +179,14 @@ def main():
     bits = prbs.prbs7(total, VICTIM_SEED)
     aggressor = prbs.prbs15(total, AGGRESSOR_SEED)
     handoff, model, model_wave = model_eye(folder, params, codes, bits)
+    stop = lanedeck.DRIVER_START + (total + 24) * UI
+    ami_found, ami_errors = ami_eye(folder, codes, bits, aggressor, stop)
 
     # the transistor lane from the model's hand-off: codes, vctrl on C1 and C2, ring phase at full swing
     initial = lanedeck.ring_state(handoff["handoff.ring_phase_rad"])
     initial.update(lanedeck.vctrl_state(handoff["handoff.vctrl_v"], handoff["handoff.vz_v"]))
     controls = lanedeck.codes_from(codes["band"], codes["delay_code"], pd_en=True, rd=codes["rd"], cs=codes["cs"],
                                    gm=codes["gm"])
-    stop = lanedeck.DRIVER_START + (total + 24) * UI
     deck = lanedeck.write(folder, "lane", setup.header, setup.netlist, setup.vdd, controls, initial, bits, aggressor,
                           stop)
     spice.run(deck, folder, timeout=7200)
@@ -178,6 +202,7 @@ def main():
     figures["model_pad_dc_v"] = params["common_mode"]["final_v"]
     figures["model_height_err_pct"] = error_pct(model.height * 1e3, figures["eye_height_mv"])
     figures["model_width_err_pct"] = error_pct(model.width / UI, figures["eye_width_ui"])
+    figures.update(ami_figures(ami_found, ami_errors, figures))
     figures.update({f"start_{name}": value for name, value in codes.items()})
     figures["start_ring_phase_rad"] = handoff["handoff.ring_phase_rad"]
     figures["wall_s"] = time.time() - started
@@ -190,6 +215,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, training.ModelError, ValueError, OSError) as error:
+    except (spice.SimulationError, training.ModelError, ami.AmiError, ValueError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

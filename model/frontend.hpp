@@ -38,10 +38,14 @@ class Frontend {
 
   // Pads to sampler inputs, in place, for samples dt apart
   void run(double* x, int count) {
-    for (int i = 0; i < count; ++i) x[i] *= ctleGain_;
-    for (auto& section : ctle_) section.run(x, count);
+    ctle(x, count);
     for (int i = 0; i < count; ++i) x[i] = limiter(x[i]);
     for (auto& section : lim_) section.run(x, count);
+  }
+  // The linear part alone: CTLE gain, zeros and poles
+  void ctle(double* x, int count) {
+    for (int i = 0; i < count; ++i) x[i] *= ctleGain_;
+    for (auto& section : ctle_) section.run(x, count);
   }
   // States at their DC values for a constant input
   void settle(double pads);

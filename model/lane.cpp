@@ -169,7 +169,10 @@ void Lane::produce(double until) {
 void Lane::chunk() {
   double pads[kSamplesPerUi];
   double start = static_cast<double>(nextChunk_) * ui_;
-  channel_.padVoltage(start, pads);
+  if (padSource_)
+    padSource_(start, pads);
+  else
+    channel_.padVoltage(start, pads);
   if (!commonMode_.passes(start)) std::fill(pads, pads + kSamplesPerUi, 0.0);
   if (settleNext_) {
     frontend_.settle(pads[0]);
@@ -194,6 +197,20 @@ void Lane::chunk() {
   }
   produced_ += kSamplesPerUi;
   ++nextChunk_;
+}
+
+void Lane::runDataTo(double t) {
+  if (!dataRunning_) restartData();
+  produce(t);
+}
+
+void Lane::takeKept(std::vector<double>& time, std::vector<double>& volts, std::vector<Decision>& decisions) {
+  time.clear();
+  volts.clear();
+  decisions.clear();
+  time.swap(waveTime_);
+  volts.swap(waveVolts_);
+  decisions.swap(decisions_);
 }
 
 double Lane::waveAt(double t) const {
@@ -275,8 +292,7 @@ Lane::Stop Lane::advance(double tEnd, double thetaStop) {
   if (!dataRunning_) restartData();
   while (true) {
     double stepEnd = std::min(tEnd, t_ + ui_);
-    double lookahead = std::max(0.0, clockPath_.sampleDelay()) + 2 * ui_;
-    produce(stepEnd + lookahead);
+    produce(stepEnd + lookahead());
     double f = ring_.frequency(controls_.band, loopFilter_.vctrl());
     noiseRate_ = options_.ringNoise ? ring_.phaseNoise(ui_, f) * ringNoise_() / ui_ : 0.0;
 
@@ -416,15 +432,15 @@ double Lane::s1Phase() const {
   return phase < 0 ? phase + 2 * M_PI : phase;
 }
 
-void Lane::lockTo(double vctrl) {
+void Lane::lockTo(double vctrl, std::size_t wanted) {
   loopFilter_.set(vctrl, vctrl);
   pd_.set(-loopFilter_.inputOffset());
   if (std::isnan(stableZero_)) throw std::runtime_error("the detector curve has no single stable zero to lock to");
   if (!dataRunning_) restartData();
+  if (wanted == 0) return;
 
   // circular mean of the first crossings' phase, taken from the data path ahead of the clock
   double horizon = t_;
-  std::size_t wanted = 64;
   for (int count = 0; crossings_.size() < wanted; ++count) {
     if (count > 4000) throw std::runtime_error("no data reached the sampler inputs to lock to");
     horizon += ui_;

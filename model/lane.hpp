@@ -1,10 +1,12 @@
 // The receive lane: data path, detector, loop filter, ring and samplers, stepped a UI at a time
 #pragma once
 
+#include <algorithm>
 #include <array>
 #include <complex>
 #include <cstdint>
 #include <deque>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -75,8 +77,9 @@ class Lane {
   };
   Period clk250();
   void runFor(double seconds);
-  // Loop filter at vctrl and the ring at its locked phase against the data about to arrive
-  void lockTo(double vctrl);
+  // Loop filter at vctrl and the ring at its locked phase against the next `wanted` data crossings
+  // (none leaves the ring's phase as it is)
+  void lockTo(double vctrl, std::size_t wanted = 64);
 
   double time() const { return t_; }
   double vctrl() const { return loopFilter_.vctrl(); }
@@ -97,7 +100,19 @@ class Lane {
   const std::vector<double>& waveTime() const { return waveTime_; }
   const std::vector<double>& waveVolts() const { return waveVolts_; }
   const std::vector<Decision>& decisions() const { return decisions_; }
+  // Hands the kept waveform and decisions over and clears them, so that a long run keeps little
+  void takeKept(std::vector<double>& time, std::vector<double>& volts, std::vector<Decision>& decisions);
   Driver& victim() { return channel_.victim(); }
+
+  // Pads from outside instead of the channel (the AMI library): 32 samples from the UI boundary `start`
+  using PadSource = std::function<void(double start, double* out)>;
+  void setPadSource(PadSource source) { padSource_ = std::move(source); }
+  // The data path alone up to t at the sampler inputs, ahead of the clock
+  void runDataTo(double t);
+  // How far past the clock the data path must have run before the clock moves
+  double lookahead() const { return std::max(0.0, clockPath_.sampleDelay()) + 2 * ui_; }
+  double latency() const { return frontend_.latency(); }
+  std::size_t crossingsAhead() const { return crossings_.size(); }
 
  private:
   struct Update {
@@ -137,6 +152,7 @@ class Lane {
   Sampler sampler_;
   Deserialiser deserialiser_;
   Gaussian ringNoise_;
+  PadSource padSource_;
 
   // data path
   static constexpr long long kBuffer = 1 << 13;

@@ -460,11 +460,12 @@ int jtol(const Arguments& args) {
   };
 
   Margin margin{};
+  // A loop with no margin before any sinusoidal jitter tolerates none: that is a result, not a failed run.
   if (!passes(0, margin)) {
     print("model.jtol_uipp", 0);
-    std::fprintf(stderr, "jtol: no margin without sinusoidal jitter (%.2f ps against %.2f ps)\n", margin.worst * 1e12,
-                 kQ * sigma * 1e12);
-    return 4;
+    std::printf("# no margin without sinusoidal jitter: %.2f ps against %.2f ps, %g errors\n", margin.worst * 1e12,
+                kQ * sigma * 1e12, double(margin.errors));
+    return 0;
   }
   double low = 0, high = ceiling;
   if (passes(high, margin)) {

@@ -3,7 +3,7 @@
 The C++ model in `model/` runs the lane's loops fast enough to train the logic and to count a million
 bits. It steps once a UI with sub-UI event times, one class a block, and takes every number from
 `params.json`, which the characterisation in `rxlane/` writes from block decks at one corner. The
-receive AMI model, which is not built yet, is to wrap the same classes.
+receive AMI library wraps the same classes.
 
 ## Time references
 
@@ -133,3 +133,41 @@ The eye CSV has the columns `kind,time_s,value`: `wave` rows at UI/32 and `sampl
 sent bit. `--edges-file` takes the driver's edge times of the transistor deck, so both lanes see the
 same jitter. `handoff.ring_phase_rad` is S1's phase at t = 0, run back from the first compared bit at
 a quarter of the data rate.
+
+## Receive AMI library
+
+`make ami` builds `build/ami/rx.so` with g++ from `model/ami.cpp` and the model's own library. It
+exports the IBIS AMI functions `AMI_Init`, `AMI_GetWave` and `AMI_Close`, and `ami/rx.ami` declares
+its parameters. Every In parameter is required except `seed`.
+
+| parameter | usage | what |
+|---|---|---|
+| `params` | In | path of `params.json` at the corner |
+| `band`, `delay_code` | In | ring band (0 to 15) and delay code (0 to 63) |
+| `vctrl` | In | loop filter voltage at the start, V, within `gmlf.vctrl_min_v` to `gmlf.vctrl_max_v` |
+| `gm`, `rd`, `cs` | In | fields of LOOP (0 to 3) |
+| `seed` | In | seed of the ring's phase noise and the samplers' noise (default 1) |
+| `status` | Out | `waiting`, `locked`, or `error: ` and the reason |
+| `vctrl_v` | Out | loop filter voltage at the end of the last `AMI_GetWave` call |
+
+The library runs only at the model's own grid: `bit_time` must equal `ui_s` and `sample_interval`
+must equal `channel.dt_s` (UI/32). `AMI_Init` passes every row of the impulse matrix, the channel's
+and each aggressor's, through the CTLE (`frontend.ctle_gain`, zeros and poles) in place. It returns 0
+on a bad parameter, a garbled `params.json` or a detector curve without exactly one stable zero, and
+its message then begins with `error:` and names the key.
+
+`AMI_GetWave` takes the differential pad voltage, in whole UIs (32 samples each), and runs the whole
+lane on it: CTLE, limiter, detector, loop filter, ring and samplers with the noise `rxmodel eye`
+assumes. It returns the sampler inputs `v(dp) - v(dn)` on the input's time axis, so the front end's
+latency stays in the waveform. The ring starts as `rxmodel eye` starts it. It waits for the first 64
+data crossings, then locks to them at `vctrl` and the loop tracks from there. Where 64 crossings do
+not arrive within 192 UI, it locks to those it has. `clock_times` carries the sampling instants less
+half a UI, at most one a bit of the call and ended by -1, and none before the lock. Instants that fall
+near the end of a call are given in the next call, because the clock runs 2 to 3 UI behind the data
+it has been handed. After a failure the call returns 0, the waveform is NaN and every later call fails.
+
+`rxlane/ami.py` drives the library through pyibis-ami. It builds the pad voltage of the bench's bits
+and edges from `channel.thru_v` and `channel.next_v`, calls `AMI_Init` on the impulse responses of
+both and `AMI_GetWave` once on the whole waveform, and measures the eye on the bits that
+`rxmodel eye` compares. Bench lane prints that eye beside the transistors' as `ami_eye_height_mv`,
+`ami_eye_width_ui`, `ami_height_err_pct` and `ami_width_err_pct`.
