@@ -249,3 +249,17 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
   while the ring runs far off the data rate during the band search. The lags now cover 128 bits.
 - **Bench not relinked after a model change.** Verilator's own make does not relink for a newer
   model library, so the bench ran an old model. The bench's make rule removes the binary first.
+
+## AMI library
+
+- **A garbled params file passed as a good Init.** pyibis-ami ignores the return values of AMI_Init
+  and AMI_GetWave. Init's message now starts with "error:", GetWave sets an error status and returns
+  NaN, and rxlane/ami.py checks both.
+- **AMI_Close never ran.** pyibis-ami holds the memory handle as a character pointer and tests it as
+  a string. The handle now starts with a tag that ends in a zero byte.
+- **Output shifted by the front end's latency.** The latency (13 ps) is shorter than one sample, so
+  a true-time output needed pad samples of the next call. The output is interpolated from samples
+  already produced, and a test compares the AMI waveform with rxmodel eye within 20 mV.
+- **Clock times repeated over several GetWave calls.** pyibis-ami's getWave appends each call's
+  whole clock buffer, so rxlane/ami.py runs GetWave in one call (the waveform does not depend on the
+  call length, which a test checks).
