@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all venv tools channel model ami rtl build lane behav benches test pytest modeltest signoff pending clean
+.PHONY: all venv tools channel model ami rtl build lane crossed behav benches test pytest modeltest signoff pending clean
 
 all: channel
 
@@ -47,6 +47,10 @@ build: channel model ami rtl
 # the lane at tt, with a small eye plot; rows the bench does not print yet are listed, not judged
 lane: venv tools build
 	$(PY) tools/simlane.py --corner tt --plot doc/eye_tt.png
+
+# block benches at the crossed corners, outside CI (doc/crossed_corners.md)
+crossed: venv tools
+	$(SIGNOFF) run corners/crossed.toml
 
 # the project's own benches outside signoff, at one corner: make bench-frontend CORNER=ss
 CORNER ?= tt

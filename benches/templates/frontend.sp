@@ -14,7 +14,7 @@ Xagg atxp atxn frontend_aggressor
 Xchan vtxp vtxn rxp rxn atxp atxn chan_link_dc
 Cacp rxp padp 100n
 Cacn rxn padn 100n
-.include ../../../channel/channel.sp
+.include $ROOT/channel/channel.sp
 
 Xterm padp padn vddt 0 term
 Xbias iref vbn vddr 0 bias
