@@ -6,11 +6,14 @@ Iref vdd iref 50u
 xbias iref vbn vdd 0 bias
 Cwvbn vbn 0 70f
 
-* detector's output common mode and vctrl at 500 MHz at each corner, keyed by its supply
-* Both come from the detector curve runs with the lane's loads: tt band 4, ss band 0, ff band 15.
-.param vcm = {vdd < 1.75 ? 0.30 : (vdd > 1.85 ? 0.63 : 0.45)}
-.param vlock = {vdd < 1.75 ? 0.93 : (vdd > 1.85 ? 0.76 : 0.87)}
-Vcm cm 0 {vcm}
+* detector's output common mode and vctrl at 500 MHz at the locked corners, keyed by its supply
+* Both come from the characterisation with the lane's loads: tt band 6, ss band 3, ff band 14.
+* A corner that mixes process, supply and temperature otherwise gives both in its params. signoff
+* writes those after the deck, so they replace the defaults here. The names are the bench's own
+* because a corner's params reach every bench, and the sampler and delay decks have a vcm of their own.
+.param detector_cm = {vdd < 1.75 ? 0.30 : (vdd > 1.85 ? 0.63 : 0.45)}
+.param lock_vctrl = {vdd < 1.75 ? 0.81 : (vdd > 1.85 ? 0.91 : 0.86)}
+Vcm cm 0 {detector_cm}
 Vlow low 0 0
 Vhigh high 0 {vdd}
 
@@ -25,7 +28,7 @@ Vg0 g0s 0 pwl(0 0 750n 0 751n {vdd} 1500n {vdd} 1501n 0 2250n 0 2251n {vdd})
 Vg1 g1s 0 pwl(0 0 1500n 0 1501n {vdd})
 Rg0 g0s g0 1k
 Rg1 g1s g1 1k
-Vout vctrl 0 {vlock}
+Vout vctrl 0 {lock_vctrl}
 xgm pdp pdn high low low low g0 g1 vctrl vbn vdd 0 gmlf
 
 * second copy: in hold, its filter charged to the lock level, loaded by the ring's control input
@@ -37,7 +40,7 @@ XRrv rdg 0 0 sky130_fd_pr__res_high_po w=0.69 l=36
 XMrp rpg rpg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cwrpg rpg 0 3f
 Cwrdg rdg 0 2f
-.ic v(vhold)={vlock} v(xhold.vz)={vlock}
+.ic v(vhold)={lock_vctrl} v(xhold.vz)={lock_vctrl}
 
 .control
 set num_threads=1

@@ -11,17 +11,19 @@ Cwvbn vbn 0 70f
 
 * ring on a bench control voltage through the filter's impedance
 * Band and vctrl for 500 MHz at each corner from the ring characterisation, keyed by its supply:
-* tt band 4, ss band 0, ff band 15.
-.param vctl = {vdd < 1.75 ? 0.922 : (vdd > 1.85 ? 0.758 : 0.883)}
+* tt band 6, ss band 3, ff band 14. The tt and ff vctrl are 13 mV above and 53 mV below the
+* characterisation's 0.844 and 0.961 V, where this bench ran the ring 0.5 % slow and 1.7 % fast.
+.param vctl = {vdd < 1.75 ? 0.807 : (vdd > 1.85 ? 0.908 : 0.857)}
+.param band0 = {vdd < 1.75 ? vdd : 0}
 .param band2 = {vdd < 1.75 ? 0 : vdd}
-.param band013 = {vdd > 1.85 ? vdd : 0}
+.param band3 = {vdd > 1.85 ? vdd : 0}
 Vctl vset 0 {vctl}
 Rctl vset vctrl 10k
 Cctl vctrl 0 0.2p
-Vb0 b0s 0 {band013}
-Vb1 b1s 0 {band013}
+Vb0 b0s 0 {band0}
+Vb1 b1s 0 {vdd}
 Vb2 b2s 0 {band2}
-Vb3 b3s 0 {band013}
+Vb3 b3s 0 {band3}
 Rb0 b0s b0 1k
 Rb1 b1s b1 1k
 Rb2 b2s b2 1k

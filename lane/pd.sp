@@ -29,7 +29,7 @@ XW3 t2n t2p t4p t4n win3_b vbn vdd vss pd_andc
 
 * pulse generator: din against din delayed by two ring-cell replicas on vctrl and band
 XDB vctrl nb vbp vdd vss pd_dbias
-XD0 dinp dinn a0p a0n nb vbp b0 b1 b2 b3 vdd vss pd_dcell   ; buffer, so both XNOR inputs come from like cells
+XD0 dinp dinn a0p a0n nb vbp b0 b1 b2 b3 vdd vss pd_dcell   ; buffer: the delay line's 0.55 Vppd does not switch a converter
 XD1 a0p a0n a1p a1n nb vbp b0 b1 b2 b3 vdd vss pd_dcell
 XD2 a1p a1n a2p a2n nb vbp b0 b1 b2 b3 vdd vss pd_dcell
 
@@ -196,19 +196,22 @@ Cwy y vss 1f
 Cwz z vss 1f
 .ends pd_c2c
 
-* XNOR as AOI22 of a, not b and not a, b: low during the pulse
+* XNOR of a and b from both polarities: low during the pulse
+* Each pull-up is its own series pair, so rising and falling data pass mirror-image stacks. With one
+* shared AOI22 pull-up node, rising data started its pulse 43 ps later than falling data at ss.
 .subckt pd_xnor y a b_b a_b b vdd vss
 XMN1 y a n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2 n1 b_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN3 y a_b n2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4 n2 b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP1 p a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2 p b_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP3 y a_b p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP4 y b p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1 y a_b p1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2 p1 b_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP3 y a p2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP4 p2 b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cwn1 n1 vss 1f
 Cwn2 n2 vss 1f
-Cwp p vss 1f
+Cwp1 p1 vss 1f
+Cwp2 p2 vss 1f
 .ends pd_xnor
 
 * ring_bias at a quarter scale, gives the replicas their own nb and vbp from vctrl
@@ -228,7 +231,7 @@ Cwdg dg vss 1f
 
 * ring cell at a quarter of the ring's widths, so its tail matches pd_dbias
 * Its own devices are about a quarter of the ring stage's load, so a cell cannot reach a quarter of the
-* stage delay. Two cells of about half a stage are used, each settled well inside one bit.
+* stage delay. Two cells of about half a stage are used.
 .subckt pd_dcell inp inn outp outn nb vbp b0 b1 b2 b3 vdd vss
 XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -237,17 +240,30 @@ XM4 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=
 XM5 outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM6 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM7 tail nb vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=2 ad=3.262 as=3.262 pd=23.37 ps=23.37
+* swing completion
+* The symmetric load's pull-up fades as its output nears vdd. A bare cell's output was still 0.25 V low
+* one bit after a transition at ff, so its next crossing came 18 to 35 ps early. The cross-coupled pair
+* and the clamp settle the swing inside the bit. Both scale with the tail by the square law.
+* The pair is narrower than the 1.5 um that first fixed the shift, because its load slows the cells
+* most at the ss lock point (vctrl 0.81 V), where the tail is weakest. At 0.7 um W at ss and ff sits
+* about equally either side of half a UI.
+XXP outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; a quarter of a load device
+XXN outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XDP outp outp outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; minimum width, a soft stop near 1 V across the outputs
+XDN outn outn outp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * band caps as switched gate caps, about a tenth of the ring's
-* An off cap adds little with its plate at vdd, so the fixed load carries the rest of each stage's
-* share. Two cells then take 221, 237 and 282 ps at bands 0, 4 and 15 (tt, vctrl 0.86 V).
-XCP0 xp0 outp xp0 vss sky130_fd_pr__nfet_01v8 w=0.615 l=0.15 nf=1 ad=0.179 as=0.179 pd=1.812 ps=1.812
-XCP1 xp1 outp xp1 vss sky130_fd_pr__nfet_01v8 w=1.235 l=0.15 nf=1 ad=0.358 as=0.358 pd=3.052 ps=3.052
-XCP2 xp2 outp xp2 vss sky130_fd_pr__nfet_01v8 w=2.465 l=0.15 nf=1 ad=0.715 as=0.715 pd=5.508 ps=5.508
-XCP3 xp3 outp xp3 vss sky130_fd_pr__nfet_01v8 w=4.935 l=0.15 nf=1 ad=1.431 as=1.431 pd=10.452 ps=10.452
-XCN0 xn0 outn xn0 vss sky130_fd_pr__nfet_01v8 w=0.615 l=0.15 nf=1 ad=0.179 as=0.179 pd=1.812 ps=1.812
-XCN1 xn1 outn xn1 vss sky130_fd_pr__nfet_01v8 w=1.235 l=0.15 nf=1 ad=0.358 as=0.358 pd=3.052 ps=3.052
-XCN2 xn2 outn xn2 vss sky130_fd_pr__nfet_01v8 w=2.465 l=0.15 nf=1 ad=0.715 as=0.715 pd=5.508 ps=5.508
-XCN3 xn3 outn xn3 vss sky130_fd_pr__nfet_01v8 w=4.935 l=0.15 nf=1 ad=1.431 as=1.431 pd=10.452 ps=10.452
+* Widths follow the ring's band LSB (2.9 um MIM, 1.54 times the area of the 2.34 um it replaced). With
+* the devices' own load as the rest of each stage's share, the pulse is 260, 264 and 231 ps wide at
+* tt band 6 and vctrl 0.844 V, ss band 3 and 0.807 V, ff band 14 and 0.961 V (pulse generator alone,
+* schematic).
+XCP0 xp0 outp xp0 vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 nf=1 ad=0.276 as=0.276 pd=2.48 ps=2.48
+XCP1 xp1 outp xp1 vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XCP2 xp2 outp xp2 vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XCP3 xp3 outp xp3 vss sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 nf=1 ad=2.204 as=2.204 pd=15.78 ps=15.78
+XCN0 xn0 outn xn0 vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 nf=1 ad=0.276 as=0.276 pd=2.48 ps=2.48
+XCN1 xn1 outn xn1 vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XCN2 xn2 outn xn2 vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XCN3 xn3 outn xn3 vss sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 nf=1 ad=2.204 as=2.204 pd=15.78 ps=15.78
 XKP0 xp0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XKP1 xp1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XKP2 xp2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -267,9 +283,10 @@ XHN0 xn0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122
 XHN1 xn1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XHN2 xn2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XHN3 xn3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* fixed load, brings two cells to one ring stage and keeps some MIM in the mix as in the ring
-XCFP outp vss sky130_fd_pr__cap_mim_m3_1 w=1.88 l=1.88
-XCFN outn vss sky130_fd_pr__cap_mim_m3_1 w=1.88 l=1.88
+* no fixed cap
+* The ring's band-0 load fell by about a third. With the 1.2 um MIM and the 1.5 um pair still in place,
+* the pulse was 0.62, 0.70 and 0.52 UI wide at tt, ss and ff, so the devices and wires are the whole
+* fixed load.
 Cwtail tail vss 1f
 Cwxp0 xp0 vss 0.5f
 Cwxp1 xp1 vss 0.5f

@@ -15,8 +15,8 @@ import lane  # noqa: E402
 
 UI = 500e-12
 DT = UI / 32
-# tt codes for params_tt.json: band 4 reaches 500 MHz near 0.88 V and code 26 samples the eye centre
-CODES = {"band": 4, "delay_code": 26, "vctrl_v": 0.88, "vz_v": 0.88, "gm": 1, "rd": 1, "cs": 1}
+# tt codes for params_tt.json: band 6 reaches 500 MHz near 0.86 V and code 24 samples the eye centre
+CODES = {"band": 6, "delay_code": 24, "vctrl_v": 0.86, "vz_v": 0.86, "gm": 1, "rd": 1, "cs": 1}
 
 
 @pytest.fixture(scope="module")
@@ -114,8 +114,8 @@ def test_same_eye_as_rxmodel(library, tmp_path):
 
     (tmp_path / "bits.txt").write_text("\n".join(map(str, bits)) + "\n")
     (tmp_path / "edges.txt").write_text("\n".join(f"{edge:.6e}" for edge in edges) + "\n")
-    command = [training.MODEL, "eye", CASES / "params_tt.json", "--band", 4, "--code", 26, "--vctrl", 0.88,
-               "--gm", 1, "--rd", 1, "--cs", 1, "--bits-file", tmp_path / "bits.txt", "--start", 1e-9,
+    command = [training.MODEL, "eye", CASES / "params_tt.json", "--band", CODES["band"], "--code",
+               CODES["delay_code"], "--vctrl", CODES["vctrl_v"], "--gm", CODES["gm"], "--rd", CODES["rd"], "--cs", CODES["cs"], "--bits-file", tmp_path / "bits.txt", "--start", 1e-9,
                "--settle", settle, "--compare", compare, "--out", tmp_path / "eye.csv",
                "--edges-file", tmp_path / "edges.txt"]
     training.run(command, timeout=120)

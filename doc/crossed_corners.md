@@ -43,12 +43,10 @@ there holds the ss lock level, and the common mode was read from the detector sw
 band 0 and 0.93 V (about 400 MHz). Renaming the deck's parameters left the locked figures alone: at
 ss through `signoff/lane.toml`, gm by field, offset and droop print exactly as before.
 
-The front-end deck includes the channel by a path that is relative to the folder where
-`tools/simdeck` runs it, and signoff does not resolve that path. Its figures below come from an
-unchanged copy of the deck placed three folders below the project root, where the same relative path
-reaches the channel, run through a copy of the crossed configuration that differs only in the deck's
-path. Until the include resolves from the deck's own folder, the frontend bench in
-`corners/crossed.toml` stops with an error.
+The front-end deck first included the channel by a path relative to the folder where
+`tools/simdeck` runs it, which signoff could not resolve, so its figures below come from a copy of
+the deck placed where that path reached the channel. The deck now includes `$ROOT/channel/channel.sp`,
+which signoff and `tools/simdeck` both fill in.
 
 ## Results
 
@@ -106,14 +104,34 @@ gave 305 ps, latch pull-ups w=5 gave 294 ps, buffer pfets w=6 gave 295 ps. None 
 the sampler was not changed. Note that des retimes each sampler output at least 1.5 UI after its
 phase, and it made no error at any crossing.
 
-**Ring at ss_cold.** The operating-point runs above found that the committed ring, loaded as in the
-lane, reaches about 452 MHz at band 0 at ss_cold, short of 500 MHz at any vctrl, so the lane could not
-lock there. This came from the characterisation code, not the ring bench. The ring survey at mid
-vctrl also stops at ss_cold, because its 4 ns window can hold fewer than two crossings once a band
-runs near 250 MHz or slower.
+**Ring at ss_cold.** The operating-point runs above found that the ring as first committed, loaded
+as in the lane, reaches about 452 MHz at band 0 at ss_cold, short of 500 MHz at any vctrl, so the
+lane could not lock there. Its colder PMOS loads widen the swing that the replica bias sets, and the
+high resistor corner lowers the reference current, so the ring runs 22 % slower than at ss and 125 °C.
+The ring's band range was then re-centred (fixed load 25 fF a side, band LSB 17 fF) and bench
+ringband, which holds each band fixed and steps vctrl through 0.7, 0.5 and 0.3 of VDD, was run at
+the locked and the crossed corners. The table gives f at 0.3, 0.5 and 0.7 of VDD for bands 0 and 15,
+and how far 500 MHz sits inside the covered range at its narrower end (row ring_band_margin, at
+least 10 %).
+
+| corner | before, band 0 (MHz) | before, band 15 (MHz) | before, margin | after, band 0 (MHz) | after, band 15 (MHz) | after, margin |
+|---|---|---|---|---|---|---|
+| tt | 552, 626, 719 | 288, 327, 377 | 42.5 % | 819, 925, 1057 | 264, 300, 346 | 47.1 % |
+| ss | 432, 491, 562 | 216, 247, 285 | 12.3 % | 656, 743, 848 | 198, 226, 261 | 60.4 % |
+| ff | 882, 965, 1079 | 480, 528, 592 | 3.9 % | 1262, 1381, 1541 | 441, 484, 544 | 11.8 % |
+| ss_cold | 345, 382, 442 | 169, 188, 219 | −11.5 % | 536, 592, 682 | 155, 172, 201 | 36.4 % |
+| ff_hot_low | 799, 898, 1014 | 447, 503, 571 | 10.6 % | 1123, 1262, 1419 | 411, 465, 528 | 17.7 % |
+| ss_low_rc | 606, 680, 769 | 334, 377, 429 | 33.1 % | 855, 957, 1077 | 307, 346, 394 | 38.5 % |
+| ff_high_rc | 667, 727, 804 | 332, 362, 402 | 33.7 % | 1027, 1119, 1234 | 303, 332, 369 | 39.3 % |
+
+Every corner now reaches 500 MHz in some band with vctrl inside 30 to 70 % of VDD. The typical
+corner picks band 6 rather than the middle of the range, because ss_cold lies closer to tt than ff
+does. At the band ss_cold uses, one band's vctrl span covers 1.9 band steps, under the plan's 2.
 
 ## Not in this run
 
-The ring, pd, clock-path, model and lane benches were not run at the crossings, and nothing was run
-on an extracted layout. The sampler's offset row took 10 seeds at every corner. The rest are single
-nominal runs.
+The detector, clock-path, model and lane benches were not run at the crossings, and the gmlf
+operating points given for the crossings in `corners/crossed.toml` come from the ring and detector
+before the re-centring, so they must be found again. The ring ran only as bench ringband, and nothing
+was run on an extracted layout. The sampler's offset row took 10 seeds at every corner. The rest are
+single nominal runs.

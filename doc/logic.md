@@ -77,7 +77,7 @@ band in use. The table is the same at every corner. `tools/make_band_table.py` w
 model at each corner whose parameters are committed: the band that corner lands in, the gm field
 whose crossover lies in 8 to 12 MHz nearest 10 MHz, and the model's eye width in delay codes. Every
 other band takes the entry of the corner whose band lies nearest. The committed table comes from
-ss (band 0: gm field 1, 30 codes), tt (band 4: gm field 1, 37 codes) and ff (band 15: gm field 3, 48
+ss (band 3: gm field 1, 30 codes), tt (band 6: gm field 1, 37 codes) and ff (band 14: gm field 0, 48
 codes).
 
 ## Sequencer
