@@ -151,10 +151,10 @@ tt and ff and the slipping runs at tt, ss and ff were measured. Seven findings.
      - The cause was the measurement: at ss one pulse moves C_S 13 to 15 % of the way, so held values
        in a 4 % slip trail the phase and flatten the curve to its mean. The detector's curve is now
        solved from a slow and a fast slip with the per-pulse update fitted, and has one stable zero
-       at tt, ss and ff. The curve's offset at ss (+30 mV mean) follows the window centre's shift
-       with the corner, which is corner work.
+       at tt, ss and ff. The pulse generator's memory and the XNOR's polarity skew are gone, and
+       bench pd finds one stable zero at both densities at every corner.
      - bench model prints the stable zero and the restoring range at each corner (``rxmodel
-       check``). The ss lane rows are judged in bench lane once the ss model trains the logic.
+       check``); bench pd prints the zeros at each density; bench lane runs at tt, ss and ff.
    * - L2
      - The gm's input offset holds the lock point off the detector's zero.
      - costs margin, drift
@@ -174,13 +174,17 @@ tt and ff and the slipping runs at tt, ss and ff were measured. Seven findings.
      - The detector's data path and the samplers' clock path do not track, so a lane trained cold
        samples off centre hot.
      - bit errors after warm-up
-     - Not built yet (corner work): drift budget of 0.1 UI at fixed band and code.
-     - Listed in ``signoff/pending`` (drift_case).
+     - Measured, not fixed: the samplers move 0.21 to 0.48 UI over temperature and supply against
+       the 0.1 UI budget, mostly the delay line, the pulse generator's CMOS stages and the clock
+       buffer (Drift after training, in the project's documents).
+     - ``benches/drift.py``; listed in ``signoff/pending`` (drift_case).
    * - L5
      - At ff the ring needs band 15, the top band.
      - no band on some dies
-     - Not built yet (corner work): crossed-corner runs of the ring and a re-centred band range.
-     - The model bench prints the band found at each corner (15 at ff).
+     - The band range is re-centred (fixed load 25 fF, band LSB 17 fF a side): tt lands in band 6,
+       ss in 3 and ff in 14, and every locked and crossed corner reaches 500 MHz with vctrl inside
+       30 to 70 % of VDD.
+     - bench ringband, row ring_band_margin at tt, ss and ff and at the crossed corners.
    * - L6
      - The lane bench at ff took 21.6 of CI's 22 minutes.
      - costs the 30-minute aim
@@ -216,8 +220,8 @@ had no part in the plan, without simulation. Five findings.
        to 114 high, beyond a 38-count BANDTOL, and BAND fails a good ff die.
      - breaks ff bring-up
      - BANDTOL resets to 128 counts, and the FLL's first window counts the chosen band again.
-     - logic bench case bringup_ff on ff parameters; bench model at ff. Re-centring the band range is
-       corner work.
+     - logic bench case bringup_ff on ff parameters; bench model at ff; the band range is re-centred
+       (L5).
    * - N2
      - With floating off plates a stepped-band run reads 6.6 % off a fixed-band run.
      - breaks prbs and model-eye rows
@@ -230,8 +234,8 @@ had no part in the plan, without simulation. Five findings.
      - false pass of jtol
      - The model carries the detector's whole curve with the lane's loads, plus the gm's offset, and
        bench model fails without one stable zero and 20 mV of restoring range on the weaker side.
-     - bench model (``rxmodel check``). The mismatch run of the gm and detector offsets is not built
-       yet (corner work).
+     - bench model (``rxmodel check``); bench pdoffset with 10 mismatch samples at tt, row
+       pd_restoring_mismatch.
    * - N4
      - ORFS with slow and fast corners reads Liberty files the stock platform does not set.
      - breaks the flow rows
@@ -241,5 +245,6 @@ had no part in the plan, without simulation. Five findings.
      - An IBIS DC sweep with the centre tap free shows the divider's 4 kOhm, and no bench compares
        the AMI model with the transistors.
      - wrong release, ami rows never judged
-     - Not built yet.
-     - Listed in ``signoff/pending`` (ibis, ami).
+     - The AMI library runs through pyibis-ami in bench lane. The IBIS file is not built yet.
+     - bench lane prints ami_height_err_pct and ami_width_err_pct at each corner; ``signoff/pending``
+       lists ibis.

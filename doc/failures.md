@@ -263,3 +263,56 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
 - **Clock times repeated over several GetWave calls.** pyibis-ami's getWave appends each call's
   whole clock buffer, so rxlane/ami.py runs GetWave in one call (the waveform does not depend on the
   call length, which a test checks).
+
+## Corners
+
+- **Pulse-generator memory at ff.** The replica cells' symmetric loads did not finish their swing
+  in one bit (an output still 0.25 V low one bit after a transition at ff), so a cell's next crossing
+  came 18 to 35 ps early and the pulse centre moved 51 ps between one-bit and long runs. Every
+  pd_dcell now has a weak cross-coupled pfet pair and nfet clamps that complete the swing inside the
+  bit. Tried and dropped: pull-ups driven from each cell's input (worse at ff), the pair alone
+  (55 to 37 ps) and the clamps alone (about 30 ps).
+- **XNOR polarity skew.** The AOI22's shared pull-up node started rising-data pulses up to 43 ps
+  later than falling-data pulses at ss. Each pull-up is now its own series pair.
+- **No pulse through the delay line.** With the buffer cell XD0 removed, the converters took din
+  directly. Bench pd drives the detector from the limiter (1.26 Vppd), where that worked, but in the
+  lane din is the delay line's output at 0.55 Vppd, which does not switch a converter: the
+  characterisation found no pulse, and a pulse-generator deck driven through the delay line gave
+  0.09 UI pulses. XD0 is back. Its memory goes with the pair and clamps of every replica cell.
+- **Cross-coupled pair too strong at ss.** With a 1.2 um fixed MIM and a 1.5 um pair, the ss pulse
+  was 0.70 UI with a 65 ps spread, because the ss lock point has a lower vctrl, so the replica tail
+  is weaker and the pair dominates. The MIM is gone and the pair is 0.7 um. The replica still leaves
+  ss about 0.06 UI above ff, a ratio that larger band caps did not change, so the pair's width places
+  ss and ff on either side of 0.5 UI.
+- **ss at -40 C outside every band.** Band 0 reached only 442 MHz at 0.7 VDD at ss_cold. The colder
+  PMOS loads widen the swing that the replica bias sets (vbp 0.49 V against 0.69 V at tt), and the
+  high resistor corner lowers the reference current, so the ring ran 22 % slower than at ss and
+  125 C. The fixed load went from 84 to 25 fF and the band caps up 1.5 times. A first re-sizing
+  (cload 4.3, cband 2.7) left ff at 5.9 % of margin, because the larger switches' and keepers'
+  junctions add to band 0's load.
+- **CTLE peaking and limiter gain at the crossed corners.** Both follow transistor gm times poly
+  resistance, and the CML tails mirror the host's fixed 50 uA, so nothing tracks the resistors. At
+  the locked corners the two errors cancel, at the crossings they add (peaking 9.4 to 15.2 dB,
+  limiter gain down to 8.9 dB). A bias whose gm tracks 1/R is the fix. Not made yet.
+- **Sampler resolve time at the slow corners.** 299 ps at ss_cold and 285 ps at ss against 250 ps,
+  mostly in the output buffer and the set-reset latch. Tail w=12 (305 ps), latch pull-ups w=5
+  (294 ps) and buffer pfets w=6 (295 ps) each failed to recover 50 ps, so the sampler is unchanged.
+- **Front-end deck's channel include.** It was relative to tools/simdeck's run folder, which signoff
+  could not resolve. The deck now includes $ROOT/channel/channel.sp, which simdeck fills in.
+- **gm offset under mismatch.** The pair had separate 10 uA tails at 20 uA/V, so 1 uA of tail
+  mismatch read as 50 mV at the input (sigma about 48 mV), and one of ten samples at tt left no
+  restoring range.
+- **pdoffset bench's aim.** The ring's first period after its .ic ran up to 0.4 % off, so the trough
+  phase drifted 0.05 UI; the .ic now comes from the settled tt waveform and the period from the last
+  ring period. A look-back past the previous stop landed the aim 0.4 UI off after a large shift. At
+  the curve's minimum one pulse in four pulled the other way under mismatch, so the trough is read
+  at 0.23 UI. The first 2 UI after a phase change carry a fast settling mode and are left out.
+- **Drift after training.** A delay line biased from a copy of the ring's bias tracks to 8 ps at ss,
+  but a cell at the ring's current density takes about 150 ps and single bits shift 144 to 211 ps,
+  because the ring's cells swing about 1 V. Wider loads are faster but lose the tracking (98 ps
+  spread). A quarter-scale bias copy spread 60 ps. The delay line's own temperature coefficient is
+  about 18 %, half of it from its resistor loads. Not landed.
+- **Mixed-version runs.** signoff reads lane/ at the start of each corner, so an edit made during a
+  run leaks into its later corners. Runs that compare corners are made from a snapshot of the tree.
+- **Faults alone run the whole specification.** `signoff run --only faults` first runs every row on
+  a clean copy, lane and model benches included, so faults are judged in the full run.
