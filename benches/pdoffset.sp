@@ -1,19 +1,19 @@
 * pdoffset: detector output at its stable zero, trough and peak on the transistor ring, and the gm's input offset
 
 * Data phases (UI after a ring boundary) from this bench's nominal curve at each corner, and the ring's
-* band and vctrl for 500 MHz, keyed by the supply: tt band 4, ss band 0, ff band 15. The trough and peak
-* are kept away from the curve's steep drop, where a pulse straddles two windows. At the tt minimum
-* (0.146 UI), one pulse in four pulled the output the other way in some mismatch samples, and it neither
-* settled nor repeated between runs.
-.param trough_ui = {vdd < 1.75 ? 0.688 : (vdd > 1.85 ? 0.66 : 0.23)}
-.param zero_ui = {vdd < 1.75 ? 0.857 : (vdd > 1.85 ? 0.963 : 0.472)}
-.param peak_ui = {vdd < 1.75 ? 0.33 : (vdd > 1.85 ? 0.2 : 0.85)}
+* band and vctrl for 500 MHz from the ring characterisation, keyed by the supply: tt band 6, ss band 3,
+* ff band 14. The trough and peak sit 0.15 to 0.2 UI from the curve's steep drop, where a pulse
+* straddles two windows. Nearer the drop, one pulse in four pulled the output the other way in some
+* mismatch samples, and it neither settled nor repeated between runs.
+.param trough_ui = {vdd < 1.75 ? 0.67 : (vdd > 1.85 ? 0.55 : 0.22)}
+.param zero_ui = {vdd < 1.75 ? 0.874 : (vdd > 1.85 ? 0.919 : 0.468)}
+.param peak_ui = {vdd < 1.75 ? 0.35 : (vdd > 1.85 ? 0.19 : 0.82)}
 .param ring_vctrl = {vdd < 1.75 ? 0.807 : (vdd > 1.85 ? 0.961 : 0.844)}
 .param band0 = {vdd < 1.75 ? vdd : 0}
 .param band2 = {vdd < 1.75 ? 0 : vdd}
 .param band3 = {vdd > 1.85 ? vdd : 0}
 * the detector's output common mode from the same nominal runs
-.param gm_cm = {vdd < 1.75 ? 0.30 : (vdd > 1.85 ? 0.62 : 0.45)}
+.param gm_cm = {vdd < 1.75 ? 0.30 : (vdd > 1.85 ? 0.63 : 0.45)}
 .csparam trough_ui = {trough_ui}
 .csparam zero_ui = {zero_ui}
 .csparam peak_ui = {peak_ui}

@@ -33,49 +33,51 @@ XS8 vcm gn idle busy vdd vss gmlf_tg
 
 * tail bias
 XB1 vbt vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB2 vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 10 uA reference for the pfet tails
+XB2 vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 7.5 uA reference, sized as the tails
 
-* PMOS pair for the detector's 0.5 V common mode, 10 uA a side
-XM1 d1 gp s1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; short, so the sources stay 0.3 V under vdd at ss
-XM2 d2 gn s2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT1 s1 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT2 s2 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS pair for the detector's 0.3 to 0.63 V common mode, 7.5 uA a side
+* A tail mismatch reads straight as output current, so the tails are long and wide. They carry
+* no signal, so their size costs no bandwidth.
+XM1 d1 gp s1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; 3.6 um2 for 4 mV of pair offset, short for a low vsg at ss
+XM2 d2 gn s2 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XT1 s1 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 128 um2, vdsat under 0.3 V where 0.43 V is left (ff)
+XT2 s2 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * degeneration: 10, +5 (g0), +10 (g1), +5 (g0 and g1) uA/V
-* The switches are pfets because the sources sit near 1.3 V.
-XRD1 s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=158   ; about 180 kohm, 10 uA/V with the pair's 1/gm
-XRD2 s1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=106
-XG2 r2 g0_b r2m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XRD2b r2m s2 vss sky130_fd_pr__res_high_po w=0.35 l=106
-XRD3 s1 r3 vss sky130_fd_pr__res_high_po w=0.35 l=47
-XG3 r3 g1_b r3m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XRD3b r3m s2 vss sky130_fd_pr__res_high_po w=0.35 l=47
-XRD4 s1 r4 vss sky130_fd_pr__res_high_po w=0.35 l=52
-XG4 r4 g0_b r4a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XG5 r4a g1_b r4m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XRD4b r4m s2 vss sky130_fd_pr__res_high_po w=0.35 l=52
+* Only side 2 reaches the output, so the resistors are about half of what a two-sided output
+* needs. The switches are pfets because the sources sit near 1.3 V, and wide so that their
+* resistance, which grows at ss, stays a small part of each branch.
+XRD1 s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=65.4   ; about 80 kohm, 10 uA/V with the pair's 1/gm
+XRD2 s1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=39.4
+XG2 r2 g0_b r2m vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.462 as=1.462 pd=10.66 ps=10.66
+XRD2b r2m s2 vss sky130_fd_pr__res_high_po w=0.35 l=39.4
+XRD3 s1 r3 vss sky130_fd_pr__res_high_po w=0.35 l=15.7
+XG3 r3 g1_b r3m vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.462 as=1.462 pd=10.66 ps=10.66
+XRD3b r3m s2 vss sky130_fd_pr__res_high_po w=0.35 l=15.7
+XRD4 s1 r4 vss sky130_fd_pr__res_high_po w=0.35 l=8.2
+XG4 r4 g0_b r4a vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.462 as=1.462 pd=10.66 ps=10.66
+XG5 r4a g1_b r4m vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.462 as=1.462 pd=10.66 ps=10.66
+XRD4b r4m s2 vss sky130_fd_pr__res_high_po w=0.35 l=8.2
 XI11 g0_b g0 vdd vss gmlf_inv
 XI12 g1_b g1 vdd vss gmlf_inv
 
 * cascode bias, tracks the mirror devices' thresholds
 XB3 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XB4 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XB5 vcn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB4 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; weak, so XM10 keeps about 0.5 V, near the tails' own drop
+XB5 vcn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; twice XB4's current, so the nfet mirror stays saturated at ss
 XB6 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* cascoded mirrors to a single-ended output
-* Every mirror device sees the same drain voltage, so the output current does not move with vctrl.
-XM3 n3 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output: side 2's current mirrored out, less a tail copy
+* A pfet mirror from side 1 matched far worse than a third tail, and it added a pole. Side 1 keeps
+* the same load as side 2, so both drains sit at the same voltage. The cascodes hold every mirror
+* device's drain still, so the output current does not move with vctrl.
+XM3 n3 d1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMC3 d1 vcn n3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4 n4 d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 n4 d2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; 6 um2: 7 mV of offset against a 175 MHz pole at tt
 XMC4 d2 vcn n4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM7 n7 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC7 x vcn n7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM8 n8 d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8 n8 d2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMC8 go vcn n8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM9 p9 x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC9 x vcp p9 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM10 p10 x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM10 p10 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; a third tail
 XMC10 go vcp p10 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * hold steering and reset
@@ -107,10 +109,7 @@ Cwd1 d1 vss 3f
 Cwd2 d2 vss 3f
 Cwn3 n3 vss 1f
 Cwn4 n4 vss 1f
-Cwn7 n7 vss 1f
 Cwn8 n8 vss 1f
-Cwx x vss 2f
-Cwp9 p9 vss 1f
 Cwp10 p10 vss 1f
 Cwgo go vss 4f
 Cwvz vz vss 4f

@@ -300,8 +300,12 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
 - **Front-end deck's channel include.** It was relative to tools/simdeck's run folder, which signoff
   could not resolve. The deck now includes $ROOT/channel/channel.sp, which simdeck fills in.
 - **gm offset under mismatch.** The pair had separate 10 uA tails at 20 uA/V, so 1 uA of tail
-  mismatch read as 50 mV at the input (sigma about 48 mV), and one of ten samples at tt left no
-  restoring range.
+  mismatch read as 50 mV at the input (sigma 34 to 48 mV), and one of ten samples at tt left no
+  restoring range. Most of it came from the minimum-length pfet mirror, the rest from 1 um2 tails and
+  mirrors. Only side 2 now reaches the output, through one nfet mirror less a third tail, with long
+  tails and a wider pair: sigma 9 mV. Growing the old devices first lagged the gm 35 degrees at
+  10 MHz with its pfet mirror in triode, and a cascode bias lengthened with its partner starved the
+  nfet mirror at ss; XB5 now carries twice XB4's current.
 - **pdoffset bench's aim.** The ring's first period after its .ic ran up to 0.4 % off, so the trough
   phase drifted 0.05 UI; the .ic now comes from the settled tt waveform and the period from the last
   ring period. A look-back past the previous stop landed the aim 0.4 UI off after a large shift. At
