@@ -50,43 +50,47 @@ model at that corner.
 ## Results
 
 The figures come from a whole run of `bash .ci/run` on a fresh clone of the code as it stands (so
-`signoff run signoff/lane.toml`, every bench at every corner it names), which took 30 minutes on 8
-cores. The transistor figures are schematic (transistors with estimated wire loads), since nothing is
-drawn yet. Each lane run started from the codes that rx_logic found on the model at that corner,
-settled 320 bits and compared 256, with the aggressor switching and 3 ps rms of random edge jitter
-at each driver. Model figures are estimates from parameters characterised in the same run at the
-same corner.
+`signoff run signoff/lane.toml`, every bench at every corner it names), which took 32 minutes on 8
+cores and ended SIGNOFF OPEN with only the flow's rows failing. The transistor figures are schematic
+(transistors with estimated wire loads), since nothing is drawn yet. Each lane run started from the
+codes that rx_logic found on the model at that corner, settled 320 bits and compared 256, with the
+aggressor switching and 3 ps rms of random edge jitter at each driver. Model and AMI figures are
+estimates from parameters characterised in the same run at the same corner.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
 | PRBS7 errors, aggressor on | 0 errors, at least 127 bits | 0 errors in 256 bits at each corner | tt, ss, ff | schematic, bench lane |
-| eye at the sampler inputs | at least 100 mVppd and 0.45 UI at ss | 1435 mVppd and 0.768 UI at ss (1238 mVppd and 0.822 UI at tt, 1042 mVppd and 0.855 UI at ff) | ss | schematic, bench lane |
-| energy (stretch 18 pJ/bit) | at most 36 pJ/bit | 15.6 pJ/bit (17.4 mA) | tt | schematic, bench lane |
-| model eye against transistors, height and width | within 20 % | 0.1 % and 1.3 % at tt, 1.8 % and 2.7 % at ss (2.0 % and 1.6 % at ff) | tt, ss | model against schematic, bench lane |
-| long PRBS7 run on the model with the logic | 0 errors, at least 1e6 bits | 0 errors in 1000192 bits at each corner | tt, ss, ff | model, bench model |
-| jitter tolerance at 4 MHz | at least 0.25 UIpp at ss | 0.73 UIpp at ss (0.76 at tt and ff) | ss | model, bench model |
-| recovered-clock jitter (stretch) | at most 5 ps rms | 2.2, 3.3, 1.9 ps rms | tt, ss, ff | model, bench model |
+| eye at the sampler inputs | at least 100 mVppd and 0.45 UI at ss | 1437 mVppd and 0.765 UI at ss (1239 mVppd and 0.823 UI at tt, 1042 mVppd and 0.842 UI at ff) | ss | schematic, bench lane |
+| energy (stretch 18 pJ/bit) | at most 36 pJ/bit | 15.6 pJ/bit (17.3 mA) | tt | schematic, bench lane |
+| model eye against transistors, height and width | within 20 % | 0.2 % and 1.2 % at tt, 1.8 % and 2.4 % at ss (2.0 % and 3.6 % at ff) | tt, ss | model against schematic, bench lane |
+| AMI eye through pyibis-ami against transistors, height and width | within 20 % | 0.2 % and 1.3 % at tt, 1.6 % and 3.0 % at ss (2.0 % and 3.8 % at ff) | tt, ss | AMI library against schematic, bench lane |
+| long PRBS7 run on the model with the logic | 0 errors, at least 1e6 bits | 0 errors in 1000190 bits at each corner | tt, ss, ff | model, bench model |
+| jitter tolerance at 4 MHz | at least 0.25 UIpp at ss | 0.73 UIpp at ss (0.76 at tt, 0.75 at ff) | ss | model, bench model |
+| recovered-clock jitter (stretch) | at most 5 ps rms | 2.2, 3.5, 2.0 ps rms | tt, ss, ff | model, bench model |
 | logic bench | 0 failures, at least 5 cases | 0 failures in 11 cases | | Verilator bench on committed tt and ff parameters |
 | logic reset test | 0 unknown output bits | 0 | | Icarus |
-| detector zero-crossing shift, density 0.25 to 0.75 | at most 0.03 UI | 0.018, 0.009, 0.065 UI | tt, ss, ff | schematic, bench pd |
+| detector zero-crossing shift, density 0.25 to 0.75 | at most 0.03 UI | 0.010, 0.001, 0.008 UI | tt, ss, ff | schematic, bench pd |
 | delay range | at least 0.6 UI | 1.32, 1.56, 1.10 UI | tt, ss, ff | schematic, bench delay |
 | delay step | at most 25 ps | 15.0, 18.9, 11.5 ps | tt, ss, ff | schematic, bench delay |
 | differential return loss, 10 MHz to 1 GHz | at least 15 dB | 30.0, 20.9, 21.0 dB | tt, ss, ff | schematic, bench term |
 | sampler offset, 10 mismatch samples | at most 25 mV | 8.9 mV worst | tt | schematic, bench sampler |
-| gmlf hold droop (the plan's budget, a project row) | at most 1 mV per 10 us | 0.0001, 0.0028, 0.0004 mV | tt, ss, ff | schematic, bench gmlf |
-| AMI eye agreement, flow | see `signoff/pending` | not built yet | | |
+| gmlf hold droop (the plan's budget, a project row) | at most 1 mV per 10 us | 0.0001, 0.003, 0.0001 mV | tt, ss, ff | schematic, bench gmlf |
+| restoring range on the detector curve's weaker side with the detector's and gm's offsets, 10 mismatch samples (project row) | at least 20 mV | 66.6 mV worst | tt | schematic, bench pdoffset |
+| 500 MHz inside the band range with vctrl at 30 to 70 % of VDD, margin to the nearer end (project row) | at least 10 % | 47.1, 60.4, 11.8 % | tt, ss, ff | schematic, bench ringband |
+| planted termination fault (legs drawn with width and length swapped) | caught | return_loss fails | tt, ss, ff | signoff faults |
+| flow | see `signoff/pending` | not built yet | | |
 
 The model's noise and jitter assumptions are printed by bench model: 3 ps rms random jitter at the
 driver and on the recovered clock, added as Q = 7.03 (BER 1e-12) against the timing margin for the
 jitter tolerance, and the ring's phase noise as a random walk from the stage jitter of one ring
-stage's .noise (278, 350 and 264 fs at tt, ss and ff), high-passed by the closed loop, for the clock
-jitter. The model bench also prints what training found and the loop it gives:
+stage's .noise, high-passed by the closed loop, for the clock jitter. The model bench also prints
+what training found and the loop it gives:
 
 | corner | band, vctrl, delay code, gm field | training from reset | crossover, phase margin | detector zero, weaker restoring side |
 |---|---|---|---|---|
-| tt | 4, 0.883 V, 25, 1 | 7.12 ms | 11.1 MHz, 43 degrees | 0.49 UI, 115 mV |
-| ss | 0, 0.922 V, 39, 1 | 9.02 ms | 9.4 MHz, 32 degrees | 0.93 UI, 79 mV |
-| ff | 15, 0.758 V, 3, 3 | 4.70 ms | 12.0 MHz, 49.97 degrees | 0.93 UI, 110 mV |
+| tt | 6, 0.859 V, 24, 1 | 4.90 ms | 11.4 MHz, 42 degrees | 0.48 UI, 111 mV |
+| ss | 3, 0.813 V, 39, 1 | 6.06 ms | 9.2 MHz, 33 degrees | 0.94 UI, 72 mV |
+| ff | 14, 0.910 V, 3, 0 | 3.36 ms | 9.7 MHz, 51 degrees | 0.94 UI, 146 mV |
 
 The eyes at tt and ss and the training trace at tt below come from the same run.
 
@@ -96,14 +100,20 @@ Beside each transistor figure the lane bench prints the model's, on the same bit
 
 | corner | pads' DC level | ring frequency error at the handed vctrl | sampling offset from eye centre, transistors and model | phase error at the first compared bit, transistors and model |
 |---|---|---|---|---|
-| tt | 1.206 V | +0.02 % | -0.085 and -0.022 UI | -0.095 and -0.016 UI |
-| ss | 1.146 V | +0.13 % | -0.110 and -0.024 UI | -0.149 and -0.042 UI |
-| ff | 1.266 V | -0.39 % | -0.087 and -0.013 UI | -0.075 and -0.025 UI |
+| tt | 1.206 V | +0.01 % | -0.089 and -0.024 UI | -0.099 and -0.019 UI |
+| ss | 1.146 V | +0.13 % | -0.104 and -0.019 UI | -0.149 and -0.034 UI |
+| ff | 1.266 V | -0.11 % | -0.063 and +0.003 UI | -0.069 and +0.001 UI |
+
+Not met, with its figure, and listed in `signoff/pending`: the samplers' position in the eye moves
+0.21 to 0.48 UI over temperature and supply at fixed codes against a 0.1 UI budget (`doc/drift.md`,
+model on schematic parameters, outside CI). At the crossed corners (`doc/crossed_corners.md`,
+schematic, outside CI) the CTLE's peaking and the limiter's gain leave their budgets, the sampler
+resolves late at the slow corners, and the detector, model and lane have not run there.
 
 A transient lane run proves no low error rate: ngspice's devices are silent in transient, so the
-count of bits compared is given beside every error count. In CI, bench lane costs 24 to 28 minutes a
-corner, of which 4.1 to 5.8 minutes are characterisation on two workers (2 to 3.4 minutes on an
-otherwise idle machine) and under 20 s training; the three corners run side by side.
+count of bits compared is given beside every error count. In CI, bench lane costs 26 to 30 minutes a
+corner, of which 4.6 to 6 minutes are characterisation on two workers, and 15 to 17 s training; the
+three corners run side by side.
 
 ## Sign-off
 
@@ -125,7 +135,8 @@ the machine.
 |---|---|
 | `make lane` | builds the model and the logic, then runs bench lane at tt through `signoff sim`: characterisation, training on the model, the transistor lane from the logic's codes. It writes `doc/eye_tt.png` and lists every row it did not judge, with its reason from `signoff/pending` |
 | `make test` | builds everything (channel netlist, model, logic), runs the model's own tests, pytest and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
-| `make build` | the channel netlist, `build/model/` (library, `rxmodel`, tests) and `build/rtl/` (lint, synthesis, Icarus reset test, the Verilator bench `rx_bench`) |
+| `make build` | the channel netlist, `build/model/` (library, `rxmodel`, tests), the receive AMI library `build/ami/rx.so` and `build/rtl/` (lint, synthesis, Icarus reset test, the Verilator bench `rx_bench`) |
+| `make crossed` | the block benches at the crossed corners of `corners/crossed.toml`, outside CI (`doc/crossed_corners.md`) |
 
 The project's own benches outside signoff run at one corner with `make bench-NAME CORNER=tt` (for
 example `bench-frontend`, `bench-des`, `bench-ring`, `bench-pd`, `bench-gmlf`), and `make behav` runs
@@ -133,7 +144,8 @@ the lane closed on behavioural stand-ins. `benches/des.sp` and `benches/frontend
 `benches/make_benches.py` (`make benches`) from `benches/templates/`. The committed model parameters
 in `tests/cases/params_*.json`, which the logic bench runs on, are written by `python -m
 rxlane.characterise --corner CORNER --out tests/cases/params_CORNER.json`, and `rtl/band_table_pkg.sv`
-by `tools/make_band_table.py` from them.
+by `tools/make_band_table.py` from them. `benches/drift.py corners` and `benches/drift.py cases` run
+the drift cases of `doc/drift.md` (outside CI, about an hour).
 
 CI runs `bash .ci/run`, which installs the packages it uses, runs `make test` with an empty HOME and
 prints each bench's wall time.
@@ -143,4 +155,6 @@ prints each bench's wall time.
 - `doc/logic.md`: rx_logic's ports, registers and sequencer.
 - `doc/model.md`: the model's time references, parameters, DPI interface and command line.
 - `doc/design_review.rst`: the reviews of the plan and of the first lane, each failing case with its fix and the run that covers it.
+- `doc/crossed_corners.md`: the block benches at corners that cross process, supply, temperature and passives.
+- `doc/drift.md`: how far the samplers move in the eye after training, over temperature and supply.
 - `doc/failures.md`: design failures met so far, with cause and fix.
