@@ -87,29 +87,6 @@ def measure(folder, data, vdd, corner, plot):
     }
 
 
-def read_model_eye(path):
-    """Waveform and compared sampling instants with their sent bits, from rxmodel's eye file."""
-    waves, samples = [], []
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
-        if line.startswith("#") or not line.strip():
-            continue
-        kind, *values = line.split(",")
-        try:
-            row = (float(values[0]), float(values[1]))
-        except (ValueError, IndexError) as error:
-            raise training.ModelError(f"{path}:{number}: {line!r}") from error
-        if kind == "wave":
-            waves.append(row)
-        elif kind == "sample":
-            samples.append(row)
-        else:
-            raise training.ModelError(f"{path}:{number}: kind {kind!r}")
-    if len(waves) < 64 or len(samples) < 32:
-        raise training.ModelError(f"{path}: {len(waves)} waveform rows and {len(samples)} samples")
-    waves, samples = np.array(waves), np.array(samples)
-    return waves[:, 0], waves[:, 1], samples[:, 0], samples[:, 1].astype(np.uint8)
-
-
 def driver_edges(count, seed, start):
     """Edge times of a bench driver, as the deck's PWL source has them."""
     return driver.edge_times(count, UI, DRIVER_JITTER, seed, start)
@@ -128,7 +105,7 @@ def model_eye(folder, params, codes, bits):
     found, _ = training.run(command, timeout=300)
     training.require(found, ("handoff.ring_phase_rad", "handoff.vctrl_v", "handoff.vz_v", "model.eye_errors"),
                      "rxmodel eye")
-    time_axis, volts, instants, sent = read_model_eye(out)
+    time_axis, volts, instants, sent = training.read_model_eye(out)
     return found, eye.measure_eye(time_axis, volts, instants, sent, UI), (time_axis, volts, instants)
 
 

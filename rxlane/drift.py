@@ -174,41 +174,12 @@ def worst(cases):
     return max(measured, key=lambda case: abs(case.drift_ui))
 
 
-def read_model_eye(path):
-    """Waveform and compared sampling instants with their sent bits, from rxmodel's eye file."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise DriftError(f"no model eye: {error}") from None
-    waves, samples = [], []
-    for number, line in enumerate(text.splitlines(), start=1):
-        if line.startswith("#") or not line.strip():
-            continue
-        kind, *values = line.split(",")
-        try:
-            if len(values) != 2:
-                raise ValueError
-            row = (float(values[0]), float(values[1]))
-        except ValueError:
-            raise DriftError(f"{path}:{number}: {line!r}") from None
-        if kind == "wave":
-            waves.append(row)
-        elif kind == "sample":
-            samples.append(row)
-        else:
-            raise DriftError(f"{path}:{number}: kind {kind!r}")
-    if len(waves) < 64 or len(samples) < 32:
-        raise DriftError(f"{path}: {len(waves)} waveform rows and {len(samples)} samples")
-    waves, samples = np.array(waves), np.array(samples)
-    return waves[:, 0], waves[:, 1], samples[:, 0], samples[:, 1].astype(np.uint8)
-
-
 def eye_offset(path):
     """Samplers' offset from the eye centre in UI, positive when they decide late; and the eye."""
-    time_axis, volts, instants, sent = read_model_eye(path)
     try:
+        time_axis, volts, instants, sent = training.read_model_eye(path)
         found = eye.measure_eye(time_axis, volts, instants, sent, UI)
-    except ValueError as error:
+    except (training.ModelError, ValueError) as error:
         raise DriftError(f"{path}: {error}") from None
     return -found.centre / UI, found
 

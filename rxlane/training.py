@@ -61,6 +61,35 @@ def require(found, names, source):
     return found
 
 
+def read_model_eye(path):
+    """Waveform and compared sampling instants with their sent bits, from rxmodel's eye file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"no model eye: {error}") from None
+    waves, samples = [], []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("#") or not line.strip():
+            continue
+        kind, *values = line.split(",")
+        try:
+            if len(values) != 2:
+                raise ValueError
+            row = (float(values[0]), float(values[1]))
+        except ValueError:
+            raise ModelError(f"{path}:{number}: {line!r}") from None
+        if kind == "wave":
+            waves.append(row)
+        elif kind == "sample":
+            samples.append(row)
+        else:
+            raise ModelError(f"{path}:{number}: kind {kind!r}")
+    if len(waves) < 64 or len(samples) < 32:
+        raise ModelError(f"{path}: {len(waves)} waveform rows and {len(samples)} samples")
+    waves, samples = np.array(waves), np.array(samples)
+    return waves[:, 0], waves[:, 1], samples[:, 0], samples[:, 1].astype(np.uint8)
+
+
 def read_trace(path):
     """Columns of the training trace written by the Verilator bench."""
     path = Path(path)

@@ -119,7 +119,7 @@ def test_same_eye_as_rxmodel(library, tmp_path):
                "--settle", settle, "--compare", compare, "--out", tmp_path / "eye.csv",
                "--edges-file", tmp_path / "edges.txt"]
     training.run(command, timeout=120)
-    time, volts, instants, sent = lane.read_model_eye(tmp_path / "eye.csv")
+    time, volts, instants, sent = training.read_model_eye(tmp_path / "eye.csv")
     model = eye.measure_eye(time, volts, instants, sent, UI)
     assert found.height == pytest.approx(model.height, rel=0.03)
     assert found.width == pytest.approx(model.width, rel=0.03)

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import lane  # noqa: E402
-from rxlane import eye  # noqa: E402
+from rxlane import eye, training  # noqa: E402
 
 
 def deserialiser_waveforms(bits, vdd=1.8, period=4e-9, step=50e-12):
@@ -43,7 +43,7 @@ def test_model_eye_file_read(tmp_path):
     rows += [f"wave,{k * 15.625e-12:.9e},{0.4 * np.sin(k / 5):.6e}" for k in range(200)]
     rows += [f"sample,{(k + 1) * 500e-12:.9e},{k % 2}" for k in range(40)]
     path.write_text("\n".join(rows) + "\n")
-    time, volts, instants, bits = lane.read_model_eye(path)
+    time, volts, instants, bits = training.read_model_eye(path)
     assert time.size == 200 and instants.size == 40
     assert list(bits[:4]) == [0, 1, 0, 1]
     assert np.isclose(instants[1] - instants[0], 500e-12)
@@ -53,15 +53,15 @@ def test_model_eye_file_read(tmp_path):
 def test_model_eye_file_garbled(tmp_path, bad):
     path = tmp_path / "eye.csv"
     path.write_text("".join(f"wave,{k}e-12,0.1\n" for k in range(100)) + bad)
-    with pytest.raises(lane.training.ModelError):
-        lane.read_model_eye(path)
+    with pytest.raises(training.ModelError):
+        training.read_model_eye(path)
 
 
 def test_model_eye_file_short(tmp_path):
     path = tmp_path / "eye.csv"
     path.write_text("wave,0,0.1\nsample,0,1\n")
-    with pytest.raises(lane.training.ModelError):
-        lane.read_model_eye(path)
+    with pytest.raises(training.ModelError):
+        training.read_model_eye(path)
 
 
 def test_model_error_percent():

@@ -45,7 +45,9 @@ in every case.
 
 ## Results
 
-Model on schematic parameters (`benches/drift.py cases`). Drift figures are magnitudes in UI.
+Model on schematic parameters (`benches/drift.py cases`), run on the lane before its ring bands were
+re-centred and before the detector's and the transconductor's rework in the same change, so the
+figures must be made again on the lane as it stands. Drift figures are magnitudes in UI.
 
 | process | conditions characterised | worst drift, model eye | worst movement, terms | worst case |
 |---|---|---|---|---|
