@@ -190,8 +190,7 @@ def loop(params, codes):
 
 def jtol(params, codes):
     """Sinusoidal jitter tolerated at 4 MHz, and the assumptions behind it."""
-    found, text = run([MODEL, "jtol", params, "--band", codes["band"], "--code", codes["delay_code"],
-                       "--vctrl", f"{codes['vctrl_v']:.6f}"], timeout=600)
+    found, text = run([MODEL, "jtol", params] + loop_arguments(codes) + ["--code", codes["delay_code"]], timeout=600)
     return require(strip(found), ("jtol_uipp",), "rxmodel jtol"), notes(text)
 
 

@@ -320,3 +320,7 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
   run leaks into its later corners. Runs that compare corners are made from a snapshot of the tree.
 - **Faults alone run the whole specification.** `signoff run --only faults` first runs every row on
   a clean copy, lane and model benches included, so faults are judged in the full run.
+## Planted model fault (search for a slip that moves a model row)
+- **Slips that stop the training.** On the model at ss, the CTLE's first pole at a fifth, the zero ten times higher, gm six times, loop-filter R at a thirtieth and C1 at a twentieth each stop the training before RUN, which the fault check counts as a crash. The pass-to-crash window of each is narrow; gm and Kvco only fail jitter tolerance between about four and five and a half times, which no drawn gm slip reaches (1.4 and 3 times).
+- **C2 drawn at C1's size.** The filter's second pole falls from about 105 MHz to 1.1 MHz at ss, and the loop loses lock on the delay-code step that ends alignment (jitter tolerance 0, 427,230 errors in 1,014,530 bits). This is the planted fault tests/faults/gmlf_c2_oversized.patch; the design keeps C2 at 7 x 7 um.
+- **Jitter tolerance ran at the default gm field.** The bench passed band, code and vctrl to `rxmodel jtol` but not the trained gm, rd and cs, so tolerance always ran at gm field 2. It now gets the codes that the training found.
