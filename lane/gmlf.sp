@@ -88,9 +88,9 @@ XS10 go vmid drive_b drive vdd vss gmlf_tg
 XS11 vmid vctrl lf_rst lf_rst_b vdd vss gmlf_tg
 
 * loop filter
-XR1 vctrl vz vss sky130_fd_pr__res_high_po w=1.41 l=46    ; 10 kohm
+XR1 vctrl vz vss sky130_fd_pr__res_high_po w=1.41 l=52.5  ; 12.4 kohm, so gm field 0 crosses over at 8 to 12 MHz at every corner
 XC1 vz vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100         ; 20 pF
-XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7          ; 0.1 pF, the ring's vctrl gates add to it
+XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5          ; 53 fF, and the ring's and detector's vctrl inputs add 55 fF
 
 * wire loads
 Cwgp gp vss 3f

@@ -23,6 +23,7 @@ LoopSetup loopSetup(const Params& params, const Ring& ring, const PulsePd& pd, i
   LoopSetup loop;
   loop.kpd = kpdAtStableZero(pd, params.gmlf.offset, params.gmlf.sign);
   loop.gm = params.gmlf.gm.at(static_cast<std::size_t>(gm));
+  loop.gmPole = 2 * M_PI * params.gmlf.pole.at(static_cast<std::size_t>(gm));
   loop.r = params.gmlf.r;
   loop.c1 = params.gmlf.c1;
   loop.c2 = params.gmlf.c2;
@@ -43,6 +44,7 @@ std::complex<double> openLoop(const LoopSetup& loop, double f) {
   std::complex<double> filter = (1.0 + s * loop.r * loop.c1) / (s * (loop.c1 + loop.c2) * (1.0 + s * loop.r * series));
   std::complex<double> gain = loop.kpd * loop.gm * filter * (2 * M_PI * loop.kvco) / s;
   if (loop.updatePole > 0) gain /= 1.0 + s / loop.updatePole;
+  if (loop.gmPole > 0) gain /= 1.0 + s / loop.gmPole;
   return gain * std::exp(-s * loop.delay);
 }
 
@@ -51,6 +53,7 @@ double openLoopPhaseDeg(const LoopSetup& loop, double f) {
   double series = loop.c1 * loop.c2 / (loop.c1 + loop.c2);
   double phase = -M_PI + std::atan(w * loop.r * loop.c1) - std::atan(w * loop.r * series) - w * loop.delay;
   if (loop.updatePole > 0) phase -= std::atan(w / loop.updatePole);
+  if (loop.gmPole > 0) phase -= std::atan(w / loop.gmPole);
   return phase * 180 / M_PI;
 }
 

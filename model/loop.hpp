@@ -14,6 +14,7 @@ struct LoopSetup {
   double gm = 0, r = 0, c1 = 0, c2 = 0;
   double kvco = 0;        // Hz/V
   double updatePole = 0;  // rad/s, 0 for none
+  double gmPole = 0;      // rad/s, 0 for none
   double delay = 0;       // s, hold lag and latency
 };
 

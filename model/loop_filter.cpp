@@ -18,7 +18,10 @@ LoopFilter::LoopFilter(const Params& params)
       sign_(params.gmlf.sign),
       tau_(params.gmlf.r * params.gmlf.c1 * params.gmlf.c2 / (params.gmlf.c1 + params.gmlf.c2)),
       vz_(params.gmlf.resetV) {
-  for (int i = 0; i < kFields; ++i) gm_[i] = params.gmlf.gm[static_cast<std::size_t>(i)];
+  for (int i = 0; i < kFields; ++i) {
+    gm_[i] = params.gmlf.gm[static_cast<std::size_t>(i)];
+    pole_[i] = 2 * M_PI * params.gmlf.pole[static_cast<std::size_t>(i)];
+  }
 }
 
 void LoopFilter::set(double vctrl, double vz) {
@@ -28,18 +31,18 @@ void LoopFilter::set(double vctrl, double vz) {
 }
 
 double LoopFilter::current(Mode mode, double input, int gmField) const {
-  switch (mode) {
-    case Mode::Pump:
-    case Mode::Track:
-      return sign_ * gm_[gmField] * (input + inputOffset());
-    case Mode::Hold:
-    case Mode::Reset:
-      break;
-  }
-  return 0;
+  // in hold and reset both gm inputs sit on vcm and its output is steered off the filter
+  bool driven = mode == Mode::Pump || mode == Mode::Track;
+  return sign_ * gm_[gmField] * ((driven ? input : 0) + inputOffset());
 }
 
 void LoopFilter::advance(double h, Mode mode, double input, int gmField) {
+  // gm output through its pole, exact for an input held over the step
+  double settledCurrent = current(mode, input, gmField);
+  double decay = std::exp(-h * pole_[gmField]);
+  double mean = h > 0 ? settledCurrent + (lagged_ - settledCurrent) * (1 - decay) / (h * pole_[gmField]) : lagged_;
+  lagged_ = settledCurrent + (lagged_ - settledCurrent) * decay;
+
   if (mode == Mode::Reset) {
     vz_ = resetV_ + (vz_ - resetV_) * std::exp(-h / (r_ * c1_));
     across_ = resetV_ - vz_;
@@ -47,7 +50,7 @@ void LoopFilter::advance(double h, Mode mode, double input, int gmField) {
   }
 
   // total charge takes the current; the voltage across R relaxes with R (C1 series C2)
-  double i = current(mode, input, gmField);
+  double i = mode == Mode::Hold ? 0 : mean;
   double charge = c1_ * vz_ + c2_ * vctrl() + i * h;
   double settled = i * tau_ / c2_;
   across_ = settled + (across_ - settled) * std::exp(-h / tau_);

@@ -15,7 +15,9 @@ class LoopFilter {
   void advance(double h, Mode mode, double input, int gmField);
   void set(double vctrl, double vz);
   void setGmOffset(double volts) { gmOffset_ = volts; }
+  // settled gm output current; the filter takes it through the gm's pole, in pump and track only
   double current(Mode mode, double input, int gmField) const;
+  double gmCurrent() const { return lagged_; }
   double vctrl() const { return vz_ + across_; }
   double vz() const { return vz_; }
   double inputOffset() const { return offset_ + gmOffset_; }
@@ -24,10 +26,10 @@ class LoopFilter {
   void clamp();
 
   double r_, c1_, c2_, resetV_, droop_, offset_, gmOffset_ = 0, vmin_, vmax_;
-  double gm_[kFields];
+  double gm_[kFields], pole_[kFields];
   int sign_;
   double tau_;
-  double vz_, across_ = 0;
+  double vz_, across_ = 0, lagged_ = 0;
 };
 
 }  // namespace rxm

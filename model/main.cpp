@@ -158,6 +158,7 @@ int loop(const Arguments& args) {
   print("model.kvco_mhz_per_v", setup.kvco / 1e6);
   print("model.zero_mhz", 1 / (2 * M_PI * setup.r * setup.c1) / 1e6);
   print("model.update_pole_mhz", setup.updatePole / (2 * M_PI) / 1e6);
+  print("model.gm_pole_mhz", setup.gmPole / (2 * M_PI) / 1e6);
   print("model.loop_delay_ns", setup.delay * 1e9);
   std::printf("# update pole and hold lag at transition density %.2f\n", kLoopDensity);
   return 0;

@@ -195,6 +195,7 @@ Params loadParams(const std::string& path) {
   if (p.pd.update <= 0 || p.pd.update >= 1) Reader::fail("pd.update", "must lie in (0, 1)");
 
   p.gmlf.gm = in.positiveVector("gmlf.gm_a_per_v", kFields);
+  p.gmlf.pole = in.positiveVector("gmlf.pole_hz", kFields);
   p.gmlf.offset = in.number("gmlf.offset_v");
   p.gmlf.droop = in.number("gmlf.droop_v_per_s");
   p.gmlf.r = in.positive("gmlf.r_ohm");

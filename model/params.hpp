@@ -54,7 +54,7 @@ struct Params {
   } pd;
 
   struct {
-    std::vector<double> gm;
+    std::vector<double> gm, pole;
     double offset = 0, droop = 0, r = 0, c1 = 0, c2 = 0, resetV = 0, fllV = 0;
     int sign = 0;
     double vctrlMin = 0, vctrlMax = 0;

@@ -88,6 +88,7 @@ Params synthetic() {
   p.pd.kpd = 0.212;
   p.pd.update = 0.3;
   p.gmlf.gm = {10e-6, 15e-6, 20e-6, 30e-6};
+  p.gmlf.pole = {200e6, 150e6, 150e6, 100e6};
   p.gmlf.offset = 0;
   p.gmlf.droop = 20;
   p.gmlf.r = 10e3;
@@ -135,8 +136,8 @@ nlohmann::json toJson(const Params& p) {
              {"curve_rd", p.pd.curveRd}, {"curve_cs", p.pd.curveCs}, {"width_s", p.pd.width}, {"t_pg_s", p.pd.tPg},
              {"rd_ohm", p.pd.rd}, {"cs_f", p.pd.cs}, {"kpd_v_per_rad", p.pd.kpd},
              {"update", p.pd.update}};
-  j["gmlf"] = {{"gm_a_per_v", p.gmlf.gm}, {"offset_v", p.gmlf.offset}, {"droop_v_per_s", p.gmlf.droop},
-               {"r_ohm", p.gmlf.r}, {"c1_f", p.gmlf.c1}, {"c2_f", p.gmlf.c2}, {"reset_v", p.gmlf.resetV},
+  j["gmlf"] = {{"gm_a_per_v", p.gmlf.gm}, {"pole_hz", p.gmlf.pole}, {"offset_v", p.gmlf.offset},
+               {"droop_v_per_s", p.gmlf.droop}, {"r_ohm", p.gmlf.r}, {"c1_f", p.gmlf.c1}, {"c2_f", p.gmlf.c2}, {"reset_v", p.gmlf.resetV},
                {"fll_v", p.gmlf.fllV}, {"sign", p.gmlf.sign}, {"vctrl_min_v", p.gmlf.vctrlMin},
                {"vctrl_max_v", p.gmlf.vctrlMax}};
   nlohmann::json bands = nlohmann::json::array();
@@ -268,15 +269,38 @@ void testPd() {
 
 void testLoopFilter() {
   Params p = synthetic();
-  LoopFilter filter(p);
-  filter.set(0.9, 0.9);
   double h = 100e-9, i = -20e-6 * 0.01;
   double tau = 10e3 * 20e-12 * 0.1e-12 / 20.1e-12;
-  filter.advance(h, LoopFilter::Mode::Track, 0.01, 2);
-  // charge i h on C1 + C2; the voltage across R relaxes towards i R C1 / (C1 + C2) with R (C1 series C2)
+
+  // without the gm's pole: charge i h on C1 + C2; the voltage across R relaxes towards i R C1 / (C1 + C2)
+  // with R (C1 series C2)
+  Params fast = p;
+  fast.gmlf.pole = {1e18, 1e18, 1e18, 1e18};
+  LoopFilter ideal(fast);
+  ideal.set(0.9, 0.9);
+  ideal.advance(h, LoopFilter::Mode::Track, 0.01, 2);
   double across = i * tau / 0.1e-12 * (1 - std::exp(-h / tau));
-  near(filter.vctrl(), 0.9 + (i * h + 20e-12 * across) / 20.1e-12, 1e-12, "gm step into R + C1 with C2, negative sign");
-  near(filter.vz(), 0.9 + (i * h - 0.1e-12 * across) / 20.1e-12, 1e-12, "C1 takes the charge");
+  near(ideal.vctrl(), 0.9 + (i * h + 20e-12 * across) / 20.1e-12, 1e-12, "gm step into R + C1 with C2, negative sign");
+  near(ideal.vz(), 0.9 + (i * h - 0.1e-12 * across) / 20.1e-12, 1e-12, "C1 takes the charge");
+
+  // the gm's pole: the current reaches 1 - 1/e of its step after 1 / (2 pi f_p), and the filter
+  // takes the charge it has delivered, i (h - tau_p (1 - e^(-h / tau_p)))
+  LoopFilter filter(p);
+  double tauPole = 1 / (2 * M_PI * 150e6);
+  filter.set(0.9, 0.9);
+  filter.advance(tauPole, LoopFilter::Mode::Track, 0.01, 2);
+  near(filter.gmCurrent(), i * (1 - std::exp(-1.0)), 1e-15, "gm current one pole time constant after a step");
+  LoopFilter third(p);
+  third.set(0.9, 0.9);
+  third.advance(1 / (2 * M_PI * 100e6), LoopFilter::Mode::Track, 0.01, 3);
+  near(third.gmCurrent(), -30e-6 * 0.01 * (1 - std::exp(-1.0)), 1e-15, "field 3 settles through its own pole");
+  LoopFilter lagging(p);
+  lagging.set(0.9, 0.9);
+  lagging.advance(h, LoopFilter::Mode::Track, 0.01, 2);
+  double charge = i * (h - tauPole * (1 - std::exp(-h / tauPole)));
+  near(20e-12 * lagging.vz() + 0.1e-12 * lagging.vctrl(), 20.1e-12 * 0.9 + charge, 1e-22, "filter takes the lagged charge");
+  lagging.advance(20e-9, LoopFilter::Mode::Hold, 0.01, 2);
+  near(lagging.gmCurrent(), 0, 1e-12, "in hold the gm's inputs sit on vcm");
 
   filter.set(0.9, 0.9);
   filter.advance(10e-6, LoopFilter::Mode::Hold, 0.3, 2);
@@ -308,6 +332,22 @@ void testLoop() {
   near(phaseMargin(loop), std::atan(wanted / fz) * 180 / M_PI, 1e-3, "phase margin of the hand case");
   loop.delay = 1e-9;
   near(phaseMargin(loop), std::atan(wanted / fz) * 180 / M_PI - 360 * wanted * 1e-9, 1e-3, "delay takes w t of margin");
+
+  // a gm pole at 100 MHz takes atan(fc / 100 MHz) at the crossover, which it barely moves
+  loop.gmPole = 2 * M_PI * 100e6;
+  double fc = crossover(loop);
+  near(fc, wanted, 5e-3 * wanted, "gm pole leaves the crossover");
+  near(phaseMargin(loop), std::atan(fc / fz) * 180 / M_PI - 360 * fc * 1e-9 - std::atan(fc / 100e6) * 180 / M_PI, 1e-3,
+       "gm pole takes atan(f / f_p) of margin");
+  near(std::atan(fc / 100e6) * 180 / M_PI, 4.6, 0.1, "about 4.6 degrees at 8 MHz");
+
+  Params p = synthetic();
+  p.gmlf.pole = {200e6, 150e6, 120e6, 100e6};
+  DelayLine delayLine(p);
+  PulsePd pd(p, delayLine);
+  Ring ring(p);
+  LoopSetup setup = loopSetup(p, ring, pd, 0, 0.9, 2, 1, 1, 32);
+  near(setup.gmPole, 2 * M_PI * 120e6, 1e-3, "loop takes the pole of its own gm field");
 }
 
 void testChannel() {
@@ -456,6 +496,8 @@ void testParams() {
   broken("length", [](nlohmann::json& k) { k["delay"]["code_s"].erase(0); }, "delay.code_s");
   broken("bands", [](nlohmann::json& k) { k["ring"]["bands"][3].erase("f_hz"); }, "ring.bands[3].f_hz");
   broken("sign", [](nlohmann::json& k) { k["gmlf"]["sign"] = 0; }, "gmlf.sign");
+  broken("pole", [](nlohmann::json& k) { k["gmlf"]["pole_hz"][1] = -150e6; }, "gmlf.pole_hz");
+  broken("poles", [](nlohmann::json& k) { k["gmlf"]["pole_hz"].erase(3); }, "gmlf.pole_hz");
   // Python's json module writes NaN and Infinity as bare words
   for (const char* word : {"NaN", "-Infinity"}) {
     std::string text = j.dump();

@@ -34,8 +34,8 @@ package rx_pkg;
   // register reset values
   localparam logic [15:0] CMWAIT_RESET = 16'hffff;
   localparam logic [15:0] BANDTOL_RESET = 16'd128;
-  localparam logic [1:0] RD_RESET = 2'd1;
-  localparam logic [1:0] CS_RESET = 2'd1;
+  localparam logic [1:0] RD_RESET = 2'd3;
+  localparam logic [1:0] CS_RESET = 2'd0;
   localparam logic [6:0] EYEW_RESET = 7'd40;
   localparam logic [1:0] GM_RESET = 2'd2;
 

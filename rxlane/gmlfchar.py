@@ -28,6 +28,9 @@ PUMP_TIME = 1e-6
 PUMP_FIT = 0.6e-6
 GAP = 0.2e-6
 TEST_FREQUENCY = 1e6
+# The gm's lag counts where the loop crosses over (8 to 12 MHz), so its pole is fitted around there.
+POLE_SWEEP = (1e4, 1e9)
+POLE_FIT = (1e6, 30e6)
 
 
 def control_pwl(changes, vdd, stop):
@@ -178,6 +181,68 @@ def tran_body(vdd, common_mode, vctrl):
         ".endc",
     ]
     return lines
+
+
+def pole_body(vdd, common_mode, vctrl):
+    """One AC run of the gm at every g field side by side, each output held at the lock level."""
+    lines = [f"Vdd vdd 0 {vdd}"] + supply_lines(vdd) + [
+        f"Vcm cm 0 {common_mode}",
+        "Vin inp cm dc 0 ac 0.5",
+        "Ein inn cm inp cm -1",
+        "Vlow low 0 0",
+        f"Vhigh high 0 {vdd}",
+    ]
+    for field in FIELDS:
+        g0 = "high" if field & 1 else "low"
+        g1 = "high" if field & 2 else "low"
+        lines += [f"Vout{field} out{field} 0 {vctrl}",
+                  f"xgm{field} inp inn high low low low {g0} {g1} out{field} vbn vdd 0 gmlf"]
+    lines += [".control", "set num_threads=1", f"ac dec 20 {POLE_SWEEP[0]:g} {POLE_SWEEP[1]:g}"]
+    for field in FIELDS:
+        lines += [f"let re{field} = real(i(vout{field}))", f"let im{field} = imag(i(vout{field}))"]
+    lines += ["set wr_vecnames", "set wr_singlescale",
+              "wrdata gmpole.txt " + " ".join(f"re{field} im{field}" for field in FIELDS), ".endc"]
+    return lines
+
+
+def field_responses(run):
+    """Output current against frequency by g field, from the columns that pole_body writes."""
+    if "frequency" not in run:
+        raise spice.SimulationError("gmpole.txt has no frequency column")
+    found = {}
+    for field in FIELDS:
+        for part in ("re", "im"):
+            if f"{part}{field}" not in run:
+                raise spice.SimulationError(f"gmpole.txt has no column {part}{field}")
+        found[field] = run[f"re{field}"] + 1j * run[f"im{field}"]
+    return run["frequency"], found
+
+
+def gm_pole(frequency, response, band=POLE_FIT):
+    """The single pole that gives the gm's phase lag over `band`, fitted as tan(lag) = f / pole.
+
+    The lag is read against the phase at the lowest frequency, which must lie below the band, so
+    the gm's sign drops out."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.shape != response.shape or frequency.ndim != 1:
+        raise ValueError("frequency and response differ in shape")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise ValueError("response not finite")
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequencies do not rise")
+    if np.any(response == 0):
+        raise ValueError("no output current")
+    if frequency[0] >= band[0]:
+        raise ValueError(f"the sweep starts at {frequency[0]:.3g} Hz, not below the fit band")
+    pick = (frequency >= band[0]) & (frequency <= band[1])
+    if pick.sum() < 3:
+        raise ValueError("fewer than three points in the fit band")
+    lag = -np.unwrap(np.angle(response / response[0]))[pick]
+    if np.any(lag <= 0) or np.any(lag >= np.pi / 2):
+        raise ValueError("the gm does not lag by 0 to 90 degrees over the fit band")
+    slope = np.sum(frequency[pick] * np.tan(lag)) / np.sum(frequency[pick] ** 2)
+    return float(1 / slope)
 
 
 def read_subckt(netlist, name):
@@ -429,6 +494,13 @@ def characterise(header, netlist, folder, vdd, common_mode_v=None, vctrl_v=None,
     ramp = run["time"] >= RANGE_START + 0.05 * RANGE_TIME
     lowest, highest = narrowest([output_range(run["vramp"][ramp], run[name][ramp], vctrl) for name in ("ihigh", "ilow")])
 
+    deck = spice.write_deck(folder / "gmpole.sp", "* gmlfchar: gm phase lag", [header, netlist],
+                            "\n".join(pole_body(vdd, common_mode_v, vctrl)))
+    spice.run(deck, folder)
+    frequency, responses = field_responses(spice.read_wrdata(folder / "gmpole.txt"))
+    poles = [gm_pole(frequency, responses[field]) for field in FIELDS]
+    ac_gms = [float(np.abs(responses[field][0])) for field in FIELDS]
+
     deck = spice.write_deck(folder / "gmhold.sp", "* gmlfchar: hold and pumps", [header, netlist],
                             "\n".join(tran_body(vdd, common_mode_v, vctrl)))
     spice.run(deck, folder)
@@ -454,12 +526,14 @@ def characterise(header, netlist, folder, vdd, common_mode_v=None, vctrl_v=None,
             "fll_up_raises_vctrl": bool(up > 0),
             "pump_offset_v": 0.5 * (forced_up + forced_down),
             "offset_by_field_v": offsets,
+            "ac_gm_a_per_v": ac_gms,
             "common_mode_v": common_mode_v,
             "vctrl_v": vctrl,
             "cpu_s": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime,
         })
     return {
         "gm_a_per_v": gms,
+        "pole_hz": poles,
         "offset_v": offsets[PUMP_FIELD],
         "droop_v_per_s": droop,
         "r_ohm": passives["r_ohm"],

@@ -165,6 +165,8 @@ def test_committed_parameters_are_complete(name):
     ("delay.code_s", [1e-9] * 63, "delay: delay.code_s holds 63"),
     ("frontend.lim_gain", float("nan"), "frontend.lim_gain is not finite"),
     ("sampler.offset_v", "0", "sampler: sampler.offset_v is str"),
+    ("gmlf.pole_hz", [1e8] * 3, "gmlf: gmlf.pole_hz holds 3"),
+    ("gmlf.pole_hz", None, "gmlf: gmlf.pole_hz is missing"),
 ])
 def test_validate_names_the_block(key, value, words):
     params = _complete()

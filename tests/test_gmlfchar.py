@@ -134,3 +134,61 @@ def test_schedule_order():
     spans = gmlfchar.schedule()
     assert spans["hold"][1] >= gmlfchar.HOLD_START + gmlfchar.HOLD_TIME
     assert spans["hold"][1] <= spans["fll_up"][0] < spans["fll_up"][1] < spans["fll_dn"][0] < spans["stop"]
+
+
+def sweep(response, start=1e4, stop=1e9, points=20):
+    frequency = np.logspace(np.log10(start), np.log10(stop), int(points * np.log10(stop / start)) + 1)
+    return frequency, response(frequency)
+
+
+@pytest.mark.parametrize("gm", [-20e-6, 10e-6])
+def test_gm_pole_of_a_single_pole(gm):
+    for pole in (150e6, 75e6):
+        frequency, response = sweep(lambda f: gm / (1 + 1j * f / pole))
+        assert gmlfchar.gm_pole(frequency, response) == pytest.approx(pole, rel=1e-3)
+
+
+def test_gm_pole_of_a_delay_is_its_lag_near_crossover():
+    # 1 ns of pure delay lags 3.6 degrees at 10 MHz, as a pole at 159 MHz does
+    frequency, response = sweep(lambda f: -20e-6 * np.exp(-2j * np.pi * f * 1e-9))
+    assert gmlfchar.gm_pole(frequency, response) == pytest.approx(1 / (2 * np.pi * 1e-9), rel=0.02)
+
+
+def test_gm_pole_garbled_or_leading_response_fails():
+    frequency, response = sweep(lambda f: -20e-6 / (1 + 1j * f / 150e6))
+    with pytest.raises(ValueError, match="lag"):
+        gmlfchar.gm_pole(frequency, np.conj(response))
+    broken = response.copy()
+    broken[40] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        gmlfchar.gm_pole(frequency, broken)
+    with pytest.raises(ValueError, match="shape"):
+        gmlfchar.gm_pole(frequency[:-1], response)
+    with pytest.raises(ValueError, match="rise"):
+        gmlfchar.gm_pole(frequency[::-1], response[::-1])
+    with pytest.raises(ValueError, match="below the fit band"):
+        gmlfchar.gm_pole(frequency[frequency >= 2e6], response[frequency >= 2e6])
+    with pytest.raises(ValueError, match="three"):
+        gmlfchar.gm_pole(*sweep(lambda f: -20e-6 / (1 + 1j * f / 150e6), points=1))
+
+
+def test_field_responses_by_field_and_missing_column():
+    frequency = np.array([1e4, 1e6, 1e7])
+    run = {"frequency": frequency}
+    for field in gmlfchar.FIELDS:
+        run[f"re{field}"] = -(field + 1) * 1e-6 * np.ones(3)
+        run[f"im{field}"] = field * 1e-8 * np.ones(3)
+    found, responses = gmlfchar.field_responses(run)
+    assert list(found) == list(frequency)
+    assert responses[3][0] == pytest.approx(-4e-6 + 3e-8j)
+    del run["im2"]
+    with pytest.raises(SimulationError, match="im2"):
+        gmlfchar.field_responses(run)
+
+
+def test_pole_body_sets_every_field():
+    body = "\n".join(gmlfchar.pole_body(1.8, 0.45, 0.86))
+    for field, (g0, g1) in enumerate([("low", "low"), ("high", "low"), ("low", "high"), ("high", "high")]):
+        assert f"xgm{field} inp inn high low low low {g0} {g1} out{field} vbn vdd 0 gmlf" in body
+        assert f"Vout{field} out{field} 0 0.86" in body
+    assert "ac dec 20 10000 1e+09" in body

@@ -1,5 +1,6 @@
 """The model's parameter reader refuses a garbled or missing key and names it."""
 
+import json
 import subprocess
 from pathlib import Path
 
@@ -32,3 +33,16 @@ def test_missing_file_fails(rxmodel, tmp_path):
     result = subprocess.run([str(rxmodel), "check", str(tmp_path / "absent.json")], capture_output=True, text=True)
     assert result.returncode != 0
     assert "absent.json" in result.stderr
+
+
+@pytest.mark.parametrize("pole", [None, [1e8, 1e8, 1e8], [1e8, "100M", 1e8, 1e8], [1e8, -1e8, 1e8, 1e8]])
+def test_gm_pole_missing_or_garbled_is_named(rxmodel, tmp_path, pole):
+    params = json.loads((CASES / "params_tt.json").read_text())
+    params["gmlf"].pop("pole_hz", None)
+    if pole is not None:
+        params["gmlf"]["pole_hz"] = pole
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    result = subprocess.run([str(rxmodel), "check", str(path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "gmlf.pole_hz" in result.stderr

@@ -16,6 +16,8 @@ from rxlane import eye, prbs, ringchar, training  # noqa: E402
 
 UI = 500e-12
 CROSSOVER_HZ = (8e6, 12e6)
+# LOOP's reset fields in rx_pkg
+RD, CS = 3, 0
 SETTLE_BITS = 400
 COMPARE_BITS = 1024
 
@@ -25,14 +27,18 @@ def ring_table(params):
 
 
 def gm_field(path, band, vctrl):
-    """The gm field whose crossover lies in 8 to 12 MHz nearest 10 MHz, with every field's crossover."""
-    crossovers = []
+    """The gm field with the largest phase margin of those whose crossover lies in 8 to 12 MHz, else the
+    field whose crossover lies nearest 10 MHz, with every field's crossover."""
+    crossovers, margins = [], []
     for gm in range(4):
-        codes = {"band": band, "vctrl_v": vctrl, "gm": gm, "rd": 1, "cs": 1, "delay_code": 32}
-        crossovers.append(training.loop(path, codes)["crossover_mhz"] * 1e6)
+        codes = {"band": band, "vctrl_v": vctrl, "gm": gm, "rd": RD, "cs": CS, "delay_code": 32}
+        found = training.loop(path, codes)
+        crossovers.append(found["crossover_mhz"] * 1e6)
+        margins.append(found["phase_margin_deg"])
     inside = [gm for gm, value in enumerate(crossovers) if CROSSOVER_HZ[0] <= value <= CROSSOVER_HZ[1]]
-    candidates = inside or range(4)
-    return min(candidates, key=lambda gm: abs(crossovers[gm] - 10e6)), crossovers
+    if not inside:
+        return min(range(4), key=lambda gm: abs(crossovers[gm] - 10e6)), crossovers
+    return max(inside, key=lambda gm: margins[gm]), crossovers
 
 
 def eye_codes(path, params, band, vctrl, gm, folder):

@@ -324,3 +324,8 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
 - **Slips that stop the training.** On the model at ss, the CTLE's first pole at a fifth, the zero ten times higher, gm six times, loop-filter R at a thirtieth and C1 at a twentieth each stop the training before RUN, which the fault check counts as a crash. The pass-to-crash window of each is narrow; gm and Kvco only fail jitter tolerance between about four and five and a half times, which no drawn gm slip reaches (1.4 and 3 times).
 - **C2 drawn at C1's size.** The filter's second pole falls from about 105 MHz to 1.1 MHz at ss, and the loop loses lock on the delay-code step that ends alignment (jitter tolerance 0, 427,230 errors in 1,014,530 bits). This is the planted fault tests/faults/gmlf_c2_oversized.patch; the design keeps C2 at 7 x 7 um.
 - **Jitter tolerance ran at the default gm field.** The bench passed band, code and vctrl to `rxmodel jtol` but not the trained gm, rd and cs, so tolerance always ran at gm field 2. It now gets the codes that the training found.
+## Loop phase margin (model)
+- **Margin 26.5 degrees at ss once the gm's pole is counted.** The C_S update pole at R_D and C_S fields 1 and 1 (24 MHz at tt, 12.9 MHz at ss) cost 25 to 35 degrees at crossover, and the gm's own lag (a pole at 66 to 282 MHz, set by the nfet mirror's gates) 2 to 7 more. LOOP now resets to R_D field 3 and C_S field 0, the band table picks gm field 0, R_1 is 12.4 kohm (l 52.5 um) so that field 0 still crosses over at 8 to 12 MHz, and C2 is 53 fF: 61.1, 54.6 and 59.5 degrees at tt, ss and ff (bench model, schematic parameters from the change's own characterisation).
+- **Fields first, without the sizes.** R_D 3 and C_S 0 with the old R and C2 crossed over at 7.2 MHz at ss with field 0, so field 1 was picked there and the margin was 40.9 degrees.
+- **The gm's lag looks like a delay.** Its magnitude barely drops by 30 MHz while its phase lags, so a -3 dB point does not describe it. The characterisation fits one pole to the phase lag from 1 to 30 MHz (`gmlf.pole_hz`).
+- **The model's C2 leaves out the vctrl load.** The ring's and detector's vctrl inputs and the wire add about 55 fF to the 53 fF capacitor. With it counted the margins are 58.9, 52.3 and 57.5 degrees; `gmlf.c2_f` still carries the capacitor alone.

@@ -59,8 +59,8 @@ Fields not listed read as 0. Addresses 11 to 15 read as 0.
 | | | lol | 8 | 0 | loss of lock in RUN, held until reset or restart |
 | 2 | BAND | band | 3:0 | 0 | band in use, read only |
 | 3 | DLY | dly | 5:0 | 0 | delay code in use, read only |
-| 4 | LOOP | rd | 1:0 | 1 | R_D field |
-| | | cs | 3:2 | 1 | C_S field |
+| 4 | LOOP | rd | 1:0 | 3 | R_D field |
+| | | cs | 3:2 | 0 | C_S field |
 | | | gm | 5:4 | 2 | written: gm used with CTRL.manual; read: gm in use |
 | 5 | EYEW | eyew | 6:0 | 40 | written: expected eye width in codes used with CTRL.manual; read: the width in use |
 | 6 | EYE | low | 5:0 | 0 | first code of the longest error-free run |
@@ -75,9 +75,12 @@ Fields not listed read as 0. Addresses 11 to 15 read as 0.
 Without CTRL.manual, EYEW and gm come from one constant table in `band_table_pkg`, indexed by the
 band in use. The table is the same at every corner. `tools/make_band_table.py` writes it from the
 model at each corner whose parameters are committed: the band that corner lands in, the gm field
-whose crossover lies in 8 to 12 MHz nearest 10 MHz, and the model's eye width in delay codes. Every
+with the largest phase margin of those whose crossover lies in 8 to 12 MHz (at LOOP's reset fields),
+and the model's eye width in delay codes. LOOP resets to the detector's fastest update (R_D 0.5 kΩ,
+C_S 60 fF), because at the slower fields the C_S update pole costs up to 35 degrees of phase margin at
+ss. Every
 other band takes the entry of the corner whose band lies nearest. The committed table comes from
-ss (band 3: gm field 1, 30 codes), tt (band 6: gm field 1, 37 codes) and ff (band 14: gm field 0, 48
+ss (band 3: gm field 0, 30 codes), tt (band 6: gm field 0, 38 codes) and ff (band 14: gm field 0, 48
 codes).
 
 ## Sequencer

@@ -56,6 +56,7 @@ an error that names the key. The characterisation also writes `generated_by`, `n
 | `pd.kpd_v_per_rad` | slope at the stable zero per radian of ring phase (information) |
 | `pd.update` | fraction of the way to the curve that one pulse moves V_CS at the curve's fields; other fields scale its time constant by R_D C_S |
 | `gmlf.gm_a_per_v` | transconductance by g field (4) |
+| `gmlf.pole_hz` | the gm's pole by g field (4): the single pole whose phase lag matches the gm's from 1 to 30 MHz, with its output held at the lock level. The loop's gain and the current into the loop filter both pass through it |
 | `gmlf.offset_v` | gm input offset, added to the detector's output |
 | `gmlf.droop_v_per_s` | vctrl drift in hold (signed) |
 | `gmlf.r_ohm`, `gmlf.c1_f`, `gmlf.c2_f` | loop filter |
