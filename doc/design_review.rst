@@ -248,3 +248,51 @@ had no part in the plan, without simulation. Five findings.
      - The AMI library runs through pyibis-ami in bench lane. The IBIS file is not built yet.
      - bench lane prints ami_height_err_pct and ami_width_err_pct at each corner; ``signoff/pending``
        lists ibis.
+
+Review of the constant-gm tails and the loop fields
+---------------------------------------------------
+
+Two changes moved the architecture: the CTLE and limiter bias their tails from their own
+constant-gm references instead of the shared vbn mirror, and LOOP resets to R_D field 3 and C_S
+field 0 with gm field 0, R1 12.4 kOhm and C2 53 fF. A reviewer who had no part in either read them
+and worked cases by hand, with the model's ``loop`` command and short operating-point decks on the
+schematic. Four findings; the start-up of both references, their currents against the energy row
+and the headroom of the CTLE's tails held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - GM_RESET stayed at field 2, so a host that sets CTRL.manual without writing LOOP.gm runs gm
+       field 2: 27 degrees of margin at ss, while LOOP reads back field 0 before the write.
+     - loop margin under manual control
+     - GM_RESET is 0.
+     - logic bench and reset test.
+   * - G2
+     - The model's R_D leaves out the sampling switch (184 to 521 Ohm), and its C2 is the capacitor
+       alone while the vctrl node carries about 120 fF. Counted by hand, the margin at ss is 49.5
+       degrees and the update pole 27 MHz, under 4 times the crossover.
+     - false pass of loop_phase_margin
+     - The detector is characterised at LOOP's reset fields, so its update includes the switch and
+       the tap follower; measured so, the margin is about 44 degrees at ss. The node's capacitance is
+       not in the model yet.
+     - bench model (loop_phase_margin, loop_crossover); ``signoff/pending`` lists the margin with
+       both figures.
+   * - G3
+     - The crossover stays in 8 to 12 MHz only near the trained vctrl: over 30 to 70 % of VDD at the
+       lock band it spans 4.0 to 8.8 MHz at ss and 4.7 to 12.5 MHz at ff.
+     - crossover row holds at one point
+     - None yet; the gm field would follow band and vctrl at hand-off.
+     - ``signoff/pending`` (loop_vctrl_range).
+   * - G4
+     - The limiter's second tail is out of saturation at ss_low_rc and 1.71 V (0.247 V across it
+       against 0.283 V of vdsat at 2.48 mA).
+     - gain loss at a crossing
+     - Limiter tails w = 300 with the diode doubled.
+     - bench frontend in ``corners/crossed.toml`` at ss_low_rc.

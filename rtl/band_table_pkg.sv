@@ -14,17 +14,17 @@ package band_table_pkg;
     {7'd30, 2'd0},  // band 2, from ss
     {7'd30, 2'd0},  // band 3, from ss
     {7'd30, 2'd0},  // band 4, from ss
-    {7'd38, 2'd0},  // band 5, from tt
-    {7'd38, 2'd0},  // band 6, from tt
-    {7'd38, 2'd0},  // band 7, from tt
-    {7'd38, 2'd0},  // band 8, from tt
-    {7'd38, 2'd0},  // band 9, from tt
-    {7'd38, 2'd0},  // band 10, from tt
-    {7'd48, 2'd0},  // band 11, from ff
-    {7'd48, 2'd0},  // band 12, from ff
-    {7'd48, 2'd0},  // band 13, from ff
-    {7'd48, 2'd0},  // band 14, from ff
-    {7'd48, 2'd0}   // band 15, from ff
+    {7'd37, 2'd0},  // band 5, from tt
+    {7'd37, 2'd0},  // band 6, from tt
+    {7'd37, 2'd0},  // band 7, from tt
+    {7'd37, 2'd0},  // band 8, from tt
+    {7'd37, 2'd0},  // band 9, from tt
+    {7'd37, 2'd0},  // band 10, from tt
+    {7'd47, 2'd0},  // band 11, from ff
+    {7'd47, 2'd0},  // band 12, from ff
+    {7'd47, 2'd0},  // band 13, from ff
+    {7'd47, 2'd0},  // band 14, from ff
+    {7'd47, 2'd0}   // band 15, from ff
   };
   /* verilator lint_on ASCRANGE */
 

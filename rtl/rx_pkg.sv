@@ -37,7 +37,7 @@ package rx_pkg;
   localparam logic [1:0] RD_RESET = 2'd3;
   localparam logic [1:0] CS_RESET = 2'd0;
   localparam logic [6:0] EYEW_RESET = 7'd40;
-  localparam logic [1:0] GM_RESET = 2'd2;
+  localparam logic [1:0] GM_RESET = 2'd0;
 
   // sequencer states, one-hot
   typedef enum logic [6:0] {

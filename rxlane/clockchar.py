@@ -18,7 +18,7 @@ BOLTZMANN = 1.380649e-23
 DATA_SWING = 0.5
 DATA_EDGE = 80e-12
 COARSE = np.arange(-100, 176, 25) * 1e-12
-FINE = np.arange(-14, 14.1, 2) * 1e-12
+FINE = np.arange(-20, 20.1, 2) * 1e-12
 FIRST_CYCLE = 4
 EVALUATION = 60e-12
 # the buffer delay moves little with the ring rate, so the deck only guards against a wrong band

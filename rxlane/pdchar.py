@@ -29,9 +29,10 @@ UPDATE_LEAST = 0.05
 # left two stable zeros at ss and ff; at 2 the tt peaks fall by about 5 %.
 SMOOTH = 0.5
 CURVE_CODE = 32
-CURVE_RD = 1
-CURVE_CS = 1
-GM_FIELD = 2
+# LOOP's reset fields, so that the update measured here includes the sampling switch
+CURVE_RD = 3
+CURVE_CS = 0
+GM_FIELD = 0
 RING_COMMON = 1.2
 RING_AMPLITUDE = 0.5
 # limiter input from the equaliser: 300 ohm loads, 0.3 V under the supply, 600 mVppd

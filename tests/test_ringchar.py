@@ -289,3 +289,28 @@ def test_run_needs_the_detector(tmp_path):
     netlist.write_text(".subckt ring a b\n.ends ring\n")
     with pytest.raises(spice.SimulationError, match="no detector"):
         ringchar.run(header, netlist, tmp_path / "run", 1.8)
+
+
+def test_curve_through_a_sharp_knee_rises():
+    # band 1 fixed at ss and -40 C: the cubic through these points dips below the first one
+    vctrl = np.array([0.513, 0.741, 0.969, 1.197])
+    rate = np.array([459.3e6, 482.8e6, 538.7e6, 589.9e6])
+    function = ringchar.curve(vctrl, rate)
+    dense = np.array([function(point) for point in np.linspace(vctrl[0], vctrl[-1], 400)])
+    assert np.all(np.diff(dense) > 0)
+    assert [function(point) for point in vctrl] == pytest.approx(rate, rel=1e-9)
+    assert ringchar.vctrl_for(vctrl, rate, 500e6) == pytest.approx(0.824, abs=0.005)
+
+
+def test_curve_keeps_the_spline_off_a_knee():
+    vctrl = np.array([0.5, 0.7, 0.9, 1.1])
+    rate = 400e6 + 300e6 * vctrl ** 2
+    function = ringchar.curve(vctrl, rate)
+    assert function(0.8) == pytest.approx(400e6 + 300e6 * 0.64, rel=1e-6)
+
+
+def test_survey_window_holds_two_crossings_of_the_slowest_band():
+    # slowest survey band at ss and -40 C: 172 MHz, a zero crossing every 2.9 ns
+    time, signal = sine(172e6, stop=200e-9, points=40000)
+    start = 100e-9 - ringchar.SURVEY_MEASURE
+    assert ringchar.frequency(time, signal, start, 100e-9) == pytest.approx(172e6, rel=0.02)

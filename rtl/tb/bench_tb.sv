@@ -32,11 +32,14 @@ module bench_tb;
   localparam int M_VCTRL = 1;
   localparam int M_BITS = 4;
   localparam int M_ERRORS = 5;
+  localparam int M_OFFSET = 8;
   localparam int M_BEST_CODE = 9;
   localparam int M_VZ = 10;
 
   // case settings
   localparam real PROBE_SHIFT_UI = 0.1;
+  // three delay codes at tt
+  localparam real OFFSET_LIMIT_UI = 0.06;
   localparam real BRINGUP_US = 1500.0;
   localparam real CMWAIT_US = 16.0 * 65535.0 * 8.0e-3;
   localparam real RUN_CHECK_US = 20.0;
@@ -206,6 +209,7 @@ module bench_tb;
     int code;
     int eye;
     real best;
+    real offset;
 
     start(short_wait);
     wait_state(ST_RUN, limit_us, status);
@@ -226,15 +230,19 @@ module bench_tb;
     reg_read(A_DLY, code);
     reg_read(A_EYE, eye);
     best = rxm_read(M_BEST_CODE);
+    offset = rxm_read(M_OFFSET);
     if (state_of(status) != ST_RUN || (status & 8) == 0) begin
       verdict(1'b0, $sformatf("left RUN or lock (STATUS 0x%04h)", status));
     end
     if (errors != 0) begin
       verdict(1'b0, $sformatf("%0d PRBS7 errors over %0.0f us in RUN", errors, RUN_CHECK_US));
     end
-    if (real'(code) - best > 3.0 || best - real'(code) > 3.0) begin
-      verdict(1'b0, $sformatf("delay code %0d, model's best %0.0f (error-free run %0d..%0d, cut %0d)", code, best,
-                              eye & 63, (eye >> 6) & 63, (eye >> 12) & 3));
+    // Where 64 codes span more than a UI, a code one UI from the model's best samples the next eye's
+    // centre just as well, so the offset from the nearest centre decides.
+    if ((real'(code) - best > 3.0 || best - real'(code) > 3.0) &&
+        (offset > OFFSET_LIMIT_UI || offset < -OFFSET_LIMIT_UI)) begin
+      verdict(1'b0, $sformatf("delay code %0d, model's best %0.0f, %0.3f UI from the eye centre (error-free run %0d..%0d, cut %0d)",
+                              code, best, offset, eye & 63, (eye >> 6) & 63, (eye >> 12) & 3));
     end
   endtask
 

@@ -18,40 +18,55 @@ are unchanged.
 
 ## Runs
 
-Each bench was run once at each corner with
+The block benches term, delay, sampler, frontend, des and ringband were run once at each corner with
 `signoff sim corners/crossed.toml BENCH --corner C --out build/crossed/BENCH_C`, one ngspice process
 at a time. The sampler ran with `--samples 10` (about 15 s a sample) on two processes. Every figure
-below comes from these runs on the schematic, that is transistors with estimated wire loads.
+below comes from runs on the schematic, that is transistors with estimated wire loads.
 
-The gmlf bench needs the detector's output common mode and the ring's vctrl at 500 MHz. At the
-locked corners the deck picks them from the supply. A crossing gives them as `detector_cm` and
-`lock_vctrl` in its corner's params, which signoff writes after the deck, so they replace the
-defaults. The values come from the model's ring and detector characterisation (`rxlane.ringchar`,
-`rxlane.pdchar`) run at each crossing on the ring and detector as last committed. The same code at
-tt gives band 4, 0.883 V and 0.450 V, as in the committed tt parameters. They must be found again
-whenever the ring or the detector changes.
-
-| corner | band | lock_vctrl | detector_cm |
-|---|---|---|---|
-| ss_cold | none reaches 500 MHz | 0.93 V (the ss level) | 0.47 V |
-| ff_hot_low | 15 | 0.85 V | 0.49 V |
-| ss_low_rc | 7 | 0.87 V | 0.41 V |
-| ff_high_rc | 7 | 0.96 V | 0.50 V |
-
-At ss_cold the ring's fixed-band run at band 0 gives 452 MHz at most, at 0.9·VDD. The gmlf bench
-there holds the ss lock level, and the common mode was read from the detector sweep with the ring at
-band 0 and 0.93 V (about 400 MHz). Renaming the deck's parameters left the locked figures alone: at
-ss through `signoff/lane.toml`, gm by field, offset and droop print exactly as before.
+The detector bench (pd), the gmlf bench with new operating points, bench model and bench lane were
+run later on snapshot 284b24c of the tree, in a copy that no other work changed during the runs,
+with the same command and `--out build/crossed2/BENCH_C`. Bench model and bench lane each run two
+simulations at once, so they ran alone. The tt column of these benches is left empty here, because
+the locked configuration already runs them at tt.
 
 The front-end deck first included the channel by a path relative to the folder where
 `tools/simdeck` runs it, which signoff could not resolve, so its figures below come from a copy of
 the deck placed where that path reached the channel. The deck now includes `$ROOT/channel/channel.sp`,
 which signoff and `tools/simdeck` both fill in.
 
+### Operating points
+
+The gmlf and pd benches need the lock point of the crossing. At the locked corners both decks pick
+it from the supply. A crossing gives it in its corner's params, which signoff writes after the deck,
+so they replace the defaults. The values come from bench model's characterisation at the crossing
+(the ring's band and vctrl for 500 MHz, and the detector's output common mode over its two sweeps).
+They must be found again whenever the ring or the detector changes.
+
+| corner | band | lock_vctrl | detector_cm | pd bench band | pd bench vctl |
+|---|---|---|---|---|---|
+| ss_cold | 1 | 0.824 V | 0.476 V | 2 | 1.098 V |
+| ff_hot_low | 13 | 0.831 V | 0.489 V | 14 | 0.946 V |
+| ss_low_rc | 8 | 0.913 V | 0.407 V | 7 | 0.716 V |
+| ff_high_rc | 8 | 0.932 V | 0.505 V | 7 | 0.692 V |
+
+The pd deck drives band bit 1 high and takes vctl and the other three bits (`band0`, `band2`,
+`band3`, at VDD or 0) from the params. None of the bands chosen at the crossings has bit 1 set, so
+pd ran each crossing at the nearest band that has it, with that band's vctrl for 500 MHz from the
+same ring table. The pulse generator's replica cells follow band and vctrl, though not exactly
+across bands (see ff_high_rc below), and a crossing's own band ran only at ff_high_rc, in a copy of
+the deck with bit 1 low. At ss_low_rc the characterisation stopped at the detector, and the common
+mode is the mean of its two sweeps, read from their output.
+
+The ring characterisation (`rxlane.ringchar`) stopped twice at ss_cold before it gave a table, and
+was changed in the snapshot to get past it (see "What failed"). Bench model at ff_hot_low ran before
+either change. Bench lane at ff_hot_low characterises again with both changes in place and found the
+same band and vctrl (band 13, 0.8310 V).
+
 ## Results
 
 Rows marked locked copy the specification's limits. The others hold budgets from the plan's block
-table.
+table. The crossings' figures of gmlf, pd, model and lane come from the runs on snapshot 284b24c,
+and every other figure, the tt droop among them, from the earlier runs.
 
 | bench | figure | tt | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc | limit | result | view |
 |---|---|---|---|---|---|---|---|---|---|
@@ -64,7 +79,7 @@ table.
 | delay | most added by one stage (ps) | 42.3 | 42.9 | 41.9 | 41.5 | 43.6 | ≤ 75 | met | schematic |
 | sampler | offset, worst of 10 seeds, locked (mV) | 8.9 | 8.9 | 8.9 | 8.8 | 8.9 | ≤ 25 | met | schematic |
 | sampler | resolve time for 10 mV (ps) | 224 | 299 | 217 | 285 | 167 | ≤ 250 | missed at ss_cold, ss_low_rc | schematic |
-| gmlf | hold droop (mV per 10 µs) | 0.0001 | 0.0001 | 0.0037 | 0.0037 | 0.0000 | ≤ 1 | met | schematic |
+| gmlf | hold droop at the new lock points (mV per 10 µs) | 0.0001 | 0.0001 | 0.0038 | 0.0036 | 0.0000 | ≤ 1 | met | schematic |
 | frontend | CTLE peaking at 1 GHz (dB) | 11.9 | 13.8 | 9.4 | 9.7 | 15.2 | 10 to 13 | missed at every crossing | schematic |
 | frontend | CTLE bandwidth (GHz) | 6.6 | 5.5 | 7.9 | 7.1 | 6.3 | ≥ 2 | met | schematic |
 | frontend | limiter gain (dB) | 14.5 | 18.4 | 8.9 | 11.5 | 18.8 | ≥ 12 | missed at ff_hot_low, ss_low_rc | schematic |
@@ -74,6 +89,14 @@ table.
 | des | PRBS7 errors, 112 bits | 0 | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | des | outputs high in reset | 0 | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | des | clk250 period in reset (ns) | 4.000 | 4.000 | 4.000 | 4.000 | 4.000 | 3.99 to 4.01 | met | schematic |
+| pd | zero-crossing shift, density 0.25 to 0.75, locked (UI) | | no zero | 0.0024 | no zero | 0.038 | ≤ 0.03 | missed at ff_high_rc on the deck's band 7 (0.0078 at band 8 in a copy), not measured at ss_cold, ss_low_rc | schematic |
+| model | PRBS7 errors with the logic, locked | | not trained | 0 | not characterised | 0 | 0 | not measured at ss_cold, ss_low_rc | model on schematic parameters |
+| model | bits compared, locked | | | 1000190 | | 1000190 | ≥ 10⁶ | met where trained | model on schematic parameters |
+| model | jitter tolerance at 4 MHz, locked (UIpp) | | not trained | 0.73 | not characterised | 0.64 | ≥ 0.25 at the slow crossings | not measured at ss_cold, ss_low_rc | model on schematic parameters |
+| lane | PRBS7 errors through the transistor lane, locked | | not run | 0 | not run | 0 | 0 | not measured at ss_cold, ss_low_rc | schematic |
+| lane | bits compared, locked | | | 256 | | 256 | ≥ 127 | met where run | schematic |
+| lane | eye height at the sampler inputs, locked (mVppd) | | | 640 | | 1366 | ≥ 100 | met where run | schematic |
+| lane | eye width at the sampler inputs, locked (UI) | | | 0.84 | | 0.75 | ≥ 0.45 | met where run | schematic |
 
 Some figures carry no row but show where the margins went. The eye at the limiter output measured
 1262, 1441, 782, 972 and 1433 mV high (tt, ss_cold, ff_hot_low, ss_low_rc, ff_high_rc). The delay
@@ -84,16 +107,94 @@ For comparison, the same benches at the locked corners gave CTLE peaking of 11.9
 (tt, ss, ff), limiter gain of 14.5, 15.9 and 15.1 dB, and sampler resolve times of 224, 285 and
 167 ps.
 
+Bench model trained at the two fast crossings, to band 13 and delay code 27 at ff_hot_low and band
+8 and code 42 at ff_high_rc. The loop crosses over at 7.8 and 9.3 MHz with 55 and 52 degrees of
+phase margin, so ff_hot_low sits just under the plan's 8 to 12 MHz. The detector's weaker restoring
+side is 116 and 54 mV (the model check asks for 20 mV), and the recovered clock has 2.5 and 2.3 ps
+rms of jitter. The clock path's characterisation gives a clock-buffer delay of 451 ps at ss_cold,
+243 ps at ff_hot_low and 242 ps at ff_high_rc (355 ps at ss in the committed parameters).
+
+Bench lane ran the transistor lane from the model's hand-off at both fast crossings. It drew
+14.9 pJ/bit at ff_hot_low and 16.7 pJ/bit at ff_high_rc, and the samplers sat 0.12 and 0.11 UI from
+the eye centre. The model's eye on the same bits was 16.2 and 2.0 % higher and 3.5 % wider at both,
+and the AMI library's 16.3 and 2.0 % higher and 3.6 and 3.9 % wider. The ring ran 0.01 and −0.56 %
+off 500 MHz at the handed band and vctrl.
+
 ## What failed
+
+**Detector at ss_cold: the windows never open.** Bench model's characterisation at ss_cold found a
+detector curve of exactly zero at every phase (under 1 µV), so with the gm's offset of −2.8 mV the
+curve has no zero and the model check stopped the bench before training. Bench pd at band 2 (ring
+503 MHz) shows the same: the output stays at 0 V and three of the four window outputs never fall
+below 0.84 V. A copy of the characterisation's first sweep with inner nodes saved showed why. The
+pulse is there (0.61 UI wide, itself over the plan's 0.55) and the taps of S2 and S4 swing 0.78 V,
+but the window gate's internal node (pd_andc, node y) peaks at 1.01 V in the quarter period where
+both inputs are high, so its output inverter never pulls win_b below 1.15 V. No path gate fires and
+C_S is never charged. A first pd run at ss_cold set band 6 by mistake, and with the ring at 342 MHz
+(longer windows) y reached 1.19 V and the windows opened, so the gate is too slow at 500 MHz rather
+than wrong in level. With both inputs high, y is charged only by the difference between the mirrored
+2I and the third tail's I, through mirror pfets whose diode node sits 1.2 to 1.3 V below the supply.
+
+Trials on a copy of the netlist at ss_cold (characterisation deck, schematic) gave the following.
+
+| pd_andc change | y peak | win_b low | window width |
+|---|---|---|---|
+| none | 1.01 V | 1.15 V | never open |
+| output nfet w=3 (from 1) | 0.93 V | 0.70 V | never fully open |
+| tails w=10 and mirror pfets w=4 (twice) | 1.12 V | 0.65 V | never fully open |
+| third tail w=3.75 (from 5) | 1.28 V | 0 V | 440 ps |
+| third tail w=2.5 | 1.51 V | 0 V | 650 ps |
+
+With the third tail at half width the slow sweep alone gave a curve from −90 to +194 mV with one
+stable zero, at 0.09 UI. Its fast sweep covered only 0.71 UI, because the ring ran 1.1 % fast with
+the detector switching, so no full curve was fitted. A smaller third tail moves the gate's threshold
+towards one input high and widens the windows, so the fix is a third tail near 0.7 of the others'
+width, set so that each window lasts one UI, and checked at every corner. That was not done, because
+other work owns lane/pd.sp.
+
+**Detector at ss_low_rc: no zero.** The characterisation's curve lies between +8 and +207 mV over
+the whole UI, so it has no zero and bench model stopped there. Bench pd at band 7 (ring 502 MHz)
+shows the cause: every window centre lags its sampled crossing by 51.5 ps. The window path runs
+through CML gates and CMOS inverters, which are slowest with hot, slow transistors, while the
+sampled taps are delayed by MIM caps behind poly loads, which are shortest at the low resistor and
+capacitor corner. The 0.25 curve dips to −13.5 mV at one point and the 0.75 curve never goes below
++2.9 mV, so no stable zero is found and the density row is not measured. At ff_hot_low, with the
+same passives and fast transistors, the windows lead by 41.6 ps and the detector works, so 93 ps of
+the spread comes from the transistors alone. The plan's ±60 ps budget looks too loose at the slow
+process, because the curve has lost its trough at +51.5 ps. The fix is to delay the sampled taps
+with the same kind of gate that decodes the windows (a pd_andc-like CML stage with one input held
+high), in place of the MIM lag, so that both paths move together with process and temperature. It
+was not made here.
+
+**Detector at ff_high_rc: density shift 0.038 UI at band 7.** Bench pd at band 7 and 0.692 V (ring
+505 MHz) gives a zero-crossing shift of 0.038 UI against 0.03, a pulse 0.563 UI wide against the
+plan's 0.45 to 0.55, a 61 ps spread of the pulse centre between run lengths, and windows 97 ps early
+against ±60 ps. The crossing trains at band 8, which the deck cannot set, so a copy of the signoff
+deck with band bit 1 low ran band 8 at 0.932 V (ring 495 MHz). There the shift is 0.0078 UI, the
+pulse 0.547 UI wide with a 33 ps spread, and the windows 102 ps early. The row therefore fails on
+the deck's band, not on the lane's operating point. The pulse was 0.016 UI wider at band 7 than at
+band 8 with the ring at nearly the same rate, so the replica cells do not follow the ring exactly
+across bands. The windows lead their sampled crossings by about 100 ps at both points, which fits
+fast, cold transistors shortening the window path while high passives lengthen the taps' lag. The
+detector still works there, but the tap delay that tracks the window path, as for ss_low_rc, is
+needed to bring the lead inside ±60 ps.
+
+**Ring characterisation at ss_cold.** The survey of all bands at mid vctrl measured each band over
+4 ns, and at ss_cold the slowest bands cross zero only every 2.3 to 2.9 ns, so band 11 had one
+crossing in its window and the survey stopped. The window was made 7 ns (dwell 11 ns). The fixed-band
+run then gave band 1 a sharp knee (459, 483, 539 and 590 MHz at 0.51, 0.74, 0.97 and 1.20 V), and
+the cubic spline through the four points dipped below its first point, so the table was refused.
+Where the spline is not monotonic the monotone (PCHIP) interpolant is now used. Both changes, with
+a test each, are in the snapshot only and still have to be carried into the tree. The ring itself
+works at ss_cold.
 
 **CTLE peaking and limiter gain.** Both scale with the product of a transistor's gm and a poly
 resistor. At the locked corners slow, hot transistors meet high resistors and fast, cold ones meet
 low resistors, so the two errors cancel. At the crossings they add, and peaking spans 9.4 to
 15.2 dB while the limiter falls to 8.9 dB at ff_hot_low. Every tail carries a mirror of the host's
-fixed 50 µA, so nothing in the bias follows the resistors. The fix is a bias whose gm tracks 1/R
-(a constant-gm reference on res_high_po, for example). That changes every CML block at every corner
-and needs the lane rerun, so it was not made here. The front end still carries the PRBS without error
-at every crossing.
+fixed 50 µA, so nothing in the bias followed the resistors. Both blocks now bias their tails from a
+constant-gm reference (section Constant-gm tails for the CTLE and limiter), and every front-end row
+is met at the crossings.
 
 **Sampler resolve time.** The sampler needs 299 ps at ss_cold and 285 ps at ss_low_rc. It also needs
 285 ps at the locked ss corner, because the sampler holds no resistor or MIM capacitor. At ss_cold the
@@ -128,10 +229,88 @@ Every corner now reaches 500 MHz in some band with vctrl inside 30 to 70 % of VD
 corner picks band 6 rather than the middle of the range, because ss_cold lies closer to tt than ff
 does. At the band ss_cold uses, one band's vctrl span covers 1.9 band steps, under the plan's 2.
 
+## Constant-gm tails for the CTLE and limiter
+
+The CTLE's peaking and the limiter's gain follow gm times a poly resistor, and their tails used to
+mirror the host's fixed 50 µA. Each block now biases its own tails from a constant-gm reference on
+res_high_po, `ctle_tailbias` and `lim_tailbias`, held in the block's own file. It is a beta
+multiplier (nfets 8 µm and 32 µm at l = 1, about 4.5 kΩ of res_high_po, 15 µA a branch at tt)
+with a start-up device gated from vbn. A plain 1:1 mirror of it moves the tails only about 25 %
+either way across the crossings, which is not enough, so the tail mirror takes 1.6 times the branch
+current and removes a fixed 0.6 of it through an nfet on vbn. The tails then move about 1.5 times
+as far as the reference. The bias block, vbn and every other block on vbn (dly, pd, gmlf, ckbuf)
+are unchanged, and no port changed. The start-up and the fixed sink add four small gates to vbn.
+
+Two sizes changed with it. More current at 1.71 V and 125 °C pushed the CTLE's w = 100 tails out of
+saturation, and the peaking then fell as the current rose, so the four CTLE tails are now w = 300.
+The limiter's loads went from 400 to 460 Ω, which the hot, fast, low-resistor corner needed on top
+of the extra current.
+
+| corner | CTLE peaking (dB) | CTLE bandwidth (GHz) | limiter gain (dB) | limiter bandwidth (GHz) | swing (mVppd) | ctle (mA) | lim (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | 11.9 → 11.9 | 6.6 → 6.5 | 14.5 → 16.6 | 3.8 → 3.3 | 1255 → 1481 | 4.00 → 3.97 | 3.09 → 3.21 |
+| ss | 12.2 → 12.5 | 5.1 → 5.1 | 15.9 → 18.6 | 2.9 → 2.5 | 1467 → 1854 | 3.86 → 4.10 | 2.99 → 3.32 |
+| ff | 12.2 → 12.2 | 8.4 → 8.4 | 15.1 → 16.9 | 4.9 → 4.3 | 1065 → 1245 | 4.08 → 4.11 | 3.14 → 3.24 |
+| ss_cold | 13.8 → 12.5 | 5.5 → 5.4 | 18.4 → 17.9 | 3.2 → 2.7 | 1428 → 1154 | 4.03 → 2.64 | 3.13 → 2.26 |
+| ff_hot_low | 9.4 → 10.3 | 7.9 → 7.9 | 8.9 → 13.0 | 4.5 → 4.0 | 1069 → 1820 | 3.85 → 5.82 | 2.97 → 4.42 |
+| ss_low_rc | 9.7 → 10.3 | 7.1 → 7.0 | 11.5 → 16.5 | 3.9 → 3.4 | 1104 → 2086 | 3.90 → 6.45 | 3.04 → 4.88 |
+| ff_high_rc | 15.2 → 12.8 | 6.3 → 6.0 | 18.8 → 15.9 | 3.7 → 3.1 | 1411 → 880 | 4.05 → 2.20 | 3.11 → 1.74 |
+
+Every figure is from bench frontend on the schematic. The "before" side is the bench's operating
+point, AC and DC sweep on the lane before the change, without its transient. The "after" side at tt
+and the four crossings is `signoff sim corners/crossed.toml frontend`, at ss and ff it is the same
+deck through `tools/simdeck` with `rxlane.frontend` after it. The currents are the blocks' own
+supplies with their references. Every front-end row of `corners/crossed.toml` is now met at tt, ss,
+ff and the four crossings.
+
+The PRBS7 run at the limiter output made no error in 261 bits at tt, ss, ff and the four crossings
+after the change. The eye at the limiter output was 1488, 1873, 1253, 1166, 1500, 1989 and 897 mV
+high at tt, ss, ff, ss_cold, ff_hot_low, ss_low_rc and ff_high_rc. The crossed runs above gave
+1262, 1441, 782, 972 and 1433 mV at tt and the crossings before, and the transient was not rerun on
+the old lane at ss and ff.
+
+Bench pd holds the new limiter in front of the detector. At tt, through `signoff/lane.toml`, it
+gave a zero-crossing shift of 0.000 UI (0.010 before), Kpd of 0.207 V/rad (0.197), W of 0.536 UI
+(0.536), a window offset of 22.3 ps (22.1) and 2.77 mA (2.77). The delay and sampler decks hold
+neither block, and at tt they gave 1.32 UI of range, a 15.0 ps step and a 224 ps resolve time, as
+before. The detector, clock-path, model and lane benches were not rerun, so the model's front-end
+parameters still describe the old limiter (about 1.26 Vppd at tt, now 1.48).
+
+Both references were started from a 2 µs ramp of the supply and the host current at tt, ss_cold,
+ss_low_rc and ff_high_rc, with bias and the two references alone in the deck. They reached the
+operating point that `op` finds by 20 µs. The CTLE's tail gate crossed 0.5 V after 7.0 µs at
+ss_cold and after 1.5 to 3.3 µs at the others. At the operating point the start-up device carries
+under 2 nA at all seven corners.
+
+At tt the two blocks draw 7.18 mA against 7.09 mA before, about 0.1 pJ/bit more. The current now
+follows the corner. It is lowest at ff_high_rc (3.9 mA for both) and highest at ss_low_rc
+(11.3 mA), where it was 6.8 to 7.2 mA everywhere before.
+
+### What did not work
+
+A 1:1 mirror of the beta multiplier moved its current by +16 to +50 % at the hot low-resistor
+crossings and −23 to −33 % at the cold high-resistor ones, whether its nfets were 0.15, 0.5, 1 or
+2 µm long. With it, peaking reached 13.3, 9.8, 9.8 and 13.9 dB (ss_cold, ff_hot_low, ss_low_rc,
+ff_high_rc) and the limiter 10.0 dB at ff_hot_low. Stepping the host current from 0.6 to 2 times
+on the old lane showed why. The limiter needs about twice its current at ff_hot_low for 12 dB,
+because its short pair's gm grows more slowly than the square root of the current. The CTLE's
+peaking at ff_hot_low and ss_low_rc topped out at 9.9 dB near 1.25 to 1.6 times and then fell,
+because its tails left saturation. At ss_low_rc a w = 100 tail carrying 1.4 mA had 0.25 V across
+it against a vdsat of 0.27 V, and its output conductance shunted the degeneration. The steeper
+mirror with the old tails made this worse (7.6 to 8.3 dB at ss_low_rc), and the wider tails fixed
+it.
+
+A reading of the change afterwards found the limiter's second tail out of saturation at ss_low_rc
+and 1.71 V (0.247 V across it against a vdsat of 0.283 V at 2.48 mA). The limiter's tails are now
+w = 300 as the CTLE's are, with their diode doubled so the current stays. At tt the front end then
+gives 11.9 dB of peaking and 16.5 dB of limiter gain, and at ss_low_rc 10.3 dB and 16.5 dB, with no
+error in 261 bits at either (`signoff sim corners/crossed.toml frontend`, schematic).
+
 ## Not in this run
 
-The detector, clock-path, model and lane benches were not run at the crossings, and the gmlf
-operating points given for the crossings in `corners/crossed.toml` come from the ring and detector
-before the re-centring, so they must be found again. The ring ran only as bench ringband, and nothing
-was run on an extracted layout. The sampler's offset row took 10 seeds at every corner. The rest are
-single nominal runs.
+Bench model trained at ff_hot_low and ff_high_rc only, so bench lane ran there and not at ss_cold or
+ss_low_rc, where it stops at the same characterisation. The pd bench ran each crossing at a band
+next to its own, and the pd_andc trials ran at ss_cold alone, on the characterisation's deck. The
+ring ran only as bench ringband and inside the model's characterisation, and nothing was run on an
+extracted layout. The sampler's offset row took 10 seeds at every corner. The rest are single
+nominal runs.

@@ -325,7 +325,33 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
 - **C2 drawn at C1's size.** The filter's second pole falls from about 105 MHz to 1.1 MHz at ss, and the loop loses lock on the delay-code step that ends alignment (jitter tolerance 0, 427,230 errors in 1,014,530 bits). This is the planted fault tests/faults/gmlf_c2_oversized.patch; the design keeps C2 at 7 x 7 um.
 - **Jitter tolerance ran at the default gm field.** The bench passed band, code and vctrl to `rxmodel jtol` but not the trained gm, rd and cs, so tolerance always ran at gm field 2. It now gets the codes that the training found.
 ## Loop phase margin (model)
-- **Margin 26.5 degrees at ss once the gm's pole is counted.** The C_S update pole at R_D and C_S fields 1 and 1 (24 MHz at tt, 12.9 MHz at ss) cost 25 to 35 degrees at crossover, and the gm's own lag (a pole at 66 to 282 MHz, set by the nfet mirror's gates) 2 to 7 more. LOOP now resets to R_D field 3 and C_S field 0, the band table picks gm field 0, R_1 is 12.4 kohm (l 52.5 um) so that field 0 still crosses over at 8 to 12 MHz, and C2 is 53 fF: 61.1, 54.6 and 59.5 degrees at tt, ss and ff (bench model, schematic parameters from the change's own characterisation).
-- **Fields first, without the sizes.** R_D 3 and C_S 0 with the old R and C2 crossed over at 7.2 MHz at ss with field 0, so field 1 was picked there and the margin was 40.9 degrees.
+- **Margin 26.5 degrees at ss once the gm's pole is counted.** The model's C_S update pole, scaled from R_D and C_S fields 1 and 1, and the gm's own lag (a pole at 66 to 282 MHz, set by the nfet mirror's gates) cost most of it. LOOP now resets to R_D field 3 and C_S field 0, the band table picks gm field 0, R1 is 11.8 kohm and C2 53 fF.
+- **The update pole was scaled, not measured.** The detector was characterised at fields 1 and 1 and the other fields scaled by R_D C_S, which left out the sampling switch and the tap follower. Characterised at LOOP's own fields the update pole is 33 MHz at tt and 19 MHz at ss, not 64 and 34, and the margins fall to about 51, 44 and 51 degrees at tt, ss and ff (listed in signoff/pending). The detector is now characterised at LOOP's reset fields.
 - **The gm's lag looks like a delay.** Its magnitude barely drops by 30 MHz while its phase lags, so a -3 dB point does not describe it. The characterisation fits one pole to the phase lag from 1 to 30 MHz (`gmlf.pole_hz`).
-- **The model's C2 leaves out the vctrl load.** The ring's and detector's vctrl inputs and the wire add about 55 fF to the 53 fF capacitor. With it counted the margins are 58.9, 52.3 and 57.5 degrees; `gmlf.c2_f` still carries the capacitor alone.
+- **The model's C2 leaves out the vctrl load.** The ring's, detector's and gm's inputs and the wire bring the node to about 120 fF against the 53 fF capacitor; counted by hand this costs another 2.5 to 3 degrees.
+- **Crossover over 12 MHz at ff** (12.03 MHz) once the update was measured at LOOP's fields, because Kpd rose; R1 went from 12.4 to 11.8 kohm.
+- **Logic bench bring-up at ff took a wrapped code for a miss.** With 64 codes spanning more than a UI, the logic settled at code 4 while the model's best code was 60, one UI away and the same eye position. The bench now also accepts a code within 0.06 UI of an eye centre.
+## Constant-gm tails (CTLE and limiter)
+- **Beta-multiplier resistor a few hundred ohms.** Its length was chosen for kilohms at the load's 5.73 um width, so each branch ran 130 to 180 uA. Now w 1.41, l 18.8 (about 4.5 kohm, 15 uA).
+- **A 1:1 mirror of the reference moved the tails too little** (-33 to +50 % across the crossings); the limiter needs about twice its current at ff_hot_low because its short pair's gm grows more slowly than the square root of the current. The tail mirror takes 1.6 times the branch current less a fixed 0.6 from vbn, and the limiter's loads are 460 ohm.
+- **CTLE peaking fell as its current rose** at the hot 1.71 V corners (down to 7.6 dB): the w=100 tails left saturation (0.25 V across against 0.27 V vdsat) and shunted the degeneration. Tails w=300.
+- **Limiter tail out of saturation at ss_low_rc, 1.71 V**, found by reading the change: 0.247 V across against 0.283 V vdsat at 2.48 mA. Limiter tails w=300 with the diode doubled.
+- **GM_RESET left at field 2** when the band table moved to field 0, so CTRL.manual without a LOOP write gave gm field 2 (27 to 34 degrees of margin). GM_RESET is 0.
+## Drift figures on the reworked lane
+- **Detector dead at tt, -40 C, 1.71 V.** The window decode's outputs fall only to 0.57 V, so the path gates reach 0.33 to 0.53 V and the sampling switches never turn on. The same failure stops the detector at ss_cold. Not mended yet (signoff/pending).
+- **Ring survey read as "no oscillation" at ss and -40 C.** The slow bands cross zero only every 2.9 ns and the 4 ns window held one crossing. The window is 7 ns in an 11 ns step.
+- **Ring table refused at ss, -40 C, 1.71 V.** The cubic spline through band 1's sharp knee dipped below its first point. The monotone interpolant stands in where the spline does not rise.
+- **Aperture sweep missed the instant at tt, -40 C, 1.89 V** (+17.2 to +17.9 ps against a +-14 ps fine sweep). The fine sweep spans +-20 ps.
+## Delay line locked to the ring (third drift attempt, not in the lane)
+- **Loop stuck at a rail.** The pfet mirror needed 1.1 to 1.3 V of headroom and left the transconductor's pair in triode; mirror l 0.35, pair l 0.5, 24 kohm mixer loads.
+- **Wrong loop sign** on the first try; the transconductor's inputs were swapped.
+- **Mixer starved** by tap buffers at a 1.5 V common mode; a 5 kohm head resistor in each buffer.
+- **Varactor on the control** slowed every stage to about 90 ps (53 to 57 ps single-bit shift), and the code units still followed the resistor; a pfet beside each load instead.
+- **Pfet alone** dropped the swing to about 90 mV at ss; a second tail follows the pfet's current.
+- **36 ps of drift at code 32** from the tap buffers' slow edges and an untracked output driver; tracked stages ahead of master and mixer and a tracked driver gave 11.5 ps.
+## Crossed corners: detector
+- **Windows closed at ss_cold.** pd_andc's output node with both inputs high is charged only by twice the tail current less the third tail's, through cold weak pfets, so it reaches 1.01 V and no path gate fires. A narrower third tail opens the windows (650 ps at w 2.5). Not mended yet.
+- **Windows late at ss_low_rc by 51.5 ps, early at ff_high_rc by about 100 ps.** The window path is transistor delay while the taps' lag comes from MIM caps and poly loads, so the two do not track across the crossings.
+## Detector driven through the delay line
+- **Density shift over the row when bench pd drives the detector as the lane does.** Through the delay line at code 32 the zero moves 0.039, 0.016 and 0.054 UI at tt, ss and ff (old limiter; 0.033 UI at tt with the constant-gm limiter), against 0.010, 0.001 and 0.008 UI with the limiter driving the detector directly. The detector sees the delay line's slower 0.55 Vppd edges, and the line adds its own pattern dependence (about 0.012 UI). Bench pd still drives from the limiter and the miss is listed in signoff/pending; not mended yet.
+- **Decode at -40 C and 1.71 V, first attempt (not in the lane).** The window taps sit near VDD (1.04 to 1.72 V) and pd_andc's diode-connected pfet load needs 1.1 to 1.3 V when cold, so its mirror node sits at 0.45 to 0.60 V and the input pair leaves saturation. Mirror loads three times wider and a stronger output pull-up make the gates swing rail to rail when cold, but the windows there are about 0.25 UI late and 0.65 UI wide, the curve stays positive, and the ff window offset moves to -74 ps against +-60. An AC-coupled inverter decode swung rail to rail but spread 245 ps in timing between ss and ff. The taps' common mode is the next thing to move.

@@ -61,7 +61,7 @@ Fields not listed read as 0. Addresses 11 to 15 read as 0.
 | 3 | DLY | dly | 5:0 | 0 | delay code in use, read only |
 | 4 | LOOP | rd | 1:0 | 3 | R_D field |
 | | | cs | 3:2 | 0 | C_S field |
-| | | gm | 5:4 | 2 | written: gm used with CTRL.manual; read: gm in use |
+| | | gm | 5:4 | 0 | written: gm used with CTRL.manual; read: gm in use |
 | 5 | EYEW | eyew | 6:0 | 40 | written: expected eye width in codes used with CTRL.manual; read: the width in use |
 | 6 | EYE | low | 5:0 | 0 | first code of the longest error-free run |
 | | | high | 11:6 | 0 | last code of that run |
@@ -80,7 +80,7 @@ and the model's eye width in delay codes. LOOP resets to the detector's fastest 
 C_S 60 fF), because at the slower fields the C_S update pole costs up to 35 degrees of phase margin at
 ss. Every
 other band takes the entry of the corner whose band lies nearest. The committed table comes from
-ss (band 3: gm field 0, 30 codes), tt (band 6: gm field 0, 38 codes) and ff (band 14: gm field 0, 48
+ss (band 3: gm field 0, 30 codes), tt (band 6: gm field 0, 37 codes) and ff (band 14: gm field 0, 47
 codes).
 
 ## Sequencer
@@ -130,7 +130,7 @@ RUN and FAIL is left within its time-out. An assertion that fires fails the case
 
 | case | options | passes when |
 |---|---|---|
-| bringup_tt, bringup_ff | none, on params_tt or params_ff | RUN and locked, no ERRCNT over 20 µs of RUN, delay code within 3 of the model's best |
+| bringup_tt, bringup_ff | none, on params_tt or params_ff | RUN and locked, no ERRCNT over 20 µs of RUN, delay code within 3 of the model's best, or within 0.06 UI of an eye centre where 64 codes span more than a UI |
 | no_band | ring_scale=1.6 | FAIL with no_band only, locked never high |
 | gm_offset_pos, gm_offset_neg | gm_offset_v=±0.005 | as bringup_tt |
 | clk_stopped_reset | none | controls at reset while clk250 is stopped and rst_n released; then a locked RUN |
