@@ -23,9 +23,9 @@ sampling clocks to the eye centre. The circuits are hand-written SPICE, one bloc
 | block | file | what it is |
 |---|---|---|
 | term | lane/term.sp | 2 x 50 Ohm res_high_po to a decoupled centre tap at 0.67 VDD, NMOS and PMOS clamps |
-| bias | lane/bias.sp | NMOS diode taking the host's 50 uA, mirrored by every CML tail |
-| ctle | lane/ctle.sp | two source-degenerated stages, 12 dB of peaking at 1 GHz |
-| lim | lane/lim.sp | two CML stages, loads the samplers and the delay line |
+| bias | lane/bias.sp | NMOS diode taking the host's 50 uA, mirrored by the tails of dly, pd, gmlf and ckbuf |
+| ctle | lane/ctle.sp | two source-degenerated stages, 12 dB of peaking at 1 GHz, tails from its own constant-gm reference |
+| lim | lane/lim.sp | two CML stages with tails from its own constant-gm reference, loads the samplers and the delay line |
 | dly | lane/dly.sp | 16 CML stages with binary-weighted switched MOS-cap loads |
 | pd | lane/pd.sp | pulse generator on ring-tracking delay cells, window decode, four gated paths, R_D and C_S fields |
 | gmlf | lane/gmlf.sp | transconductor with hold steering and a 2-bit gm field, R + C1 with C2 |
@@ -49,9 +49,10 @@ model at that corner.
 
 ## Results
 
-The figures come from a whole run of `bash .ci/run` on a fresh clone of the code as it stands (so
-`signoff run signoff/lane.toml`, every bench at every corner it names), which took 32 minutes on 8
-cores and ended SIGNOFF OPEN with only the flow's rows failing. The transistor figures are schematic
+The figures come from a whole run of `bash .ci/run` on a fresh clone of commit 7a44141 (so `signoff
+run signoff/lane.toml`, every bench at every corner it names), which took 41 minutes on 8 cores and
+ended SIGNOFF OPEN: the flow's three rows (not built yet) and the loop's phase margin at ss and ff
+failed, and all four are listed in `signoff/pending`. The transistor figures are schematic
 (transistors with estimated wire loads), since nothing is drawn yet. Each lane run started from the
 codes that rx_logic found on the model at that corner, settled 320 bits and compared 256, with the
 aggressor switching and 3 ps rms of random edge jitter at each driver. Model and AMI figures are
@@ -60,24 +61,27 @@ estimates from parameters characterised in the same run at the same corner.
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
 | PRBS7 errors, aggressor on | 0 errors, at least 127 bits | 0 errors in 256 bits at each corner | tt, ss, ff | schematic, bench lane |
-| eye at the sampler inputs | at least 100 mVppd and 0.45 UI at ss | 1437 mVppd and 0.765 UI at ss (1239 mVppd and 0.823 UI at tt, 1042 mVppd and 0.842 UI at ff) | ss | schematic, bench lane |
+| eye at the sampler inputs | at least 100 mVppd and 0.45 UI at ss | 1611 mVppd and 0.729 UI at ss (1413 mVppd and 0.814 UI at tt, 1229 mVppd and 0.842 UI at ff) | ss | schematic, bench lane |
 | energy (stretch 18 pJ/bit) | at most 36 pJ/bit | 15.6 pJ/bit (17.3 mA) | tt | schematic, bench lane |
-| model eye against transistors, height and width | within 20 % | 0.2 % and 1.2 % at tt, 1.8 % and 2.4 % at ss (2.0 % and 3.6 % at ff) | tt, ss | model against schematic, bench lane |
-| AMI eye through pyibis-ami against transistors, height and width | within 20 % | 0.2 % and 1.3 % at tt, 1.6 % and 3.0 % at ss (2.0 % and 3.8 % at ff) | tt, ss | AMI library against schematic, bench lane |
+| model eye against transistors, height and width | within 20 % | 0.3 % and 1.7 % at tt, 2.1 % and 6.5 % at ss (3.0 % and 3.6 % at ff) | tt, ss | model against schematic, bench lane |
+| AMI eye through pyibis-ami against transistors, height and width | within 20 % | 0.3 % and 1.6 % at tt, 2.3 % and 7.3 % at ss (3.1 % and 3.7 % at ff) | tt, ss | AMI library against schematic, bench lane |
 | long PRBS7 run on the model with the logic | 0 errors, at least 1e6 bits | 0 errors in 1000190 bits at each corner | tt, ss, ff | model, bench model |
-| jitter tolerance at 4 MHz | at least 0.25 UIpp at ss | 0.73 UIpp at ss (0.76 at tt, 0.75 at ff) | ss | model, bench model |
-| recovered-clock jitter (stretch) | at most 5 ps rms | 2.2, 3.5, 2.0 ps rms | tt, ss, ff | model, bench model |
+| jitter tolerance at 4 MHz | at least 0.25 UIpp at ss | 0.73 UIpp at ss (0.80 at tt, 0.82 at ff) | ss | model, bench model |
+| recovered-clock jitter (stretch) | at most 5 ps rms | 2.2, 3.3, 1.8 ps rms | tt, ss, ff | model, bench model |
 | logic bench | 0 failures, at least 5 cases | 0 failures in 11 cases | | Verilator bench on committed tt and ff parameters |
 | logic reset test | 0 unknown output bits | 0 | | Icarus |
-| detector zero-crossing shift, density 0.25 to 0.75 | at most 0.03 UI | 0.010, 0.001, 0.008 UI | tt, ss, ff | schematic, bench pd |
+| detector zero-crossing shift, density 0.25 to 0.75 | at most 0.03 UI | 0.002, 0.004, 0.002 UI | tt, ss, ff | schematic, bench pd (detector driven from the limiter) |
 | delay range | at least 0.6 UI | 1.32, 1.56, 1.10 UI | tt, ss, ff | schematic, bench delay |
 | delay step | at most 25 ps | 15.0, 18.9, 11.5 ps | tt, ss, ff | schematic, bench delay |
 | differential return loss, 10 MHz to 1 GHz | at least 15 dB | 30.0, 20.9, 21.0 dB | tt, ss, ff | schematic, bench term |
 | sampler offset, 10 mismatch samples | at most 25 mV | 8.9 mV worst | tt | schematic, bench sampler |
-| gmlf hold droop (the plan's budget, a project row) | at most 1 mV per 10 us | 0.0001, 0.003, 0.0001 mV | tt, ss, ff | schematic, bench gmlf |
-| restoring range on the detector curve's weaker side with the detector's and gm's offsets, 10 mismatch samples (project row) | at least 20 mV | 66.6 mV worst | tt | schematic, bench pdoffset |
+| gmlf hold droop (the plan's budget, a project row) | at most 1 mV per 10 us | 0.003 mV worst | tt, ss, ff | schematic, bench gmlf |
+| loop phase margin at the codes found (the plan's budget, a project row) | at least 50 degrees | 51.7, 43.8, 49.9 degrees | tt, ss, ff | model, bench model; missed at ss and ff, listed |
+| loop crossover at the codes found (project row) | 8 to 12 MHz | 9.87, 8.35, 11.45 MHz | tt, ss, ff | model, bench model |
+| restoring range on the detector curve's weaker side with the detector's and gm's offsets, 10 mismatch samples (project row) | at least 20 mV | 28.6 mV worst | tt | schematic, bench pdoffset |
 | 500 MHz inside the band range with vctrl at 30 to 70 % of VDD, margin to the nearer end (project row) | at least 10 % | 47.1, 60.4, 11.8 % | tt, ss, ff | schematic, bench ringband |
 | planted termination fault (legs drawn with width and length swapped) | caught | return_loss fails | tt, ss, ff | signoff faults |
+| planted loop-filter fault (C2 drawn at C1's size) | caught | jtol_4mhz fails at ss | ss | signoff faults, bench model |
 | flow | see `signoff/pending` | not built yet | | |
 
 The model's noise and jitter assumptions are printed by bench model: 3 ps rms random jitter at the
@@ -88,9 +92,9 @@ what training found and the loop it gives:
 
 | corner | band, vctrl, delay code, gm field | training from reset | crossover, phase margin | detector zero, weaker restoring side |
 |---|---|---|---|---|
-| tt | 6, 0.859 V, 24, 1 | 4.90 ms | 11.4 MHz, 42 degrees | 0.48 UI, 111 mV |
-| ss | 3, 0.813 V, 39, 1 | 6.06 ms | 9.2 MHz, 33 degrees | 0.94 UI, 72 mV |
-| ff | 14, 0.910 V, 3, 0 | 3.36 ms | 9.7 MHz, 51 degrees | 0.94 UI, 146 mV |
+| tt | 6, 0.860 V, 24, 0 | 4.90 ms | 9.87 MHz, 51.7 degrees | 0.48 UI, 117 mV |
+| ss | 3, 0.814 V, 39, 0 | 6.09 ms | 8.35 MHz, 43.8 degrees | 0.93 UI, 72 mV |
+| ff | 14, 0.911 V, 58, 0 | 3.35 ms | 11.45 MHz, 49.9 degrees | 0.94 UI, 141 mV |
 
 The eyes at tt and ss and the training trace at tt below come from the same run.
 
@@ -100,20 +104,22 @@ Beside each transistor figure the lane bench prints the model's, on the same bit
 
 | corner | pads' DC level | ring frequency error at the handed vctrl | sampling offset from eye centre, transistors and model | phase error at the first compared bit, transistors and model |
 |---|---|---|---|---|
-| tt | 1.206 V | +0.01 % | -0.089 and -0.024 UI | -0.099 and -0.019 UI |
-| ss | 1.146 V | +0.13 % | -0.104 and -0.019 UI | -0.149 and -0.034 UI |
-| ff | 1.266 V | -0.11 % | -0.063 and +0.003 UI | -0.069 and +0.001 UI |
+| tt | 1.206 V | +0.05 % | -0.096 and -0.031 UI | -0.114 and -0.035 UI |
+| ss | 1.146 V | +0.13 % | -0.151 and -0.020 UI | -0.204 and -0.034 UI |
+| ff | 1.266 V | +0.01 % | -0.118 and -0.040 UI | -0.122 and -0.039 UI |
 
-Not met, with its figure, and listed in `signoff/pending`: the samplers' position in the eye moves
-0.21 to 0.48 UI over temperature and supply at fixed codes against a 0.1 UI budget (`doc/drift.md`,
-model on schematic parameters, outside CI). At the crossed corners (`doc/crossed_corners.md`,
-schematic, outside CI) the CTLE's peaking and the limiter's gain leave their budgets, the sampler
-resolves late at the slow corners, and the detector, model and lane have not run there.
+Not met, with its figure, and listed in `signoff/pending`: the loop's phase margin at ss and ff; the
+samplers' position in the eye moves 0.45 to 0.49 UI over temperature and supply at fixed codes
+against a 0.1 UI budget after three recorded attempts (`doc/drift.md`, model on schematic
+parameters, outside CI); at the slow crossed corners (`doc/crossed_corners.md`, schematic, outside
+CI) the detector finds no stable zero, so the model and the lane could run only at the fast ones;
+and the detector, driven through the delay line as in the lane instead of from the limiter, moves
+its zero 0.033 UI between densities at tt.
 
 A transient lane run proves no low error rate: ngspice's devices are silent in transient, so the
-count of bits compared is given beside every error count. In CI, bench lane costs 26 to 30 minutes a
-corner, of which 4.6 to 6 minutes are characterisation on two workers, and 15 to 17 s training; the
-three corners run side by side.
+count of bits compared is given beside every error count. In CI, bench lane costs 30 to 34 minutes a
+corner, of which about 5 minutes are characterisation on two workers, and 15 s training; the three
+corners run side by side.
 
 ## Sign-off
 

@@ -326,7 +326,7 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
 - **Jitter tolerance ran at the default gm field.** The bench passed band, code and vctrl to `rxmodel jtol` but not the trained gm, rd and cs, so tolerance always ran at gm field 2. It now gets the codes that the training found.
 ## Loop phase margin (model)
 - **Margin 26.5 degrees at ss once the gm's pole is counted.** The model's C_S update pole, scaled from R_D and C_S fields 1 and 1, and the gm's own lag (a pole at 66 to 282 MHz, set by the nfet mirror's gates) cost most of it. LOOP now resets to R_D field 3 and C_S field 0, the band table picks gm field 0, R1 is 11.8 kohm and C2 53 fF.
-- **The update pole was scaled, not measured.** The detector was characterised at fields 1 and 1 and the other fields scaled by R_D C_S, which left out the sampling switch and the tap follower. Characterised at LOOP's own fields the update pole is 33 MHz at tt and 19 MHz at ss, not 64 and 34, and the margins fall to about 51, 44 and 51 degrees at tt, ss and ff (listed in signoff/pending). The detector is now characterised at LOOP's reset fields.
+- **The update pole was scaled, not measured.** The detector was characterised at fields 1 and 1 and the other fields scaled by R_D C_S, which left out the sampling switch and the tap follower. Characterised at LOOP's own fields the update pole is 33 MHz at tt and 19 MHz at ss, not 64 and 34, and the margins fall to 51.7, 43.8 and 49.9 degrees at tt, ss and ff (bench model; listed in signoff/pending). The detector is now characterised at LOOP's reset fields.
 - **The gm's lag looks like a delay.** Its magnitude barely drops by 30 MHz while its phase lags, so a -3 dB point does not describe it. The characterisation fits one pole to the phase lag from 1 to 30 MHz (`gmlf.pole_hz`).
 - **The model's C2 leaves out the vctrl load.** The ring's, detector's and gm's inputs and the wire bring the node to about 120 fF against the 53 fF capacitor; counted by hand this costs another 2.5 to 3 degrees.
 - **Crossover over 12 MHz at ff** (12.03 MHz) once the update was measured at LOOP's fields, because Kpd rose; R1 went from 12.4 to 11.8 kohm.
