@@ -355,3 +355,12 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
 ## Detector driven through the delay line
 - **Density shift over the row when bench pd drives the detector as the lane does.** Through the delay line at code 32 the zero moves 0.039, 0.016 and 0.054 UI at tt, ss and ff (old limiter; 0.033 UI at tt with the constant-gm limiter), against 0.010, 0.001 and 0.008 UI with the limiter driving the detector directly. The detector sees the delay line's slower 0.55 Vppd edges, and the line adds its own pattern dependence (about 0.012 UI). Bench pd still drives from the limiter and the miss is listed in signoff/pending; not mended yet.
 - **Decode at -40 C and 1.71 V, first attempt (not in the lane).** The window taps sit near VDD (1.04 to 1.72 V) and pd_andc's diode-connected pfet load needs 1.1 to 1.3 V when cold, so its mirror node sits at 0.45 to 0.60 V and the input pair leaves saturation. Mirror loads three times wider and a stronger output pull-up make the gates swing rail to rail when cold, but the windows there are about 0.25 UI late and 0.65 UI wide, the curve stays positive, and the ff window offset moves to -74 ps against +-60. An AC-coupled inverter decode swung rail to rail but spread 245 ps in timing between ss and ff. The taps' common mode is the next thing to move.
+## Clock path and pulse start (second drift attempt, not in the lane)
+- **Clock-path bench stopped at a data edge** with "timestep too small" under a 5 ps step limit at ss; the limit is 10 ps.
+- **XNOR driving the path gates directly** gave 310 ps pulses that merged at ss and 125 C, because its pull-up stack is weak; one inverter after it.
+- **Pulses then 176 to 197 ps** from unbalanced pull-up and pull-down; XNOR pfets 6 to 10 um gave 253 to 259 ps.
+- **Fewer pulse-generator stages** cut the sum's spread only from 146 to 128 ps and raised the density shift at ss to 0.030 UI, because the converter left in the path carries most of the supply drift.
+- **Clock buffer without its pre-driver** drifted more (36 against 19 ps) and its phase spacing error reached 8.4 ps against 8.
+- **Converter tails on the replica cells' bias** moved W by 46 ps between conditions.
+- **Replica ramp capacitor of about 150 fF** left ramps of only 0.15 V and the windows never opened; a smaller capacitor.
+- **Clock-buffer replica ahead of the taps** (the attempt's best, 45 ps of spread) tripled the density shift at ss to 0.044 UI, added 1.5 mA, and at ff its tap delay wraps past the characterisation's 1 ns search.

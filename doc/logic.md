@@ -77,8 +77,7 @@ band in use. The table is the same at every corner. `tools/make_band_table.py` w
 model at each corner whose parameters are committed: the band that corner lands in, the gm field
 with the largest phase margin of those whose crossover lies in 8 to 12 MHz (at LOOP's reset fields),
 and the model's eye width in delay codes. LOOP resets to the detector's fastest update (R_D 0.5 kΩ,
-C_S 60 fF), because at the slower fields the C_S update pole costs up to 35 degrees of phase margin at
-ss. Every
+C_S 60 fF), because the C_S update pole is the largest loss of phase margin at crossover. Every
 other band takes the entry of the corner whose band lies nearest. The committed table comes from
 ss (band 3: gm field 0, 30 codes), tt (band 6: gm field 0, 37 codes) and ff (band 14: gm field 0, 47
 codes).
