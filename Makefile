@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all venv tools channel model ami rtl build lane crossed behav benches test pytest modeltest signoff pending clean
+.PHONY: all venv tools channel model ami rtl build lane crossed behav benches budget test pytest modeltest signoff pending clean
 
 all: channel
 
@@ -60,6 +60,10 @@ bench-%: tools
 # generated own benches (PRBS sources written into their templates)
 benches: venv
 	$(PY) benches/make_benches.py
+
+# link budget on the committed parameters: table, doc/channel_loss.png, doc/bathtub.png
+budget: venv
+	$(PY) -m budget
 
 # the lane closed on behavioural stand-ins
 behav: venv tools

@@ -1,0 +1,1 @@
+"""Link budget of the lane: channel loss, pulse, statistical eye and bathtub from the model's parameters."""

@@ -364,3 +364,13 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
 - **Converter tails on the replica cells' bias** moved W by 46 ps between conditions.
 - **Replica ramp capacitor of about 150 fF** left ramps of only 0.15 V and the windows never opened; a smaller capacitor.
 - **Clock-buffer replica ahead of the taps** (the attempt's best, 45 ps of spread) tripled the density shift at ss to 0.044 UI, added 1.5 mA, and at ff its tap delay wraps past the characterisation's 1 ns search.
+
+## Link budget
+
+- **Bathtub floor near 1e-15.** The first bathtub had a flat floor across the open eye at tt and
+  ss. The noise kernel was convolved through an FFT, whose rounding leaves about 1e-17 in every bin.
+  It is now a direct convolution. The figures at 1e-12 did not change, only the plot.
+- **Aggressor offset chosen at the pulse peak.** The NEXT bit offset was first picked to be worst at
+  the pulse peak, but the eye then opened widest at another phase, where NEXT closed 21 mV at ff
+  against 48 mV possible. The offset is now the one that closes the best opening most over every
+  phase, and NEXT closes 32 to 51 mV at the eye centre.
