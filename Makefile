@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all venv tools channel model ami rtl build lane crossed behav benches budget test pytest modeltest signoff pending clean
+.PHONY: all venv tools channel model ami rtl build lane crossed behav benches budget ibis test pytest modeltest signoff pending clean
 
 all: channel
 
@@ -31,6 +31,12 @@ channel: venv
 	$(PY) channel/make_spice.py --output build/channel/channel.sp
 	cmp build/channel/channel.sp channel/channel.sp
 
+# IBIS model of the receive pins, committed; rebuilt here and compared
+# (.venv/bin/python ibis/make_ibis.py rewrites ibis/rx.ibs)
+ibis: venv tools
+	$(PY) ibis/make_ibis.py --output build/ibis/rx.ibs
+	cmp build/ibis/rx.ibs ibis/rx.ibs
+
 # the lane model (library, command line, tests) and rx_logic (lint, synthesis, reset test, bench)
 model:
 	$(MAKE) -C model -j4
@@ -42,7 +48,7 @@ ami: model
 rtl: model
 	$(MAKE) -C rtl lint synth reset align bench
 
-build: channel model ami rtl
+build: channel model ami rtl ibis
 
 # the lane at tt, with a small eye plot; rows the bench does not print yet are listed, not judged
 lane: venv tools build

@@ -374,3 +374,14 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
   the pulse peak, but the eye then opened widest at another phase, where NEXT closed 21 mV at ff
   against 48 mV possible. The offset is now the one that closes the best opening most over every
   phase, and NEXT closes 32 to 51 mV at the eye centre.
+
+## IBIS sweeps
+
+- **Pad DC sweep past 300 s.** With the limiter's whole fan-out in the deck (four samplers in
+  precharge and the delay line at code 0), every point of the DC sweep fell into gmin stepping, and
+  tt and ff ran past 300 s. The sweep deck now leaves the limiter's outputs at their wire loads. It
+  runs in about 7 s at tt, and the pad figures match the term bench with its whole load (200.4 fF
+  and 49.87 Ω at tt). Which part of the fan-out stalls the sweep was not isolated.
+- **Resistance read refused at ss.** The [POWER Clamp] table is referenced to each column's own
+  VDD, so at 1.71 V and 1.89 V its pin range is offset by 90 mV from the [GND Clamp] range, and the
+  read stopped. It now uses only the pin voltages that both tables cover.
