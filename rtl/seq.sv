@@ -42,7 +42,12 @@ module seq
   logic [20:0] state_cycles;
   logic        in_window;
   logic [5:0]  settle;
+
+  // window results, a cycle after fcount's done
+  logic        window_ready;
   logic [15:0] window_distance;
+  logic        count_low;
+  logic        count_high;
 
   // band search
   logic [3:0]  best_band;
@@ -59,18 +64,31 @@ module seq
   logic [6:0]  packet_length;
   logic [6:0]  pump_count;
   logic [6:0]  packets;
-  logic        count_low;
 
   // lock and run
   logic [5:0]  windows;
   logic [2:0]  good;
   logic        bad;
 
-  assign window_distance = distance(window_count);
-  assign nearer          = window_distance < best_distance;
-  assign found_band      = nearer ? band : best_band;
-  assign found_distance  = nearer ? window_distance : best_distance;
-  assign count_low       = window_count < FCOUNT_TARGET;
+  // The distance and its compares get a register of their own, because from fcount's count
+  // through them into the frequency loop's decision is too long a path for one clk_word cycle.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      window_ready    <= 1'b0;
+      window_distance <= '1;
+      count_low       <= 1'b0;
+      count_high      <= 1'b0;
+    end else begin
+      window_ready    <= window_done;
+      window_distance <= distance(window_count);
+      count_low       <= window_count < FCOUNT_TARGET;
+      count_high      <= window_count > FCOUNT_TARGET;
+    end
+  end
+
+  assign nearer         = window_distance < best_distance;
+  assign found_band     = nearer ? band : best_band;
+  assign found_distance = nearer ? window_distance : best_distance;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -81,7 +99,7 @@ module seq
       window_start   <= 1'b0;
       align_start    <= 1'b0;
       run_start      <= 1'b0;
-      band           <= '0;
+      band           <= 4'd15;
       dly            <= '0;
       best_band      <= '0;
       best_distance  <= '1;
@@ -122,11 +140,13 @@ module seq
         lol          <= 1'b0;
       end else begin
         case (state)
+          // held in the slowest band, so clk_word never runs fast
           S_RESET: begin
+            band <= 4'd15;
             if (state_cycles >= {1'b0, cmwait, 4'd0}) begin
               state         <= S_BAND;
               state_cycles  <= '0;
-              band          <= '0;
+              band          <= 4'd15;
               settle        <= '0;
               in_window     <= 1'b0;
               best_band     <= '0;
@@ -134,7 +154,9 @@ module seq
             end
           end
 
-          // every band at vctrl = 0.5 VDD, nearest count kept
+          // Bands from the slowest at vctrl = 0.5 VDD, up to the first that counts above 1280;
+          // the nearer of it and the one before is kept. The fast bands run the ring at up to
+          // 1.38 GHz, which the logic is not timed for.
           S_BAND: begin
             if (state_cycles >= 21'(BAND_TIMEOUT)) begin
               state        <= S_FAIL;
@@ -146,13 +168,13 @@ module seq
                 window_start <= 1'b1;
                 in_window    <= 1'b1;
               end
-            end else if (window_done) begin
+            end else if (window_ready) begin
               in_window     <= 1'b0;
               settle        <= '0;
               best_band     <= found_band;
               best_distance <= found_distance;
-              if (band != 4'd15) begin
-                band <= band + 4'd1;
+              if (!count_high && band != 4'd0) begin
+                band <= band - 4'd1;
               end else if (found_distance > bandtol) begin
                 state        <= S_FAIL;
                 state_cycles <= '0;
@@ -190,7 +212,7 @@ module seq
                 window_start <= 1'b1;
                 in_window    <= 1'b1;
               end
-            end else if (window_done) begin
+            end else if (window_ready) begin
               if (window_distance <= FLL_TOL) begin
                 state        <= S_LOCK;
                 state_cycles <= '0;
@@ -226,7 +248,7 @@ module seq
             end else if (!in_window) begin
               window_start <= 1'b1;
               in_window    <= 1'b1;
-            end else if (window_done) begin
+            end else if (window_ready) begin
               in_window <= 1'b0;
               windows   <= windows + 6'd1;
               good      <= (window_distance <= LOCK_TOL) ? good + 3'd1 : 3'd0;
@@ -268,7 +290,7 @@ module seq
             if (!in_window) begin
               window_start <= 1'b1;
               in_window    <= 1'b1;
-            end else if (window_done) begin
+            end else if (window_ready) begin
               in_window <= 1'b0;
               bad       <= (window_distance > LOL_TOL);
               if (window_distance > LOL_TOL && bad) begin
@@ -277,7 +299,7 @@ module seq
                 if (retrain) begin
                   state         <= S_BAND;
                   state_cycles  <= '0;
-                  band          <= '0;
+                  band          <= 4'd15;
                   settle        <= '0;
                   best_band     <= '0;
                   best_distance <= '1;

@@ -90,16 +90,21 @@ it ends with FCOUNT 0xFFFF. The time-out of a state ends it in FAIL with the rea
 | state | lane controls | operation | leaves for | time-out |
 |---|---|---|---|---|
 | RESET | lf_rst, rstb low | waits CMWAIT × 16 cycles for the coupling capacitors (0.8 ms time constant) | BAND | its own length |
-| BAND | lf_rst | for bands 0 to 15, settles 64 cycles and counts a window; takes the band nearest 1280 | FLL, or FAIL no_band beyond BANDTOL | 66672 cycles, no_band |
+| BAND | lf_rst | from band 15 towards band 0, settles 64 cycles and counts a window, and stops at the first band counting above 1280; takes the nearer of it and the band before | FLL, or FAIL no_band beyond BANDTOL | 66672 cycles, no_band |
 | FLL | hold, pumps | switches to the chosen band, settles 64 cycles and counts it again; then pumps fll_up (count low) or fll_dn for N cycles and counts, N starting at 64 and halving at each change of sign down to 1 | LOCK at \|count − 1280\| ≤ 1, FAIL fll_timeout after 64 packets | 275015 cycles, fll_timeout |
 | LOCK | pd_en | counts windows; locked after 4 in a row within ±2 | ALIGN, FAIL lock_timeout after 32 windows | 131296 cycles, lock_timeout |
 | ALIGN | pd_en | for codes 0 to 63, settles 64 words and counts errors over 64 words; settles 64 words at the chosen code | RUN, FAIL align_fail with no error-free code | 8272 cycles, align_fail |
 | RUN | pd_en | counts errors into ERRCNT and windows; two windows in a row beyond ±8 set lol and drop locked | BAND with CTRL.retrain | none |
 | FAIL | lf_rst, rstb low | holds; STATUS gives the reason | RESET on CTRL.restart | none |
 
-RESET counts clk_word cycles of the ring in band 0 at 0.5·VDD, which runs faster than at lock, so
-the reset value of CMWAIT lasts less than 8.4 ms. A band 0 that counts 1484, for example, gives
-7.2 ms, still nine time constants of the coupling capacitors.
+RESET holds band 15, the slowest, and counts clk_word cycles of the ring there at 0.5·VDD. The
+reset value of CMWAIT then lasts 8.6 ms at ff (clk_word at 121 MHz), 14.0 ms at tt and 18.6 ms at
+ss (model, ring tables of the committed parameters), at least ten time constants of the coupling
+capacitors. The band search also runs from the slow end, because the fast bands at 0.5·VDD run the
+ring at up to 1.38 GHz, and the logic is timed for clk_word at 137.5 MHz (125 MHz and 10 %). It
+stops at the first band above 1280, so clk_word exceeds 125 MHz by one band step at most. Each
+window's distance from 1280 is registered a cycle after the window ends, before the sequencer
+uses it.
 
 Between FLL's packets none of pd_en, fll_up, fll_dn and lf_rst is high, so the loop filter holds
 and the gm's offset cannot move vctrl. The FLL's first window re-counts the chosen band because the
