@@ -27,11 +27,22 @@ module prbs7_check (
     end
   end
 
+  // error count as an adder tree, four adders deep; a chain of sixteen did not fit a cycle at
+  // the slow corner
   function automatic logic [4:0] ones(input logic [15:0] bits);
-    ones = '0;
-    for (int k = 0; k < 16; k++) begin
-      ones = ones + {4'd0, bits[k]};
+    logic [1:0] pairs [8];
+    logic [2:0] quads [4];
+    logic [3:0] octets [2];
+    for (int k = 0; k < 8; k++) begin
+      pairs[k] = {1'b0, bits[2*k]} + {1'b0, bits[2*k + 1]};
     end
+    for (int k = 0; k < 4; k++) begin
+      quads[k] = {1'b0, pairs[2*k]} + {1'b0, pairs[2*k + 1]};
+    end
+    for (int k = 0; k < 2; k++) begin
+      octets[k] = {1'b0, quads[2*k]} + {1'b0, quads[2*k + 1]};
+    end
+    ones = {1'b0, octets[0]} + {1'b0, octets[1]};
   endfunction
 
   always_ff @(posedge clk or negedge rst_n) begin
