@@ -55,6 +55,7 @@ module seq
   logic        nearer;
   logic [3:0]  found_band;
   logic [15:0] found_distance;
+  logic        band_decide;
 
   // frequency loop
   logic        pumping;
@@ -103,6 +104,7 @@ module seq
       dly            <= '0;
       best_band      <= '0;
       best_distance  <= '1;
+      band_decide    <= 1'b0;
       pumping        <= 1'b0;
       pump_up        <= 1'b0;
       last_up        <= 1'b0;
@@ -151,6 +153,7 @@ module seq
               in_window     <= 1'b0;
               best_band     <= '0;
               best_distance <= '1;
+              band_decide   <= 1'b0;
             end
           end
 
@@ -169,20 +172,25 @@ module seq
                 in_window    <= 1'b1;
               end
             end else if (window_ready) begin
-              in_window     <= 1'b0;
-              settle        <= '0;
               best_band     <= found_band;
               best_distance <= found_distance;
+              band_decide   <= 1'b1;
+
+            // a cycle later, so the nearest-band compare and the tolerance compare each get one
+            end else if (band_decide) begin
+              band_decide <= 1'b0;
+              in_window   <= 1'b0;
+              settle      <= '0;
               if (!count_high && band != 4'd0) begin
                 band <= band - 4'd1;
-              end else if (found_distance > bandtol) begin
+              end else if (best_distance > bandtol) begin
                 state        <= S_FAIL;
                 state_cycles <= '0;
                 no_band      <= 1'b1;
               end else begin
                 state          <= S_FLL;
                 state_cycles   <= '0;
-                band           <= found_band;
+                band           <= best_band;
                 pumping        <= 1'b0;
                 have_direction <= 1'b0;
                 packet_length  <= 7'(FLL_PACKET_START);
@@ -303,6 +311,7 @@ module seq
                   settle        <= '0;
                   best_band     <= '0;
                   best_distance <= '1;
+                  band_decide   <= 1'b0;
                 end
               end
             end
