@@ -17,6 +17,8 @@ module prbs7_check (
   logic        primed;
   logic [22:0] stream;
   logic [15:0] mismatch;
+  logic [15:0] mismatch_held;
+  logic        judged;
 
   // oldest bit in stream[0]
   assign stream = {word, history};
@@ -27,8 +29,7 @@ module prbs7_check (
     end
   end
 
-  // error count as an adder tree, four adders deep; a chain of sixteen did not fit a cycle at
-  // the slow corner
+  // error count as an adder tree, from the mismatches registered a cycle before
   function automatic logic [4:0] ones(input logic [15:0] bits);
     logic [1:0] pairs [8];
     logic [2:0] quads [4];
@@ -47,15 +48,19 @@ module prbs7_check (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      history      <= '0;
-      primed       <= 1'b0;
-      errors       <= '0;
-      errors_valid <= 1'b0;
+      history       <= '0;
+      primed        <= 1'b0;
+      mismatch_held <= '0;
+      judged        <= 1'b0;
+      errors        <= '0;
+      errors_valid  <= 1'b0;
     end else begin
-      history      <= word[15:9];
-      primed       <= word_valid;
-      errors_valid <= word_valid && primed;
-      errors       <= (word_valid && primed) ? ones(mismatch) : 5'd0;
+      history       <= word[15:9];
+      primed        <= word_valid;
+      judged        <= word_valid && primed;
+      mismatch_held <= (word_valid && primed) ? mismatch : 16'd0;
+      errors_valid  <= judged;
+      errors        <= ones(mismatch_held);
     end
   end
 
