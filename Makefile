@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all venv tools channel model ami rtl build lane crossed behav benches budget ibis test pytest modeltest signoff pending clean
+.PHONY: all venv tools channel model ami rtl build lane crossed behav benches budget ibis flow layout layout-png test pytest modeltest signoff pending clean
 
 all: channel
 
@@ -48,7 +48,7 @@ ami: model
 rtl: model
 	$(MAKE) -C rtl lint synth reset align bench
 
-build: channel model ami rtl ibis
+build: channel model ami rtl ibis layout
 
 # the lane at tt, with a small eye plot; rows the bench does not print yet are listed, not judged
 lane: venv tools build
@@ -67,6 +67,21 @@ bench-%: tools
 benches: venv
 	$(PY) benches/make_benches.py
 
+# The detector's layout, and the schematic that LVS compares it with: lane/pd.sp less its estimated
+# wire loads, which the lane keeps until the extracted detector holds its rows.
+PYTHON_EXE ?= python3
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/pd.py
+	grep -v '^Cw' lane/pd.sp > build/layout/pd.sp
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py
+
+# rx_logic through the stock ORFS flow on sky130hd; results under build/flow/
+flow: venv
+	$(PY) benches/flow.py
+
 # link budget on the committed parameters: table, doc/channel_loss.png, doc/bathtub.png
 budget: venv
 	$(PY) -m budget
@@ -81,13 +96,18 @@ pytest: venv tools build
 modeltest: model
 	build/model/test_model
 
-# every configuration, whole; only SIGNOFF FAIL or ERROR stops the build
+# every configuration, whole and side by side; only SIGNOFF FAIL or ERROR stops the build
 signoff: venv tools build
 	@mkdir -p build; status=0; \
 	for c in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  log=build/$$(basename $$c .toml).signoff.log; \
-	  $(SIGNOFF) run $$c > $$log 2>&1; rc=$$?; cat $$log; \
-	  [ $$rc -eq 0 ] || status=1; \
+	  ( $(SIGNOFF) run $$c > $$log 2>&1; echo $$? > $$log.rc ) & \
+	done; \
+	wait; \
+	for c in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  log=build/$$(basename $$c .toml).signoff.log; \
+	  cat $$log; \
+	  [ "$$(cat $$log.rc)" = 0 ] || status=1; \
 	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
 	exit $$status

@@ -134,8 +134,12 @@ XM2 outp inn sb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 XRS sa sb vss sky130_fd_pr__res_high_po w=1.41 l={rs}
 XTA sa vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l=0.5 nf=1 ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
 XTB sb vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l=0.5 nf=1 ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
-XRA vdd outn vss sky130_fd_pr__res_high_po w=1.41 l={rl}
-XRB vdd outp vss sky130_fd_pr__res_high_po w=1.41 l={rl}
+* loads in two segments each, as drawn
+* A segment's head adds about 1.2 um of body, so each is 0.6 um short of half of rl.
+XRA1 vdd ra vss sky130_fd_pr__res_high_po w=1.41 l={rl/2-0.6}
+XRA2 ra outn vss sky130_fd_pr__res_high_po w=1.41 l={rl/2-0.6}
+XRB1 vdd rb vss sky130_fd_pr__res_high_po w=1.41 l={rl/2-0.6}
+XRB2 rb outp vss sky130_fd_pr__res_high_po w=1.41 l={rl/2-0.6}
 Cwsa sa vss 1f
 Cwsb sb vss 1f
 .ends pd_tap
@@ -216,10 +220,26 @@ Cwp2 p2 vss 1f
 
 * ring_bias at a quarter scale, gives the replicas their own nb and vbp from vctrl
 .subckt pd_dbias vctrl nb vbp vdd vss
-XR1 vdd nb vss sky130_fd_pr__res_high_po w=0.69 l=180
+* R1 (180 um) and R2 (104 um) as chains of segments that fit the resistor row
+* A segment's head adds about 1.1 um of body, so the chains are 10 and 5.6 um shorter and simulate the same.
+XR1A vdd r1a vss sky130_fd_pr__res_high_po w=0.69 l=17
+XR1B r1a r1b vss sky130_fd_pr__res_high_po w=0.69 l=17
+XR1C r1b r1c vss sky130_fd_pr__res_high_po w=0.69 l=17
+XR1D r1c r1d vss sky130_fd_pr__res_high_po w=0.69 l=17
+XR1E r1d r1e vss sky130_fd_pr__res_high_po w=0.69 l=17
+XR1F r1e r1f vss sky130_fd_pr__res_high_po w=0.69 l=17
+XR1G r1f r1g vss sky130_fd_pr__res_high_po w=0.69 l=17
+XR1H r1g r1h vss sky130_fd_pr__res_high_po w=0.69 l=17
+XR1I r1h r1i vss sky130_fd_pr__res_high_po w=0.69 l=17
+XR1J r1i nb vss sky130_fd_pr__res_high_po w=0.69 l=17
 XM1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 nf=1 ad=0.362 as=0.362 pd=3.08 ps=3.08
 XM2 pg vctrl dg vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR2 dg vss vss sky130_fd_pr__res_high_po w=0.69 l=104
+XR2A dg r2a vss sky130_fd_pr__res_high_po w=0.69 l=16.405
+XR2B r2a r2b vss sky130_fd_pr__res_high_po w=0.69 l=16.405
+XR2C r2b r2c vss sky130_fd_pr__res_high_po w=0.69 l=16.405
+XR2D r2c r2d vss sky130_fd_pr__res_high_po w=0.69 l=16.405
+XR2E r2d r2e vss sky130_fd_pr__res_high_po w=0.69 l=16.405
+XR2F r2e vss vss sky130_fd_pr__res_high_po w=0.69 l=16.405
 XM3 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4 nb pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

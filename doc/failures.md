@@ -385,3 +385,56 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
 - **Resistance read refused at ss.** The [POWER Clamp] table is referenced to each column's own
   VDD, so at 1.71 V and 1.89 V its pin range is offset by 90 mV from the [GND Clamp] range, and the
   read stopped. It now uses only the pin voltages that both tables cover.
+
+## Detector layout
+
+- **Resistor chains failed LVS.** The long resistors were drawn as chains of segments shortened to
+  make up for their extra heads, but netgen compares the merged series length. The segments now
+  stand in `lane/pd.sp` too, 0.6 µm (tap loads) and 1.1 µm (bias) short of an even split, and
+  simulate within 0.02 % of the single resistors they replace.
+- **First layout gave no pulses.** Rows of one device type, with every terminal routed through the
+  channels, put 40 to 75 fF on the replica cells' outputs and 11 to 17 fF on the window gates'
+  mirror nodes. pulse_b stayed high and the windows never fell below 1.5 V. The rows now mix
+  device types, supply terminals go straight to the tap rails, nets inside a row run on a met1 band
+  and resistors sit beside their devices.
+- **Pulse 0.93 UI wide.** a2 ran down three rows to the CML-to-CMOS converters. Reordering the
+  replica rows and moving pd_dbias out of that row brought the pulse to 0.59 UI at tt.
+- **The row judged on the schematic.** With the bench's other blocks listed with an empty layout,
+  signoff judged the density row as having no layout. Only pd is listed in `signoff/pd.toml`, and
+  the bench's other blocks come in as SPICE includes.
+- **Layout fault not planted.** `make layout` printed "Nothing to be done" because `layout/` is a
+  folder. The target is phony now.
+- **Extracted detector has no stable zero (attempt 1 of 3, not mended).** The drawn detector is DRC
+  and LVS clean but carries 1565 fF of wiring. Its replica-cell outputs, taps, followers and
+  pulse_b see 18 to 45 fF against estimates of 2 to 10 fF, so the pulse is 0.59 to 0.79 UI wide
+  and the windows lag their sampled crossings by 52 to 120 ps. Bench pd on the extraction finds no
+  stable zero at tt and ss and a 0.137 UI shift at ff (signoff run signoff/pd.toml). The schematic
+  with its estimates tripled loses its zero too, and 10 and 12 µm lag caps do not restore it. The
+  detector must be tuned again on its extracted loads with a tighter layout. Until then the lane
+  keeps the schematic detector with its estimates.
+
+## Logic flow
+
+- **No clock tree on clk_word.** CTS skipped it (CTS-0105, "already has clock buffer") and left
+  356 sinks on one clkbuf_4, because the tree builder takes a net driven by a clock buffer as
+  built. The gate after the divider is a plain buf_4, marked dont_touch.
+- **The SDC is rewritten after synthesis.** A clock on a cell added after synthesis cannot be in
+  the first read, so the hook that inserts the gate reads the SDC again, and the SDC falls back to
+  the divider's output before the gate exists.
+- **424 false hold and removal misses** on clk250 to clk_word paths (reset release, gearbox pair),
+  worst −2.2 ns. The launching registers never change on the clk250 edge where clk_word rises, but
+  STA checked that edge against the divider's latency. A multicycle hold of 1 (`-start`) moves the
+  check to the edge that happens.
+- **A hold miss that no single corner has.** With both corners loaded in one session, the fast
+  corner's hold check used the slow corner's latency up to the divider (−0.69 ns). Slack is judged
+  one corner a session.
+- **Timing at the band search's clock.** With the band search starting in band 0, clk250 reaches
+  690 MHz, and the flow missed setup by 8.1 ns and hold by 0.33 ns. The band search now starts in
+  the slowest band (design review T1), and the flow is timed at 137.5 MHz clk_word.
+- **Long paths at 137.5 MHz.** Setup still missed by 3.9 ns through the window count, its distance
+  from 1280 and the frequency loop's decision, by 1.8 ns through the PRBS7 checker's error count (a
+  chain of sixteen 5-bit adders without ABC), and by 1.6 ns through the band search's nearest-band
+  and tolerance compares. The distance is registered, the error count is an adder tree and the band
+  search decides a cycle later.
+- **Slow detailed routing.** Two met1 spacing violations held on for several iterations at 40 %
+  utilisation, and detailed routing took 21 minutes on two cores. The core is now at 30 %.
