@@ -143,6 +143,10 @@ the machine.
 | `make test` | builds everything (channel netlist, model, logic), runs the model's own tests, pytest and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make build` | the channel netlist, `build/model/` (library, `rxmodel`, tests), the receive AMI library `build/ami/rx.so` and `build/rtl/` (lint, synthesis, Icarus reset test, the Verilator bench `rx_bench`) |
 | `make crossed` | the block benches at the crossed corners of `corners/crossed.toml`, outside CI (`doc/crossed_corners.md`) |
+| `make layout` | the detector's layout, `build/layout/pd.gds`, from `layout/pd.py` (KLayout's Python module) |
+| `make flow` | rx_logic through the stock OpenROAD flow on sky130hd at the slow and fast corners, into `build/flow/` |
+| `make ibis` | the receive pins' IBIS model from ngspice sweeps at tt, ss and ff, compared with the committed `ibis/rx.ibs` (`.venv/bin/python ibis/make_ibis.py` rewrites it) |
+| `make budget` | the link budget on the committed model parameters: a table per corner, `doc/channel_loss.png` and `doc/bathtub.png` |
 
 The project's own benches outside signoff run at one corner with `make bench-NAME CORNER=tt` (for
 example `bench-frontend`, `bench-des`, `bench-ring`, `bench-pd`, `bench-gmlf`), and `make behav` runs
@@ -158,6 +162,7 @@ prints each bench's wall time.
 
 ## Documents
 
+- `doc/datasheet.md`: the release datasheet: pins, registers, operating conditions, results per corner and what is not met.
 - `doc/logic.md`: rx_logic's ports, registers and sequencer.
 - `doc/model.md`: the model's time references, parameters, DPI interface and command line.
 - `doc/design_review.rst`: the reviews of the plan and of the first lane, each failing case with its fix and the run that covers it.

@@ -82,3 +82,49 @@ The corners of the sign-off runs are tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, re
 capacitors high) and ff (1.89 V, −40 °C, low). The lane has run outside them at the crossed corners
 (cold at low supply, hot fast dies, opposite passives); the results and misses are in the crossed
 corners document.
+
+## Receive pins and IBIS model
+
+Each receive pad (padp, padn) has 50 Ω of res_high_po to a centre tap. A divider of about 4 kΩ
+Thevenin sets the tap to about 0.67·VDD, and a MIM capacitor decouples it, so at signal frequencies
+each pin shows its 50 Ω to an AC ground while its DC level is held only weakly. The link must
+therefore be AC-coupled at the receive connector with 100 nF per leg. These capacitors are board
+parts outside the IP. Each pad also has a gate-grounded nfet_01v8 clamp to vss and a gate-tied
+pfet_01v8 clamp to vdd.
+
+The IBIS model `ibis/rx.ibs` (Model_type Input, with `rx.ami` and `rx.so` in [Algorithmic Model])
+was swept with the tap held at its common mode, so its clamp tables show the 50 Ω and not the
+divider. C_comp is the pad's susceptance over ω at 1 GHz with the pads driven in antiphase. It is
+lower at low frequency because the CTLE's Miller part follows its peaking. Vinl and Vinh are set
+50 mV either side of the typical tap voltage. The figures are schematic, from the ngspice sweeps
+of `ibis/make_ibis.py`:
+
+| corner (IBIS column) | tap | resistance to the tap | C_comp at 1 GHz | C_comp at 10 MHz |
+|---|---|---|---|---|
+| tt (typ) | 1.206 V | 49.9 Ω | 200.4 fF | 176.2 fF |
+| ss (min) | 1.146 V | 59.0 Ω | 205.4 fF | 179.1 fF |
+| ff (max) | 1.266 V | 42.1 Ω | 198.2 fF | 172.9 fF |
+
+## Link budget
+
+The link budget puts the bench channel and the CTLE at each corner into a statistical eye at the
+limiter input, down to BER 1e-12. The channel is SDD21 of the project's own RLGC model, and the
+CTLE's poles and zeros, the channel pulses and the sampler noise come from the model's parameters.
+The limiter is left out because it saturates at these levels, and the sampler's noise and offset
+are referred back to its input through the limiter's small-signal gain. Every pre- and post-cursor
+counts as ISI. The NEXT aggressor is an independent random source, placed at the bit offset that
+closes the eye most. There is 3 ps rms random jitter at the driver and 3 ps rms on the recovered
+clock. These are model estimates made by `make budget` on the committed parameters
+(`tests/cases/params_CORNER.json`, schematic characterisation), not transistor results.
+
+| corner | SDD21 at 1 GHz | loaded pads at 1 GHz | NEXT at 1 GHz | main cursor | ISI sum | NEXT sum | eye height at 1e-12 | eye width at 1e-12 |
+|---|---|---|---|---|---|---|---|---|
+| tt | −15.00 dB | −15.03 dB | −34.99 dB | 341.6 mV | 117.4 mV | 38.9 mV | 399.9 mV | 0.750 UI |
+| ss | −15.00 dB | −14.36 dB | −34.99 dB | 444.7 mV | 155.6 mV | 50.8 mV | 507.3 mV | 0.711 UI |
+| ff | −15.00 dB | −15.76 dB | −34.99 dB | 333.6 mV | 125.0 mV | 32.1 mV | 385.5 mV | 0.766 UI |
+
+The main cursor is the response to one bit of +1 (half the 1.6 V swing of the driver's source).
+The committed channel pulse ends at 50 ns with 0.12 % of its peak left, and its tail wraps, which
+costs about 7 mV of height at tt against a 400 ns record.
+
+![Channel loss](channel_loss.png) ![Bathtub at tt, ss and ff, statistical eye at ss](bathtub.png)
