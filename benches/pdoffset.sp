@@ -120,8 +120,7 @@ xgmcopy gmp gmn high low low low g0 g1 gmout vbn vdd 0 gmlf
 
 .control
 set num_threads=1
-* With gmin stepping off the operating points go straight to source stepping, about 6 s sooner.
-option klu gminsteps=0
+option klu
 set wr_vecnames
 set wr_singlescale
 

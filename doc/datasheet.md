@@ -128,3 +128,20 @@ The committed channel pulse ends at 50 ns with 0.12 % of its peak left, and its 
 costs about 7 mV of height at tt against a 400 ns record.
 
 ![Channel loss](channel_loss.png) ![Bathtub at tt, ss and ff, statistical eye at ss](bathtub.png)
+
+## Drawn detector
+
+The pulse generator and phase detector (`pd`) are drawn by `layout/pd.py`, a klayout.db script
+that places the devices in rows, runs nets inside a row on a met1 band above it and nets between
+rows on met3 tracks in the channel above each row, joined by met4 risers (`make layout` writes
+`build/layout/pd.gds`). The block is 108.0 × 256.8 µm (27736 µm²) with 309 devices. It has no DRC
+error in the kit's KLayout deck or in Magic's full rules, and its LVS matches `lane/pd.sp` less its
+estimated wire loads. Magic's capacitance-only extraction finds 1565 fF of wiring.
+
+The extracted detector does not work yet. Its replica cells' outputs, taps, followers and pulse
+node carry 18 to 45 fF against the 2 to 10 fF estimates the detector was tuned on, so its pulse is
+0.59 to 0.79 UI wide and its windows lag their sampled crossings by 52 to 120 ps. Bench pd on the
+extraction finds no stable zero at tt and ss. The lane's figures in this sheet therefore come from
+the detector's schematic with its estimated wire loads.
+
+![Layout of the detector](pd_layout.png)

@@ -438,3 +438,12 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
   search decides a cycle later.
 - **Slow detailed routing.** Two met1 spacing violations held on for several iterations at 40 %
   utilisation, and detailed routing took 21 minutes on two cores. The core is now at 30 %.
+
+## Detector offset bench
+
+- **Two mismatch samples hung in their operating point.** After the detector's long resistors were
+  drawn as chains of segments, samples 2 and 7 of bench pdoffset at tt fell into the transient
+  operating point after source stepping failed, and ngspice had not finished after 30 minutes
+  (fresh-clone CI run on commit 7a3e85c). The deck had gmin stepping turned off to save about 6 s.
+  With gmin stepping on, both samples find their operating point, and the ten samples ran in 3
+  minutes (signoff sim, tt, 10 samples).
