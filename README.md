@@ -27,7 +27,7 @@ sampling clocks to the eye centre. The circuits are hand-written SPICE, one bloc
 | ctle | lane/ctle.sp | two source-degenerated stages, 12 dB of peaking at 1 GHz, tails from its own constant-gm reference |
 | lim | lane/lim.sp | two CML stages with tails from its own constant-gm reference, loads the samplers and the delay line |
 | dly | lane/dly.sp | 16 CML stages with binary-weighted switched MOS-cap loads |
-| pd | lane/pd.sp | pulse generator on ring-tracking delay cells, window decode, four gated paths, R_D and C_S fields |
+| pd | lane/pd.sp | pulse generator on ring-tracking delay cells, window decode, four gated paths, R_D and C_S fields; drawn by layout/pd.py |
 | gmlf | lane/gmlf.sp | transconductor with hold steering and a 2-bit gm field, R + C1 with C2 |
 | ring | lane/ring.sp | four differential delay cells with symmetric loads and 4-bit band caps |
 | ckbuf | lane/ckbuf.sp | CML to CMOS with balanced duty cycle, four instances give ck0..ck7 |
@@ -49,52 +49,60 @@ model at that corner.
 
 ## Results
 
-The figures come from a whole run of `bash .ci/run` on a fresh clone of commit 7a44141 (so `signoff
-run signoff/lane.toml`, every bench at every corner it names), which took 41 minutes on 8 cores and
-ended SIGNOFF OPEN: the flow's three rows (not built yet) and the loop's phase margin at ss and ff
-failed, and all four are listed in `signoff/pending`. The transistor figures are schematic
-(transistors with estimated wire loads), since nothing is drawn yet. Each lane run started from the
-codes that rx_logic found on the model at that corner, settled 320 bits and compared 256, with the
-aggressor switching and 3 ps rms of random edge jitter at each driver. Model and AMI figures are
-estimates from parameters characterised in the same run at the same corner.
+The figures come from a whole run of `bash .ci/run` on a fresh clone of commit b7e13d7, which ran
+`signoff run` on `signoff/lane.toml` and `signoff/pd.toml` side by side, took 37 minutes on 8
+cores and ended SIGNOFF OPEN for both: the loop's phase margin at ss and the detector's density
+shift on its extracted layout failed, and both are listed in `signoff/pending`. The lane's
+transistor figures are schematic (transistors with estimated wire loads): the detector is drawn,
+DRC and LVS clean, but its extracted netlist has no stable zero yet, so the lane still simulates
+its schematic. Each lane run started from the codes that rx_logic found on the model at that
+corner, settled 320 bits and compared 256, with the aggressor switching and 3 ps rms of random edge
+jitter at each driver. Model and AMI figures are estimates from parameters characterised in the
+same run at the same corner.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
 | PRBS7 errors, aggressor on | 0 errors, at least 127 bits | 0 errors in 256 bits at each corner | tt, ss, ff | schematic, bench lane |
-| eye at the sampler inputs | at least 100 mVppd and 0.45 UI at ss | 1611 mVppd and 0.729 UI at ss (1413 mVppd and 0.814 UI at tt, 1229 mVppd and 0.842 UI at ff) | ss | schematic, bench lane |
+| eye at the sampler inputs | at least 100 mVppd and 0.45 UI at ss | 1612 mVppd and 0.729 UI at ss (1413 mVppd and 0.813 UI at tt, 1230 mVppd and 0.843 UI at ff) | ss | schematic, bench lane |
 | energy (stretch 18 pJ/bit) | at most 36 pJ/bit | 15.6 pJ/bit (17.3 mA) | tt | schematic, bench lane |
-| model eye against transistors, height and width | within 20 % | 0.3 % and 1.7 % at tt, 2.1 % and 6.5 % at ss (3.0 % and 3.6 % at ff) | tt, ss | model against schematic, bench lane |
-| AMI eye through pyibis-ami against transistors, height and width | within 20 % | 0.3 % and 1.6 % at tt, 2.3 % and 7.3 % at ss (3.1 % and 3.7 % at ff) | tt, ss | AMI library against schematic, bench lane |
+| model eye against transistors, height and width | within 20 % | 0.4 % and 1.6 % at tt, 2.0 % and 6.5 % at ss (3.1 % and 3.7 % at ff) | tt, ss | model against schematic, bench lane |
+| AMI eye through pyibis-ami against transistors, height and width | within 20 % | 0.4 % and 1.5 % at tt, 2.2 % and 7.5 % at ss (3.1 % and 3.7 % at ff) | tt, ss | AMI library against schematic, bench lane |
 | long PRBS7 run on the model with the logic | 0 errors, at least 1e6 bits | 0 errors in 1000190 bits at each corner | tt, ss, ff | model, bench model |
 | jitter tolerance at 4 MHz | at least 0.25 UIpp at ss | 0.73 UIpp at ss (0.80 at tt, 0.82 at ff) | ss | model, bench model |
 | recovered-clock jitter (stretch) | at most 5 ps rms | 2.2, 3.3, 1.8 ps rms | tt, ss, ff | model, bench model |
 | logic bench | 0 failures, at least 5 cases | 0 failures in 11 cases | | Verilator bench on committed tt and ff parameters |
 | logic reset test | 0 unknown output bits | 0 | | Icarus |
-| detector zero-crossing shift, density 0.25 to 0.75 | at most 0.03 UI | 0.002, 0.004, 0.002 UI | tt, ss, ff | schematic, bench pd (detector driven from the limiter) |
+| logic flow: routing DRC and antenna violations | 0 | 0 (2478 cells) | slow and fast Liberty | stock ORFS on sky130hd, bench flow |
+| logic flow: worst setup and hold slack, 5 % derate, clk_word at 137.5 MHz | at least 0 ns | +0.081 ns setup (slow), +0.081 ns hold (fast) | slow and fast Liberty | stock ORFS on sky130hd, bench flow |
+| detector zero-crossing shift, density 0.25 to 0.75, extracted layout | at most 0.03 UI | no stable zero at tt and ss, 0.137 UI at ff; listed | tt, ss, ff | extracted layout, `signoff/pd.toml` |
+| the same on the schematic | at most 0.03 UI | 0.004, 0.002, 0.016 UI | tt, ss, ff | schematic, bench pd (detector driven from the limiter) |
+| detector DRC and LVS | zero errors, a match | no error (KLayout deck and Magic), 309 devices and 24 ports match, 1565 fF of wiring | | `signoff/pd.toml` |
 | delay range | at least 0.6 UI | 1.32, 1.56, 1.10 UI | tt, ss, ff | schematic, bench delay |
 | delay step | at most 25 ps | 15.0, 18.9, 11.5 ps | tt, ss, ff | schematic, bench delay |
 | differential return loss, 10 MHz to 1 GHz | at least 15 dB | 30.0, 20.9, 21.0 dB | tt, ss, ff | schematic, bench term |
 | sampler offset, 10 mismatch samples | at most 25 mV | 8.9 mV worst | tt | schematic, bench sampler |
 | gmlf hold droop (the plan's budget, a project row) | at most 1 mV per 10 us | 0.003 mV worst | tt, ss, ff | schematic, bench gmlf |
-| loop phase margin at the codes found (the plan's budget, a project row) | at least 50 degrees | 51.7, 43.8, 49.9 degrees | tt, ss, ff | model, bench model; missed at ss and ff, listed |
-| loop crossover at the codes found (project row) | 8 to 12 MHz | 9.87, 8.35, 11.45 MHz | tt, ss, ff | model, bench model |
-| restoring range on the detector curve's weaker side with the detector's and gm's offsets, 10 mismatch samples (project row) | at least 20 mV | 28.6 mV worst | tt | schematic, bench pdoffset |
+| loop phase margin at the codes found (the plan's budget, a project row) | at least 50 degrees | 51.3, 43.5, 50.5 degrees | tt, ss, ff | model, bench model; missed at ss, listed |
+| loop crossover at the codes found (project row) | 8 to 12 MHz | 10.0, 8.42, 11.4 MHz | tt, ss, ff | model, bench model |
+| restoring range on the detector curve's weaker side with the detector's and gm's offsets, 10 mismatch samples (project row) | at least 20 mV | 38.4 mV worst | tt | schematic, bench pdoffset |
 | 500 MHz inside the band range with vctrl at 30 to 70 % of VDD, margin to the nearer end (project row) | at least 10 % | 47.1, 60.4, 11.8 % | tt, ss, ff | schematic, bench ringband |
 | planted termination fault (legs drawn with width and length swapped) | caught | return_loss fails | tt, ss, ff | signoff faults |
 | planted loop-filter fault (C2 drawn at C1's size) | caught | jtol_4mhz fails at ss | ss | signoff faults, bench model |
-| flow | see `signoff/pending` | not built yet | | |
+| planted logic fault (alignment steps to the wrong side of a cut run) | caught | logic_failures fails | | signoff faults, bench logic |
+| planted layout fault (MIM plates landed on one column) | caught | lvs fails | | signoff faults, `signoff/pd.toml` |
 
 The model's noise and jitter assumptions are printed by bench model: 3 ps rms random jitter at the
 driver and on the recovered clock, added as Q = 7.03 (BER 1e-12) against the timing margin for the
 jitter tolerance, and the ring's phase noise as a random walk from the stage jitter of one ring
 stage's .noise, high-passed by the closed loop, for the clock jitter. The model bench also prints
-what training found and the loop it gives:
+what training found and the loop it gives. Training from reset now takes longer than before,
+because RESET holds the slowest band, where clk_word runs at 56 to 121 MHz:
 
 | corner | band, vctrl, delay code, gm field | training from reset | crossover, phase margin | detector zero, weaker restoring side |
 |---|---|---|---|---|
-| tt | 6, 0.860 V, 24, 0 | 4.90 ms | 9.87 MHz, 51.7 degrees | 0.48 UI, 117 mV |
-| ss | 3, 0.814 V, 39, 0 | 6.09 ms | 8.35 MHz, 43.8 degrees | 0.93 UI, 72 mV |
-| ff | 14, 0.911 V, 58, 0 | 3.35 ms | 11.45 MHz, 49.9 degrees | 0.94 UI, 141 mV |
+| tt | 6, 0.861 V, 24, 0 | 14.3 ms | 10.0 MHz, 51.3 degrees | 0.48 UI, 117 mV |
+| ss | 3, 0.814 V, 39, 0 | 19.0 ms | 8.42 MHz, 43.5 degrees | 0.93 UI, 72 mV |
+| ff | 14, 0.909 V, 58, 0 | 8.8 ms | 11.4 MHz, 50.5 degrees | 0.94 UI, 138 mV |
 
 The eyes at tt and ss and the training trace at tt below come from the same run.
 
@@ -104,22 +112,27 @@ Beside each transistor figure the lane bench prints the model's, on the same bit
 
 | corner | pads' DC level | ring frequency error at the handed vctrl | sampling offset from eye centre, transistors and model | phase error at the first compared bit, transistors and model |
 |---|---|---|---|---|
-| tt | 1.206 V | +0.05 % | -0.096 and -0.031 UI | -0.114 and -0.035 UI |
-| ss | 1.146 V | +0.13 % | -0.151 and -0.020 UI | -0.204 and -0.034 UI |
-| ff | 1.266 V | +0.01 % | -0.118 and -0.040 UI | -0.122 and -0.039 UI |
+| tt | 1.206 V | +0.06 % | -0.098 and -0.034 UI | -0.117 and -0.041 UI |
+| ss | 1.146 V | +0.13 % | -0.151 and -0.021 UI | -0.204 and -0.035 UI |
+| ff | 1.266 V | -0.02 % | -0.113 and -0.036 UI | -0.115 and -0.032 UI |
 
-Not met, with its figure, and listed in `signoff/pending`: the loop's phase margin at ss and ff; the
-samplers' position in the eye moves 0.45 to 0.49 UI over temperature and supply at fixed codes
-against a 0.1 UI budget after three recorded attempts (`doc/drift.md`, model on schematic
-parameters, outside CI); at the slow crossed corners (`doc/crossed_corners.md`, schematic, outside
-CI) the detector finds no stable zero, so the model and the lane could run only at the fast ones;
-and the detector, driven through the delay line as in the lane instead of from the limiter, moves
-its zero 0.033 UI between densities at tt.
+The release's IBIS model, link budget and datasheet are in `doc/datasheet.md`. The drawn detector
+is shown there too.
+
+Not met, with its figure, and listed in `signoff/pending`: the loop's phase margin at ss; the
+detector's density shift on its extracted layout (attempt 1 of 3); the samplers' position in the
+eye moves 0.45 to 0.49 UI over temperature and supply at fixed codes against a 0.1 UI budget after
+three recorded attempts (`doc/drift.md`, model on schematic parameters, outside CI); at the slow
+crossed corners (`doc/crossed_corners.md`, schematic, outside CI) the detector finds no stable zero,
+so the model and the lane could run only at the fast ones; and the detector, driven through the
+delay line as in the lane instead of from the limiter, moves its zero 0.033 UI between densities at
+tt.
 
 A transient lane run proves no low error rate: ngspice's devices are silent in transient, so the
-count of bits compared is given beside every error count. In CI, bench lane costs 30 to 34 minutes a
-corner, of which about 5 minutes are characterisation on two workers, and 15 s training; the three
-corners run side by side.
+count of bits compared is given beside every error count. In CI, bench lane costs 28 to 31 minutes a
+corner, of which 5.8 to 7.8 minutes are characterisation on two workers, and 14 to 17 s training;
+the three corners run side by side with the flow (14 minutes on four cores) and the detector's
+configuration (bench pd on the extraction, 9 to 17 minutes a corner).
 
 ## Sign-off
 
@@ -129,7 +142,9 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 project's one list of unmet rows and parts not built yet, which CI prints.
 
 `signoff/lane.toml` lists the leaf cells and benches, and includes `signoff/lane.limits.toml`, a
-locked copy of the specification's limits.
+locked copy of the specification's limits. `signoff/pd.toml` judges the drawn detector: DRC, LVS,
+its capacitance extraction and bench pd on the extracted netlist, with the locked
+`signoff/pd.limits.toml`. CI runs both.
 
 ## Commands
 

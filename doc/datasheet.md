@@ -145,3 +145,63 @@ extraction finds no stable zero at tt and ss. The lane's figures in this sheet t
 the detector's schematic with its estimated wire loads.
 
 ![Layout of the detector](pd_layout.png)
+
+## Logic flow
+
+`rx_logic` goes through the stock OpenROAD flow on sky130hd (`flow/`, `make flow`), at the slow
+(ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty corners with a 5 % derate. No hd library
+sits at 125 °C, 1.71 V or 1.89 V, so these two bound the lane's range from outside. The clock is
+the fastest the logic sees, clk_word at 137.5 MHz (125 MHz and 10 %), because the band search runs
+from the slowest band and stops one band step above 500 MHz at most. The routed block has 2478
+cells, no routing DRC or antenna violation, and +0.081 ns of worst setup slack (slow) and +0.081 ns
+of worst hold slack (fast).
+
+## Results per corner
+
+The figures come from a fresh-clone run of the project's CI on commit b7e13d7 (`signoff run` on
+`signoff/lane.toml` and `signoff/pd.toml`). Transistor figures are schematic (the detector's
+schematic with estimated wire loads, see Drawn detector). Model and AMI figures are estimates from
+parameters characterised in the same run at the same corner, with 3 ps rms random jitter at the
+driver and on the recovered clock. Lane runs compare 256 bits after 320 bits of settling, so an
+error rate below about 1e-2 is shown only by the model's 1e6-bit runs.
+
+| figure | limit | tt | ss | ff | from |
+|---|---|---|---|---|---|
+| PRBS7 errors, aggressor on | 0 | 0 in 256 bits | 0 in 256 bits | 0 in 256 bits | schematic |
+| eye height at the sampler inputs | ≥ 100 mVppd at ss | 1413 mVppd | 1612 mVppd | 1230 mVppd | schematic |
+| eye width at the sampler inputs | ≥ 0.45 UI at ss | 0.813 UI | 0.729 UI | 0.843 UI | schematic |
+| energy per bit | ≤ 36 pJ/bit at tt (stretch 18) | 15.6 pJ/bit (17.3 mA) | 14.2 pJ/bit | 17.8 pJ/bit (18.9 mA) | schematic |
+| model eye against transistors, height and width | within 20 % at tt and ss | 0.4 %, 1.6 % | 2.0 %, 6.5 % | 3.1 %, 3.7 % | model against schematic |
+| AMI eye through pyibis-ami against transistors | within 20 % at tt and ss | 0.4 %, 1.5 % | 2.2 %, 7.5 % | 3.1 %, 3.7 % | AMI library against schematic |
+| long PRBS7 run with the logic | 0 errors in ≥ 1e6 bits | 0 in 1000190 | 0 in 1000190 | 0 in 1000190 | model |
+| jitter tolerance at 4 MHz, BER 1e-12 | ≥ 0.25 UIpp at ss | 0.80 UIpp | 0.73 UIpp | 0.82 UIpp | model estimate |
+| recovered-clock jitter (stretch) | ≤ 5 ps rms | 2.2 ps | 3.3 ps | 1.8 ps | model estimate |
+| detector zero shift, density 0.25 to 0.75 | ≤ 0.03 UI | 0.004 UI | 0.002 UI | 0.016 UI | schematic |
+| the same, extracted layout | ≤ 0.03 UI | no stable zero | no stable zero | 0.137 UI | extracted layout |
+| delay range | ≥ 0.6 UI | 1.32 UI | 1.56 UI | 1.10 UI | schematic |
+| delay step | ≤ 25 ps | 15.0 ps | 18.9 ps | 11.5 ps | schematic |
+| differential return loss, 10 MHz to 1 GHz | ≥ 15 dB | 30.0 dB | 20.9 dB | 21.0 dB | schematic |
+| sampler offset, 10 mismatch samples | ≤ 25 mV | 8.9 mV worst | | | schematic |
+| loop crossover at the trained codes | 8 to 12 MHz | 10.0 MHz | 8.42 MHz | 11.4 MHz | model |
+| loop phase margin at the trained codes | ≥ 50 degrees | 51.3 | 43.5 | 50.5 | model |
+| training from reset | | 14.3 ms | 19.0 ms | 8.8 ms | model with the logic |
+
+## Not met
+
+These are listed in the project's pending list with their figures and reasons:
+
+- The loop's phase margin is 43.5 degrees at ss against 50. The detector's update through its
+  sampling switch and tap follower is slower than planned and costs most of the margin there.
+- The drawn detector's extracted netlist has no stable zero at tt and ss (attempt 1 of 3), so the
+  lane's figures are schematic.
+- After training, the samplers move 0.45 to 0.49 UI in the eye over temperature and supply at
+  fixed codes, against 0.1 UI (model, three recorded attempts). A lane trained cold and run hot at
+  ss made 53 errors in 256 bits. Live traffic carries no PRBS7 to retrain on, so the host must
+  retrain (CTRL.restart with a training pattern) after large temperature changes.
+- Cold at low supply (−40 °C and 1.71 V, ss and tt) the detector's window gates do not switch and
+  the lane does not lock. At ss with low-R passives the detector has no stable zero at density
+  0.75, and at ff with high-R passives its windows lead by about 100 ps.
+- The crossover stays in 8 to 12 MHz only near the trained vctrl.
+- Block budgets that the lane's rows absorb: the detector draws 2.6 to 3.0 mA against 0.9 mA, the
+  delay line 1.3 to 1.4 mA against 1 mA, the CTLE and limiter slightly over 4 and 3 mA, and the
+  sampler resolves 10 mV in 285 ps at ss against 250 ps.
