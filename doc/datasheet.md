@@ -59,11 +59,12 @@ reg_rdata, one clk_word cycle of read latency):
 | 6 | EYE | both ends of the widest error-free run and which end the range cut |
 | 7 | ERRCNT | PRBS7 errors in RUN, saturating |
 | 8 | FCOUNT | clk_word count of the last 10.24 µs window (1280 at lock) |
-| 9 | CMWAIT | RESET length in units of 16 clk_word cycles (reset 0xFFFF, about 8 ms) |
+| 9 | CMWAIT | RESET length in units of 16 clk_word cycles, counted in band 15 (reset 0xFFFF, 8.6 to 18.6 ms) |
 | 10 | BANDTOL | largest distance from 1280 that the band search accepts (reset 128) |
 
-Training from reset takes 3.4 to 6.1 ms after CMWAIT (model, the lane bench's run of the logic on
-the model at each corner).
+Training from reset takes 14.3 ms at tt, 19.0 ms at ss and 8.8 ms at ff, most of it the RESET wait
+for the coupling capacitors (model with the logic, bench model in the fresh-clone CI run of
+b7e13d7).
 
 ## Operating conditions
 
@@ -136,12 +137,13 @@ that places the devices in rows, runs nets inside a row on a met1 band above it 
 rows on met3 tracks in the channel above each row, joined by met4 risers (`make layout` writes
 `build/layout/pd.gds`). The block is 108.0 × 256.8 µm (27736 µm²) with 309 devices. It has no DRC
 error in the kit's KLayout deck or in Magic's full rules, and its LVS matches `lane/pd.sp` less its
-estimated wire loads. Magic's capacitance-only extraction finds 1565 fF of wiring.
+estimated wire loads. Magic's capacitance-only extraction finds 1565 fF of wiring (`signoff/pd.toml` in the
+fresh-clone CI run of b7e13d7).
 
 The extracted detector does not work yet. Its replica cells' outputs, taps, followers and pulse
 node carry 18 to 45 fF against the 2 to 10 fF estimates the detector was tuned on, so its pulse is
 0.59 to 0.79 UI wide and its windows lag their sampled crossings by 52 to 120 ps. Bench pd on the
-extraction finds no stable zero at tt and ss. The lane's figures in this sheet therefore come from
+extraction finds no stable zero at tt and ss and a 0.137 UI shift at ff (extracted layout, same run). The lane's figures in this sheet therefore come from
 the detector's schematic with its estimated wire loads.
 
 ![Layout of the detector](pd_layout.png)
@@ -154,7 +156,7 @@ sits at 125 °C, 1.71 V or 1.89 V, so these two bound the lane's range from outs
 the fastest the logic sees, clk_word at 137.5 MHz (125 MHz and 10 %), because the band search runs
 from the slowest band and stops one band step above 500 MHz at most. The routed block has 2478
 cells, no routing DRC or antenna violation, and +0.081 ns of worst setup slack (slow) and +0.081 ns
-of worst hold slack (fast).
+of worst hold slack (fast), from bench flow in the fresh-clone CI run of b7e13d7.
 
 ## Results per corner
 

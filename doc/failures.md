@@ -447,3 +447,10 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
   (fresh-clone CI run on commit 7a3e85c). The deck had gmin stepping turned off to save about 6 s.
   With gmin stepping on, both samples find their operating point, and the ten samples ran in 3
   minutes (signoff sim, tt, 10 samples).
+
+## Logic bench after the slow-first band search
+
+- **cm_settle found no RUN within 9888 µs.** RESET now counts its CMWAIT cycles in band 15, where
+  clk_word runs at 56 to 121 MHz, while the case's time-out assumed 125 MHz. The time-out now
+  takes 18 ns a clk_word cycle, the slowest that band 15 gives at 0.5·VDD (ss), and the case
+  passes.
