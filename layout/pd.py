@@ -24,14 +24,15 @@ HEAD = 2.16         # resistor head, poly beyond the body
 BIASES = ("vbn", "nb", "vbp", "b0", "b1", "b2", "b3", "vctrl", "rd0", "rd1", "cs0", "cs1")
 
 # Rows from the bottom: kind (c MIM, m transistors and resistors) and the instances they hold, in order. A
-# helper's devices follow ORDER, in islands of one type; the four paths are placed alike.
+# helper's devices follow ORDER, in islands of one type. The switches sit between the followers that drive them,
+# so f1 and f3 stay on the band, and the window and gate rows are placed alike.
 ROWS = [
     ("c", ["xl1p", "xl1n", "xcs1a", "xcs2a", "xcs0", "xcs2b", "xcs1b", "xl3p", "xl3n"]),
     ("m", ["xrdp0", "xrdp1", "xrdp2", "xkp1", "xkp2", "xk1", "xk2", "xkn2", "xkn1", "xrdn2", "xrdn1", "xrdn0"]),
-    ("m", ["xt1", "xf1p", "xf1n", "xf3n", "xf3p", "xt3"]),
-    ("m", ["~xsp0", "~xsn0", "~xg0", "~xw0", "xw1", "xg1", "xsn1", "xsp1"]),
+    ("m", ["xt1", "xf1p", "xf1n", "xsp0", "xsn2", "xsn0", "xsp2", "xsp1", "xsn3", "xsn1", "xsp3", "xf3n", "xf3p", "xt3"]),
+    ("m", ["~xg0", "~xw0", "xw1", "xg1"]),
+    ("m", ["~xg2", "~xw2", "xw3", "xg3"]),
     ("m", ["xt2", "xpx", "xpb1", "xpb2", "xt4"]),
-    ("m", ["~xsp2", "~xsn2", "~xg2", "~xw2", "xw3", "xg3", "xsn3", "xsp3"]),
     ("m", ["xca", "xcab", "xcb", "xcbb"]),
     ("m", ["xd2"]),
     ("m", ["xd1"]),
@@ -202,8 +203,13 @@ def mos_row(d, members, rb, row):
     top and right end."""
     groups = islands(members)
     # fingers hang from one line, so every pin sits just under the band
-    y_top = rb + 0.75 + max((w for kind, fingers in groups if kind in "np" for _, w in fingers), default=0)
-    rail = rb + 0.09
+    # The transistors and their taps rise to the resistors' top heads, which keeps the stubs short in rows with
+    # long resistors.
+    widest = max((w for kind, fingers in groups if kind in "np" for _, w in fingers), default=0)
+    longest = max((device["l"] for kind, fingers in groups if kind == "r" for device, _ in fingers), default=0)
+    y_top = max(rb + 0.75 + widest, rb + 0.3 + 1.5 * HEAD + longest - 0.45)
+    rt = y_top - 0.75 - widest
+    rail = rt + 0.09
     x, top, spans = 0.0, rb + 1.0, []
     # an island's side is outer at the row's ends and beside resistors; between nfets and pfets the taps keep off
     # the well edge
@@ -250,21 +256,21 @@ def mos_row(d, members, rb, row):
         supply, tap_implant, device_implant = ("vss", "psdm", "nsdm") if kind == "n" else ("vdd", "nsdm", "psdm")
         first, last = outer[i]
         tap_left, tap_right = left + inset, right - (0 if last else (0.2 if kind == "n" else 0.65))
-        d.box("tap", tap_left, rb, tap_right, rb + 0.41)
+        d.box("tap", tap_left, rt, tap_right, rt + 0.41)
         for xc in contacts(tap_left + 0.1, tap_right - 0.1, 0.17, 0.55):
-            d.square("licon", xc, rb + 0.205, 0.085)
-            d.square("mcon", xc, rb + 0.205, 0.085)
-        d.box("li", tap_left + 0.02, rb + 0.12, tap_right - 0.02, rb + 0.29)
-        d.box("m1", tap_left + 0.02, rail, tap_right - 0.02, rb + 0.32)
-        d.pin(supply, x_tap, rb + 0.205, row)
+            d.square("licon", xc, rt + 0.205, 0.085)
+            d.square("mcon", xc, rt + 0.205, 0.085)
+        d.box("li", tap_left + 0.02, rt + 0.12, tap_right - 0.02, rt + 0.29)
+        d.box("m1", tap_left + 0.02, rail, tap_right - 0.02, rt + 0.32)
+        d.pin(supply, x_tap, rt + 0.205, row)
         # at a well edge the tap implants step 0.5 um into the other island, so like implants join along an edge
         step = -0.5 if kind == "n" else 0.5
         implant_left = left - 0.125 if first else left + step
         implant_right = right + 0.125 if last else right - step
-        d.box(tap_implant, implant_left, rb - 0.125, implant_right, rb + 0.535)
-        d.box(device_implant, left - 0.125 * first, rb + 0.535, right + 0.125 * last, y_top + 0.3)
+        d.box(tap_implant, implant_left, rt - 0.125, implant_right, rt + 0.535)
+        d.box(device_implant, left - 0.125 * first, rt + 0.535, right + 0.125 * last, y_top + 0.3)
         if kind == "p":
-            d.box("nwell", left - 0.3 * first, rb - 0.2, right + 0.3 * last, y_top + 0.2)
+            d.box("nwell", left - 0.3 * first, rt - 0.2, right + 0.3 * last, y_top + 0.2)
     return top + 0.2, x
 
 
@@ -333,19 +339,40 @@ def mim_row(d, devices, rb, row):
     return top + 0.3, x
 
 
+def partner(net):
+    """The other half of a differential pair, or None."""
+    if net.endswith(("p", "n")) and net[:-1] in ("a0", "a1", "a2", "t1", "t2", "t3", "t4", "f1", "f3", "x"):
+        return net[:-1] + {"p": "n", "n": "p"}[net[-1]]
+    return None
+
+
+def rank(net):
+    timing = ("a1", "a2", "t", "f", "pulse_b", "a0", "d", "x")
+    return next((i for i, prefix in enumerate(timing) if net.startswith(prefix)), len(timing))
+
+
 def pack(spans, gap):
-    """Left-edge packing of (left, right, key) spans onto tracks; returns {key: track} and the count."""
-    ends, found = [], {}
-    for left, right, key in sorted(spans):
-        for t, end in enumerate(ends):
-            if end + gap <= left:
-                ends[t] = right
-                break
-        else:
-            t = len(ends)
-            ends.append(right)
+    """Spans onto the lowest free track, the timing nets first; a pair's halves keep off neighbouring tracks
+    where they overlap. Returns {key: track} and the count."""
+    tracks, found = [], {}
+
+    def clear(t, left, right, key):
+        if 0 <= t < len(tracks):
+            return all(start > right or end < left for start, end, other in tracks[t] if other == partner(key))
+        return True
+
+    def free(t, left, right):
+        return t >= len(tracks) or all(start - gap >= right or end + gap <= left for start, end, _ in tracks[t])
+
+    for left, right, key in sorted(spans, key=lambda span: (rank(span[2]), span[0])):
+        t = 0
+        while not (free(t, left, right) and clear(t - 1, left, right, key) and clear(t + 1, left, right, key)):
+            t += 1
+        while t >= len(tracks):
+            tracks.append([])
+        tracks[t].append((left, right, key))
         found[key] = t
-    return found, len(ends)
+    return found, len(tracks)
 
 
 def route(d, rows, width):

@@ -404,14 +404,40 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
   the bench's other blocks come in as SPICE includes.
 - **Layout fault not planted.** `make layout` printed "Nothing to be done" because `layout/` is a
   folder. The target is phony now.
-- **Extracted detector has no stable zero (attempt 1 of 3, not mended).** The drawn detector is DRC
+- **Extracted detector has no stable zero (attempt 1).** The drawn detector is DRC
   and LVS clean but carries 1565 fF of wiring. Its replica-cell outputs, taps, followers and
   pulse_b see 18 to 45 fF against estimates of 2 to 10 fF, so the pulse is 0.59 to 0.79 UI wide
   and the windows lag their sampled crossings by 52 to 120 ps. Bench pd on the extraction finds no
   stable zero at tt and ss and a 0.137 UI shift at ff (signoff run signoff/pd.toml). The schematic
-  with its estimates tripled loses its zero too, and 10 and 12 µm lag caps do not restore it. The
-  detector must be tuned again on its extracted loads with a tighter layout. Until then the lane
-  keeps the schematic detector with its estimates.
+  with its estimates tripled loses its zero too, and 10 and 12 µm lag caps do not restore it.
+- **A tighter layout alone is not enough (attempt 2).** Transistors raised to the resistors' heads,
+  timing nets on the tracks nearest their row, and the sampling switches moved between their
+  followers cut the wiring to 1389 fF: the followers fell from 26 to 5 fF and xp/xn from 40 to 17
+  fF, but the replica cells' outputs stayed at 18 to 22 fF and pulse_b at 36 fF. The schematic with
+  these extracted capacitances written in (a back-annotated copy, pulse generator deck) starts its
+  pulse 973 ps after the data at ss against 610 ps, drops 35 of 89 pulses and spreads the pulse
+  width from 0.52 to 0.79 UI. The input buffer took 278 ps and the first converter 315 to 407 ps.
+- **Detector sized for its drawn wiring (attempt 3, met on its own, not in the lane).** A
+  quarter-scale replica cell has about as much device load as the wiring it now drives, and one
+  cell of 0.5 UI left 75 ps of memory after a one-bit run. We scaled the replica cells to three
+  quarters of the ring's widths (band caps at 1.5 times), put an input buffer of the same core
+  without band caps in front, and widened the converters (pair 2.25 µm, tail 18 µm, mirror 2 µm,
+  inverters 2.5 times), the window gates (pair and mirror 3 µm, tails 7.5 µm, output inverter
+  2/4 µm) and the pulse buffers (3 and 10). On the extraction the pulse was then 0.54 to 0.57 UI
+  and its centre moved 4 to 11 ps with run length, but the windows lagged by +22, +75 and -25 ps
+  at tt, ss and ff and ss had no stable zero: the window path's CMOS gates slow down at ss far more
+  than the taps' RC lag does, and stronger path gates did not move ss. Window taps at 1.5 times
+  the current with two thirds of the load (rl 8.7, wt 15) and 8 µm lag caps put the windows at
+  -18, +31 and -66 ps. With band caps at 1.25 times and the followers' tails doubled, the zero
+  moves 0.004, 0.022 and 0.009 UI at tt, ss and ff (bench pd on the extraction, Kpd 0.149, 0.099
+  and 0.186 V/rad). In the lane's characterisation (bench model on the extraction, detector driven
+  through the delay line) that detector's update pole fell from 33 MHz to 13.9 to 16.8 MHz at tt,
+  so the loop's phase margin at tt fell to 30 to 37 degrees,
+  and at ss its curve through the delay line is five times flatter than at tt (Kpd 0.06 to 0.10
+  against 0.37 before), which puts the crossover at 1.5 to 2.5 MHz against 8 to 12. An input
+  buffer with a 2.5 µm pair, or a quarter-scale buffer in front of it, drops a pulse at ss. The
+  lane therefore still runs the earlier detector on its schematic, and the resized detector waits
+  for a faster update (design review T2) and a characterisation through the delay line (T4).
 
 ## Logic flow
 
