@@ -21,6 +21,8 @@ TAIL_BITS = 24
 VICTIM_SEED = 0x7F
 AGGRESSOR_SEED = 0x1ACE
 DRIVER_JITTER = 3e-12
+# simulated time between progress lines of the transient
+PROGRESS_STEP = 20e-9
 
 
 def received_bits(data, vdd, start):
@@ -83,8 +85,28 @@ def measure(folder, data, vdd, corner, plot):
         "ring_freq_err_pct": ring_error,
         "sample_offset_ui": -lane_eye.centre / UI,
         "phase_error_first_ui": -first / UI,
+        "phase_error_ui": eye.phase_error(time_axis, volts, instants, UI),
         "sampler_bits_errors": sampler_errors,
     }
+
+
+def say(text):
+    # The bench's stdout goes to a file, so each line is flushed to show the run's progress.
+    print(f"lane: {text}", flush=True)
+
+
+def transient_progress(stop, step=PROGRESS_STEP):
+    """A callback for spice.run that reports each step of simulated time passed."""
+    passed = 0
+
+    def report(simulated):
+        nonlocal passed
+        steps = int(min(simulated, stop) / step + 1e-6)
+        if steps > passed:
+            passed = steps
+            say(f"transient at {steps * step * 1e9:.0f} ns of {stop * 1e9:.0f} ns")
+
+    return report
 
 
 def driver_edges(count, seed, start):
@@ -143,11 +165,13 @@ def main():
     folder = setup.folder
 
     # the model at this corner, and rx_logic trained on it from reset
+    say(f"characterisation at {setup.corner}")
     params = characterise.characterise(setup.header, setup.netlist, folder / "char", setup.corner, setup.vdd,
                                        setup.temp, workers=2)
     (folder / "params.json").write_text(json.dumps(params, indent=1))
     figures = {"characterise_s": time.time() - started}
     training.check(folder / "params.json")
+    say("training rx_logic on the model")
     trained = training.train(folder / "params.json", folder / "train")
     codes = training.codes(trained)
     figures["train_s"] = time.time() - started - figures["characterise_s"]
@@ -155,6 +179,7 @@ def main():
     total = SETTLE_BITS + COMPARE_BITS + TAIL_BITS
     bits = prbs.prbs7(total, VICTIM_SEED)
     aggressor = prbs.prbs15(total, AGGRESSOR_SEED)
+    say("model and AMI eyes on the lane's bits")
     handoff, model, model_wave = model_eye(folder, params, codes, bits)
     stop = lanedeck.DRIVER_START + (total + 24) * UI
     ami_found, ami_errors = ami_eye(folder, codes, bits, aggressor, stop)
@@ -166,7 +191,9 @@ def main():
                                    gm=codes["gm"])
     deck = lanedeck.write(folder, "lane", setup.header, setup.netlist, setup.vdd, controls, initial, bits, aggressor,
                           stop)
-    spice.run(deck, folder, timeout=7200)
+    say(f"transient of the transistor lane to {stop * 1e9:.0f} ns")
+    spice.run(deck, folder, timeout=7200, progress=transient_progress(stop))
+    say("comparison of transistors, model and AMI")
     data = spice.read_wrdata(folder / "lane.txt")
     figures.update(measure(folder, data, setup.vdd, setup.corner, not args.no_plot))
 
@@ -175,6 +202,7 @@ def main():
     figures["model_eye_width_ui"] = model.width / UI
     figures["model_sample_offset_ui"] = -model.centre / UI
     figures["model_phase_error_first_ui"] = -eye.eye_width(model_wave[0], model_wave[1], model_wave[2][:32], UI)[1] / UI
+    figures["model_phase_error_ui"] = eye.phase_error(*model_wave, UI)
     figures["model_eye_errors"] = handoff["model.eye_errors"]
     figures["model_pad_dc_v"] = params["common_mode"]["final_v"]
     figures["model_height_err_pct"] = error_pct(model.height * 1e3, figures["eye_height_mv"])

@@ -12,7 +12,6 @@ namespace {
 
 constexpr double kQuarter = M_PI / 2;
 constexpr double kEighth = M_PI / 4;
-constexpr int kBlock = 256;
 // crossings the eye-centre estimate averages over
 constexpr double kCentreMemory = 256;
 
@@ -362,7 +361,11 @@ void Lane::crossing(double t) {
   if (since < 0) since += kQuarter;
   double e = since / (2 * M_PI * f) / ui_;
   e -= std::floor(e);
-  lastPhase_ = e + pd_.codeShift(controls_.dly);
+  double phase = e + pd_.codeShift(controls_.dly);
+  if (controls_.rstb && commonMode_.passes(t)) {
+    phaseSum_ += wrapUi(phase - stableZero_);
+    ++phaseCount_;
+  }
   Update update{t + pd_.latency(controls_.dly), pd_.target(e, controls_.dly)};
   auto at = updates_.end();
   while (at != updates_.begin() && std::prev(at)->time > update.time) --at;
@@ -392,22 +395,19 @@ void Lane::compare(double t, int bit) {
   }
   sentBoundary_ = k;
 
-  unsigned __int128 wrong = bit ? ~sent_ : sent_;
-  for (std::size_t lag = 0; lag < lagErrors_.size(); ++lag) lagErrors_[lag] += static_cast<int>(wrong >> lag & 1);
-  if (++blockCount_ < kBlock) return;
-  errors_ += *std::min_element(lagErrors_.begin(), lagErrors_.end());
-  bits_ += kBlock;
-  lagErrors_.fill(0);
-  blockCount_ = 0;
+  counter_.add(bit, sent_);
 }
 
 void Lane::resetCounts() {
-  lagErrors_.fill(0);
-  blockCount_ = 0;
-  bits_ = errors_ = 0;
+  counter_.reset();
+  phaseSum_ = 0;
+  phaseCount_ = 0;
 }
 
-double Lane::phaseError() const { return wrapUi(lastPhase_ - stableZero_); }
+double Lane::phaseError() const {
+  if (phaseCount_ == 0) return std::numeric_limits<double>::quiet_NaN();
+  return phaseSum_ / static_cast<double>(phaseCount_);
+}
 
 double Lane::samplingOffset() const {
   if (std::abs(crossingMean_) == 0) return std::numeric_limits<double>::quiet_NaN();

@@ -15,6 +15,7 @@
 #include "common_mode.hpp"
 #include "delay_line.hpp"
 #include "deserialiser.hpp"
+#include "error_counter.hpp"
 #include "frontend.hpp"
 #include "loop_filter.hpp"
 #include "params.hpp"
@@ -85,9 +86,10 @@ class Lane {
   double vctrl() const { return loopFilter_.vctrl(); }
   double vz() const { return loopFilter_.vz(); }
   double detector() const { return pd_.output() + loopFilter_.inputOffset(); }
+  // Mean phase error of the crossings since the count began, NaN before the first
   double phaseError() const;
-  long long bitsCompared() const { return bits_; }
-  long long bitErrors() const { return errors_; }
+  long long bitsCompared() const { return counter_.bits(); }
+  long long bitErrors() const { return counter_.errors(); }
   double ringFrequency() const { return ring_.frequency(controls_.band, loopFilter_.vctrl()); }
   double commonMode() const { return commonMode_.level(t_); }
   double samplingOffset() const;
@@ -174,18 +176,17 @@ class Lane {
   double fallTime_ = -1;
   std::deque<Update> updates_;
   double stableZero_ = 0;
-  double lastPhase_ = 0;
   double lastSampleTime_ = 0;
   std::complex<double> crossingMean_{0, 0};
 
-  // error count: each 256 decisions at the lag with the fewest errors
-  std::array<int, 128> lagErrors_{};
-  int blockCount_ = 0;
+  // error count and phase error over the compared bits
+  ErrorCounter counter_;
   std::complex<double> sampleMean_{0, 0};
   double samplePhase_ = 0;
   unsigned __int128 sent_ = 0;
   long long sentBoundary_ = -2;
-  long long bits_ = 0, errors_ = 0;
+  double phaseSum_ = 0;
+  long long phaseCount_ = 0;
 
   bool keepWave_ = false;
   std::vector<double> waveTime_, waveVolts_;

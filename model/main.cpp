@@ -207,7 +207,7 @@ int run(const Arguments& args) {
   args.only({"band", "code", "vctrl", "bits", "gm", "rd", "cs", "ppm", "seed"});
   Params params = loadParams(args.params());
   LaneOptions options;
-  options.ppm = args.number("ppm", 0);
+  options.ppm = args.number("ppm", options.ppm);
   double seed = args.number("seed", 1);
   if (seed < 0 || seed != std::floor(seed)) throw UsageError("--seed must be a whole number");
   options.seed = static_cast<std::uint64_t>(seed);

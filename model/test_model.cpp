@@ -533,7 +533,49 @@ void testLane() {
   lane.runFor(5000 * p.ui);
   expect(lane.bitsCompared() >= 4864 && lane.bitErrors() == 0, "locked lane on a flat channel makes no errors");
   near(lane.phaseError(), 0, 0.05, "locked lane sits at the stable zero");
+  lane.resetCounts();
+  expect(std::isnan(lane.phaseError()), "no phase error before a crossing is counted");
   near(lane.ringFrequency(), 500e6, 500e6 * 1e-4, "locked ring at a quarter of the data rate");
+}
+
+// Decisions of PRBS7 named after bits 128.. with a lag of 5, which becomes 6 (a repeated bit) from
+// decision `slip` on; no slip with slip < 0
+ErrorCounter countWithSlip(long long slip, long long decisions) {
+  Pattern pattern = Pattern::prbs(7);
+  ErrorCounter counter;
+  unsigned __int128 sent = 0;
+  for (long long k = 0; k < 128; ++k) sent = sent << 1 | static_cast<unsigned __int128>(pattern.bit(k));
+  for (long long i = 0; i < decisions; ++i) {
+    long long k = 128 + i;
+    sent = sent << 1 | static_cast<unsigned __int128>(pattern.bit(k));
+    int lag = slip >= 0 && i >= slip ? 6 : 5;
+    counter.add(pattern.bit(k - lag), sent);
+  }
+  return counter;
+}
+
+void testErrorCounter() {
+  const long long block = ErrorCounter::kBlock;
+  ErrorCounter clean = countWithSlip(-1, 8 * block);
+  expect(clean.bits() == 8 * block && clean.errors() == 0, "no slip, no errors");
+  for (long long slip : {2 * block, 2 * block + 3, 2 * block + block / 2, 3 * block - 2}) {
+    ErrorCounter slipped = countWithSlip(slip, 8 * block);
+    expect(slipped.bits() == 8 * block && slipped.errors() > 0, "slip at decision " + std::to_string(slip) + " counted",
+           "errors " + std::to_string(slipped.errors()));
+  }
+  ErrorCounter late = countWithSlip(-1, 8 * block);
+  late.reset();
+  expect(late.bits() == 0 && late.errors() == 0, "reset clears the count");
+
+  // lags 0 and 127 are the same bit of PRBS7, so either may be held without a slip
+  Pattern pattern = Pattern::prbs(7);
+  ErrorCounter aligned;
+  unsigned __int128 sent = 0;
+  for (long long k = 0; k < 128 + 4 * block; ++k) {
+    sent = sent << 1 | static_cast<unsigned __int128>(pattern.bit(k));
+    if (k >= 128) aligned.add(pattern.bit(k), sent);
+  }
+  expect(aligned.errors() == 0, "lag 0 held over PRBS7's period");
 }
 
 void testDpi() {
@@ -570,6 +612,7 @@ int main(int, char** argv) {
   testDigital();
   testParams();
   testLane();
+  testErrorCounter();
   testDpi();
   std::printf("%d passed, %d failed\n", passed, failed);
   return failed == 0 ? 0 : 1;

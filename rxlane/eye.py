@@ -118,6 +118,22 @@ def eye_width(time, volts, instants, ui):
     return float(gaps[widest]), float(centre)
 
 
+def phase_error(time, volts, instants, ui):
+    """Mean phase error over the compared bits in UI, positive when the sampling instants are late.
+
+    Each crossing within half a UI of the compared bits gives one error, its distance from half a UI
+    after the latest sampling instant, wrapped into [-UI/2, UI/2).
+    """
+    time, volts = _waveform(time, volts)
+    instants = _instants(time, instants, ui)
+    crossings = crossing_times(time, volts, instants[0] - ui / 2, instants[-1] + ui / 2)
+    if crossings.size == 0:
+        raise ValueError("the waveform never crosses 0 V near the compared bits")
+    latest = np.clip(np.searchsorted(instants, crossings, side="right") - 1, 0, None)
+    errors = 0.5 - (crossings - instants[latest]) / ui
+    return float(np.mean(errors - np.floor(errors + 0.5)))
+
+
 def measure_eye(time, volts, instants, bits, ui):
     height = eye_height(time, volts, instants, bits)
     width, centre = eye_width(time, volts, instants, ui)

@@ -1,6 +1,8 @@
 """Running ngspice decks from scripts and reading what they wrote."""
 
+import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -17,28 +19,70 @@ FATAL = (
 )
 
 
+# the simulated time that ngspice prints, ended by a carriage return, while a .control tran runs
+REFERENCE = re.compile(rb"Reference value\s*:\s*([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)")
+
+
 class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, folder, timeout=3600):
-    """Run `ngspice -b` on a deck in a folder; raise SimulationError on any failure."""
+def run(deck, folder, timeout=3600, progress=None):
+    """Run `ngspice -b` on a deck in a folder; raise SimulationError on any failure.
+
+    progress, if given, is called with each simulated time (s) that ngspice reports during a transient.
+    """
     deck = Path(deck)
     folder = Path(folder)
     log = folder / (deck.stem + ".log")
+    command = ["ngspice", "-b", deck.name]
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout
-        )
+        if progress is None:
+            result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
+            text, code = result.stdout + result.stderr, result.returncode
+        else:
+            text, code = _followed(command, folder, timeout, progress)
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not on the PATH") from error
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{deck.name} ran past {timeout} s") from error
-    log.write_text(result.stdout + result.stderr)
+    log.write_text(text)
     check_log(log.read_text(), deck.name)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} on {deck.name}; see {log}")
+    if code != 0:
+        raise SimulationError(f"ngspice exited {code} on {deck.name}; see {log}")
     return log
+
+
+def _followed(command, folder, timeout, progress):
+    """Output (both streams) and exit code of a run whose reference values go to progress as they come."""
+    process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    expired = threading.Event()
+
+    def expire():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(timeout, expire)
+    timer.start()
+    chunks, rest = [], b""
+    try:
+        for chunk in iter(lambda: process.stdout.read1(1 << 16), b""):
+            chunks.append(chunk)
+            *lines, rest = re.split(rb"[\r\n]", rest + chunk)
+            for line in lines:
+                match = REFERENCE.search(line)
+                if match:
+                    progress(float(match.group(1)))
+        code = process.wait()
+    finally:
+        timer.cancel()
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        process.stdout.close()
+    if expired.is_set():
+        raise subprocess.TimeoutExpired(command, timeout)
+    return b"".join(chunks).decode(errors="replace"), code
 
 
 def check_log(text, name="deck"):

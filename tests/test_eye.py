@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rxlane.eye import crossing_times, eye_height, eye_width, measure_eye, plot_eye
+from rxlane.eye import crossing_times, eye_height, eye_width, measure_eye, phase_error, plot_eye
 
 UI = 500e-12
 AMPLITUDE = 0.2
@@ -128,3 +128,21 @@ def test_garbled_input_raises(case):
     time, volts, instants, bits, ui = garbled_cases()[case]
     with pytest.raises(ValueError):
         measure_eye(time, volts, instants, bits, ui)
+
+
+def test_phase_error_is_the_mean_over_the_compared_bits():
+    # crossings at whole UI, each sampling instant d after the centre of its bit
+    time = np.linspace(0, 40 * UI, 40 * 200 + 1)
+    volts = AMPLITUDE * np.sin(np.pi * time / UI)
+    late = np.random.default_rng(5).uniform(0.01, 0.08, 30) * UI
+    late[-1] = 0.2 * UI
+    instants = (np.arange(2, 32) + 0.5) * UI + late
+    assert phase_error(time, volts, instants, UI) == pytest.approx(np.mean(late) / UI, abs=1e-4)
+    early = (np.arange(2, 32) + 0.5) * UI - 0.05 * UI
+    assert phase_error(time, volts, early, UI) == pytest.approx(-0.05, abs=1e-4)
+
+
+def test_phase_error_needs_a_crossing():
+    time = np.linspace(0, 10 * UI, 1001)
+    with pytest.raises(ValueError):
+        phase_error(time, np.full(time.shape, AMPLITUDE), (np.arange(2, 8) + 0.5) * UI, UI)

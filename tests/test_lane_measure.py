@@ -70,3 +70,15 @@ def test_model_error_percent():
     assert lane.error_pct(0.6, 0.8) == pytest.approx(25)
     with pytest.raises(ValueError):
         lane.error_pct(0.5, -0.1)
+
+
+def test_transient_progress_every_step(capsys):
+    report = lane.transient_progress(100e-9, step=20e-9)
+    for simulated in (5e-9, 21e-9, 22e-9, 65e-9, 99e-9, 1e-6):
+        report(simulated)
+    assert capsys.readouterr().out.splitlines() == [
+        "lane: transient at 20 ns of 100 ns",
+        "lane: transient at 60 ns of 100 ns",
+        "lane: transient at 80 ns of 100 ns",
+        "lane: transient at 100 ns of 100 ns",
+    ]

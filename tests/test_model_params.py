@@ -46,3 +46,13 @@ def test_gm_pole_missing_or_garbled_is_named(rxmodel, tmp_path, pole):
     result = subprocess.run([str(rxmodel), "check", str(path)], capture_output=True, text=True)
     assert result.returncode != 0
     assert "gmlf.pole_hz" in result.stderr
+
+
+def test_run_defaults_to_the_bench_offset(rxmodel):
+    command = [str(rxmodel), "run", str(CASES / "params_tt.json"), "--band", "7", "--code", "32", "--vctrl", "0.9",
+               "--bits", "256"]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert "# PRBS7 at +200 ppm" in result.stdout
+    result = subprocess.run(command + ["--ppm", "0"], capture_output=True, text=True, timeout=60)
+    assert "# PRBS7 at +0 ppm" in result.stdout

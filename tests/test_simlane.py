@@ -1,4 +1,6 @@
 import importlib.util
+import os
+import threading
 from pathlib import Path
 
 import pytest
@@ -44,3 +46,20 @@ def test_pending_keys(tmp_path):
     path = tmp_path / "pending"
     path.write_text("# header\nlane:spec:ami_eye_height   no AMI yet\nmodel    not built\n")
     assert simlane.pending_reasons(path) == {"ami_eye_height": "no AMI yet"}
+
+
+def test_bench_lines_followed_from_a_fresh_log(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("lane: characterisation at tt\nerrors = 0\n")
+    os.utime(log, (1000, 1000))
+    done = threading.Event()
+    done.set()
+    shown = []
+    simlane.follow(log, 2000, done, shown.append, poll=0)
+    assert shown == []
+
+    log.write_text("lane: training rx_logic on the model\nfigure = 1\nlane: transient at 20 ns of 313 ns\nlane: part")
+    simlane.follow(log, 2000, done, shown.append, poll=0)
+    assert shown == ["lane: training rx_logic on the model", "lane: transient at 20 ns of 313 ns"]
+    simlane.follow(tmp_path / "absent.log", 2000, done, shown.append, poll=0)
+    assert len(shown) == 2

@@ -53,3 +53,20 @@ def test_run_failure_raises(tmp_path):
     deck = spice.write_deck(tmp_path / "bad.sp", "bad", [], "x1 a b nosuchcell\n.control\nop\n.endc")
     with pytest.raises(spice.SimulationError):
         spice.run(deck, tmp_path)
+
+
+def test_run_reports_simulated_time(tmp_path):
+    # long enough for ngspice to print its reference value, which it does every quarter second
+    deck = spice.write_deck(tmp_path / "rc.sp", "rc", [], """
+v1 a 0 pulse(0 1 0 10p 10p 1n 2n)
+r1 a b 1k
+c1 b 0 1p
+.control
+tran 1p 400n
+.endc""")
+    seen = []
+    log = spice.run(deck, tmp_path, progress=seen.append)
+    assert seen, "no reference value reached the callback"
+    assert all(0 < value <= 400e-9 for value in seen)
+    assert seen == sorted(seen)
+    assert "Reference value" in log.read_text()

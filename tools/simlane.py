@@ -6,6 +6,8 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -61,6 +63,37 @@ def summary(rows, reasons):
     return lines, success
 
 
+def run_folder(corner):
+    return ROOT / "build" / "signoff" / "lane.sim.lane" / "spec" / "lane" / corner
+
+
+def follow(path, started, done, show, poll=1.0):
+    """Pass the bench's own 'lane:' lines to show as they are written to its log, until done is set.
+
+    A log older than started is left from an earlier run, so it is read only once it is written again.
+    """
+    position, rest = None, ""
+    while True:
+        finished = done.wait(poll)
+        try:
+            status = path.stat()
+        except FileNotFoundError:
+            status = None
+        if status is not None and (position is not None or status.st_mtime >= started):
+            if position is None or status.st_size < position:
+                position, rest = 0, ""
+            with path.open("rb") as handle:
+                handle.seek(position)
+                data = handle.read()
+            position += len(data)
+            *lines, rest = (rest + data.decode(errors="replace")).split("\n")
+            for line in lines:
+                if line.startswith("lane:"):
+                    show(line)
+        if finished:
+            return
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -68,19 +101,33 @@ def main(argv=None):
     args = parser.parse_args(argv)
     log = ROOT / "build" / f"lane_{args.corner}.sim.log"
     log.parent.mkdir(parents=True, exist_ok=True)
-    result = subprocess.run(["signoff", "sim", "signoff/lane.toml", "lane", "--corner", args.corner],
-                            cwd=ROOT, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    print(result.stdout + result.stderr, end="")
+
+    # signoff keeps the bench's output in its log, so the bench's progress is read from there
+    done = threading.Event()
+    follower = threading.Thread(target=follow, args=(run_folder(args.corner) / "command.log", time.time(), done,
+                                                     lambda line: print(line, flush=True)), daemon=True)
+    follower.start()
+    output = []
     try:
-        rows = parse_rows(result.stdout)
+        with subprocess.Popen(["signoff", "sim", "signoff/lane.toml", "lane", "--corner", args.corner], cwd=ROOT,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as process:
+            for line in process.stdout:
+                print(line, end="", flush=True)
+                output.append(line)
+    finally:
+        done.set()
+        follower.join()
+    text = "".join(output)
+    log.write_text(text)
+    try:
+        rows = parse_rows(text)
     except ValueError as error:
         print(f"lane: {error}; see {log}", file=sys.stderr)
         return 1
     lines, success = summary(rows, pending_reasons(ROOT / "signoff" / "pending"))
     print("\n".join(lines))
 
-    plot = ROOT / "build" / "signoff" / "lane.sim.lane" / "spec" / "lane" / args.corner / "eye.png"
+    plot = run_folder(args.corner) / "eye.png"
     if not plot.is_file():
         print(f"lane: no eye plot at {plot}", file=sys.stderr)
         return 1

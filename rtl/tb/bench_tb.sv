@@ -32,6 +32,7 @@ module bench_tb;
   localparam int M_VCTRL = 1;
   localparam int M_BITS = 4;
   localparam int M_ERRORS = 5;
+  localparam int M_RING = 6;
   localparam int M_OFFSET = 8;
   localparam int M_BEST_CODE = 9;
   localparam int M_VZ = 10;
@@ -100,6 +101,7 @@ module bench_tb;
   bit    clock_on;
   bit    locked_seen;
   bit    ended;
+  real   ring_max_hz;
 
   always @(posedge clk_word) begin
     if (locked) begin
@@ -119,6 +121,7 @@ module bench_tb;
     forever begin
       wait (clock_on);
       rxm_step({11'd0, rstb, lf_rst, fll_dn, fll_up, pd_en, gm, cs, rd, dly, band}, result);
+      note_ring();
       if (result[55:8] == 48'd0 || result[63:56] != 8'd0) begin
         abandon($sformatf("model gave a garbled result 0x%016h", result));
       end
@@ -139,6 +142,21 @@ module bench_tb;
     end
   end
 
+  // The ring is read at the end of every clk250 period and after each option that moves it. Within a
+  // period the band is held and vctrl moves far less than a band step.
+  function automatic void note_ring();
+    real frequency;
+    frequency = rxm_read(M_RING);
+    if (frequency > ring_max_hz) begin
+      ring_max_hz = frequency;
+    end
+  endfunction
+
+  function automatic void model_set(input string key, input real value);
+    rxm_set(key, value);
+    note_ring();
+  endfunction
+
   // register port
   task automatic reg_write(input logic [3:0] address, input logic [15:0] data);
     @(negedge clk_word);
@@ -156,17 +174,23 @@ module bench_tb;
     data = int'(reg_rdata);
   endtask
 
+  // A FAIL ends in $fatal for a non-zero exit, since $finish under Verilator always exits 0.
   task automatic verdict(input bit pass, input string reason);
     if (!ended) begin
       ended = 1'b1;
-      if (check.failures != 0) begin
-        $display("case %s: FAIL %0d assertion failures", case_name, check.failures);
-      end else if (pass) begin
+      // clk250 is the ring halved and clk_word is clk250 halved
+      $display("max_clk_word_mhz = %0.3f", ring_max_hz / 4.0e6);
+      if (check.failures == 0 && pass) begin
         $display("case %s: PASS", case_name);
+        $finish;
       end else begin
-        $display("case %s: FAIL %s", case_name, reason);
+        if (check.failures != 0) begin
+          $display("case %s: FAIL %0d assertion failures", case_name, check.failures);
+        end else begin
+          $display("case %s: FAIL %s", case_name, reason);
+        end
+        $fatal(1, "case %s failed", case_name);
       end
-      $finish;
     end
   endtask
 
@@ -291,10 +315,10 @@ module bench_tb;
     endcase
 
     // codes a UI, probed on both sides
-    rxm_set("sample_shift_ui", PROBE_SHIFT_UI);
+    model_set("sample_shift_ui", PROBE_SHIFT_UI);
     #1us;
     late = rxm_read(M_BEST_CODE);
-    rxm_set("sample_shift_ui", -PROBE_SHIFT_UI);
+    model_set("sample_shift_ui", -PROBE_SHIFT_UI);
     #1us;
     early = rxm_read(M_BEST_CODE);
     per_ui = (late - early) / (2.0 * PROBE_SHIFT_UI);
@@ -318,7 +342,7 @@ module bench_tb;
     end
     $display("%s: %0.1f codes a UI, eye %0d codes about %0.1f, sample_shift_ui %0.4f", case_name,
              per_ui, width, centre, shift);
-    rxm_set("sample_shift_ui", shift);
+    model_set("sample_shift_ui", shift);
     reg_write(A_CTRL, 1);
     wait_state(ST_RUN, BRINGUP_US, status);
     if (state_of(status) != ST_RUN) begin
@@ -387,7 +411,7 @@ module bench_tb;
     end
     scale = 2.0 * 1280.0 / real'(above + below);
     $display("%s: bands count %0d and %0d, ring_scale %0.4f", case_name, above, below, scale);
-    rxm_set("ring_scale", scale);
+    model_set("ring_scale", scale);
     reg_write(A_CTRL, 1);
   endtask
 
@@ -437,6 +461,7 @@ module bench_tb;
     real run_time;
     real bits;
     real errors;
+    real long_errors;
     real deadline;
 
     start(1'b0);
@@ -456,7 +481,8 @@ module bench_tb;
       verdict(1'b0, "model counted too few bits");
     end
 
-    $display("model.errors = %0.0f", rxm_read(M_ERRORS) - errors);
+    long_errors = rxm_read(M_ERRORS) - errors;
+    $display("model.errors = %0.0f", long_errors);
     $display("model.bits = %0.0f", rxm_read(M_BITS) - bits);
     $display("model.training_us = %0.3f", (run_time - released) * 1.0e6);
     reg_read(A_BAND, value);
@@ -469,6 +495,9 @@ module bench_tb;
     $display("model.gm = %0d", (value >> 4) & 3);
     $display("model.rd = %0d", value & 3);
     $display("model.cs = %0d", (value >> 2) & 3);
+    if (long_errors != 0.0) begin
+      verdict(1'b0, $sformatf("%0.0f errors in the long run", long_errors));
+    end
   endtask
 
   // trace every microsecond
@@ -550,8 +579,8 @@ module bench_tb;
         bring_up(1'b1, BRINGUP_US);
         // The ring stops following vctrl and steps 3 %, so the count leaves 1280. A data rate
         // step alone can leave the ring where it was once the loop no longer pulls in.
-        rxm_set("kvco_scale", 0.0);
-        rxm_set("ring_scale", 1.03);
+        model_set("kvco_scale", 0.0);
+        model_set("ring_scale", 1.03);
         wait_state(ST_FAIL, 100.0, status);
         reg_read(A_STATUS, status);
         if ((status & LOL) == 0) begin

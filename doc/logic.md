@@ -135,7 +135,7 @@ RUN and FAIL is left within its time-out. An assertion that fires fails the case
 | case | options | passes when |
 |---|---|---|
 | bringup_tt, bringup_ff | none, on params_tt or params_ff | RUN and locked, no ERRCNT over 20 µs of RUN, delay code within 3 of the model's best, or within 0.06 UI of an eye centre where 64 codes span more than a UI |
-| no_band | ring_scale=1.6 | FAIL with no_band only, locked never high |
+| no_band | ring_scale=2.5 | FAIL with no_band only, locked never high |
 | gm_offset_pos, gm_offset_neg | gm_offset_v=±0.005 | as bringup_tt |
 | clk_stopped_reset | none | controls at reset while clk250 is stopped and rst_n released; then a locked RUN |
 | cm_settle | cm_start_v=0, CMWAIT at reset | as bringup_tt |

@@ -109,8 +109,11 @@ the stable zero (UI), 4 bits compared, 5 bit errors, 6 ring frequency (Hz), 7 pa
 8 sampling offset from the eye centre (UI), 9 the delay code whose sampling instant lies nearest
 the eye centre, 10 C1's voltage (V), 11 S1's phase (rad, 0 at its rising zero crossing).
 
-Bits are compared in blocks of 256 decisions, each block at the best of 64 lags against the sent
-pattern, so a slip costs the errors of one block at most. The eye centre of reads 8 and 9 is the mean
+Bits are compared in blocks of 256 decisions against the sent pattern at 128 lags. A count takes its
+lag from its own first block, and each later block is counted at the lag held from the blocks before
+it and only then moves to a better lag. A slip therefore counts wherever it falls, a block boundary
+included, and costs up to about one block of errors. Read 3's phase error is the mean over the
+crossings since the count began. The eye centre of reads 8 and 9 is the mean
 data crossing plus half a UI. While rstb is low and lf_rst is high the model skips the data path and
 only runs the ring, the common mode and the loop filter; on leaving that state it runs the data path
 64 UI before it samples again. Any failed call (an exception, an unknown key for `rxm_set`, an index
