@@ -39,8 +39,8 @@ def figures(text):
     return found
 
 
-def run(command, timeout=900, cwd=None):
-    """Run a binary, return its figures; a missing binary, a non-zero exit or a time-out fails."""
+def run(command, timeout=900, cwd=None, allowed=(0,)):
+    """Run a binary, return its figures; a missing binary, an exit status not allowed or a time-out fails."""
     command = [str(part) for part in command]
     if not Path(command[0]).is_file():
         raise ModelError(f"{command[0]} is not built (make build)")
@@ -48,7 +48,7 @@ def run(command, timeout=900, cwd=None):
         result = subprocess.run(command, capture_output=True, text=True, timeout=timeout, cwd=cwd)
     except subprocess.TimeoutExpired as error:
         raise ModelError(f"{Path(command[0]).name} ran past {timeout} s") from error
-    if result.returncode != 0:
+    if result.returncode not in allowed:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-8:])
         raise ModelError(f"{Path(command[0]).name} {' '.join(command[1:3])} exited {result.returncode}:\n{tail}")
     return figures(result.stdout), result.stdout
@@ -163,8 +163,12 @@ def train(params, folder, trace=None, timeout=900):
     command = [LOGIC, "+case=train_long", f"+params={Path(params).resolve()}"]
     if trace is not None:
         command.append(f"+trace={Path(trace).resolve()}")
-    found, text = run(command, timeout=timeout, cwd=folder)
-    if "case train_long: PASS" not in text:
+    # A long run with errors ends in FAIL and a non-zero exit after its figures: that is a result for the
+    # error row to judge, not a failed bench.
+    found, text = run(command, timeout=timeout, cwd=folder, allowed=(0, 1))
+    passed = "case train_long: PASS" in text
+    counted = re.search(r"case train_long: FAIL \d+ errors in the long run", text) is not None
+    if not (passed or counted):
         raise ModelError("rx_logic did not reach RUN on the model:\n" + "\n".join(text.splitlines()[-6:]))
     names = ("errors", "bits", "training_us") + CODE_NAMES
     return require(strip(found), names, "the training run")

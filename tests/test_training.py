@@ -43,3 +43,32 @@ def test_trace(tmp_path):
         training.read_trace(path)
     with pytest.raises(training.ModelError):
         training.read_trace(tmp_path / "none.csv")
+
+
+def fake_logic(tmp_path, verdict, status):
+    figures = "\\n".join(f"model.{name} = {value}" for name, value in
+                         (("errors", 12), ("bits", 1000192), ("training_us", 140), ("band", 6), ("delay_code", 24),
+                          ("vctrl_v", 0.86), ("vz_v", 0.86), ("gm", 0), ("rd", 3), ("cs", 0)))
+    path = tmp_path / "rx_bench"
+    path.write_text(f"#!/bin/sh\nprintf '{figures}\\ncase train_long: {verdict}\\n'\nexit {status}\n")
+    path.chmod(0o755)
+    return path
+
+
+def test_long_run_errors_are_a_result(tmp_path, monkeypatch):
+    monkeypatch.setattr(training, "LOGIC", fake_logic(tmp_path, "FAIL 12 errors in the long run", 1))
+    found = training.train(tmp_path / "params.json", tmp_path / "run")
+    assert found["errors"] == 12
+
+
+@pytest.mark.parametrize("verdict", ["FAIL no locked RUN", "FAIL 3 assertion failures"])
+def test_training_failure_raises(tmp_path, monkeypatch, verdict):
+    monkeypatch.setattr(training, "LOGIC", fake_logic(tmp_path, verdict, 1))
+    with pytest.raises(training.ModelError):
+        training.train(tmp_path / "params.json", tmp_path / "run")
+
+
+def test_other_exit_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(training, "LOGIC", fake_logic(tmp_path, "FAIL 12 errors in the long run", 2))
+    with pytest.raises(training.ModelError):
+        training.train(tmp_path / "params.json", tmp_path / "run")
