@@ -296,3 +296,62 @@ and the headroom of the CTLE's tails held.
      - gain loss at a crossing
      - Limiter tails w = 300 with the diode doubled.
      - bench frontend in ``corners/crossed.toml`` at ss_low_rc.
+
+Review of the corners work
+--------------------------
+
+The corners work's netlists, logic and model were read, and the transistor lane's waveforms at tt, ss
+and ff were measured. Seven findings. T1 and T7 are fixed; the other five are open and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The band search started at band 0, which runs the ring at up to 1.38 GHz, so clk_word reached
+       345 MHz during RESET and BAND against the flow's 125 MHz.
+     - bring-up at ff; flow figures untrue
+     - RESET holds band 15 and the search runs from band 15 towards band 0, stopping at the first
+       count above 1280. The flow times clk_word at 137.5 MHz.
+     - logic bench (max_clk_word): 130.9 MHz at most in every case but no_band, whose ring runs 2.5
+       times fast and gives 187.2 MHz even in band 15, listed; bench flow.
+   * - T2
+     - The ring's control node carries about 0.85 pF on one diode, a pole the model's loop leaves out.
+     - loop margin overstated
+     - Not built yet.
+     - ``signoff/pending`` (loop_phase_margin).
+   * - T3
+     - Bench pdoffset and the gm offset run at other fields than the logic sets.
+     - row off the operating point
+     - Not built yet.
+     - bench pdoffset.
+   * - T4
+     - The transistors sample 0.065 to 0.13 UI from where the model does on the same bits.
+     - model timing untrue
+     - Not built yet.
+     - ``signoff/pending`` (pd_density_through_dly); bench lane prints both offsets.
+   * - T5
+     - At ss the lane compares while its loop is still pulling in.
+     - offset read mid-transient
+     - Not built yet.
+     - bench lane.
+   * - T6
+     - Cold at low supply the detector's window gates do not switch.
+     - lane dead at a specified condition
+     - Not built yet.
+     - ``signoff/pending`` (crossed_pd_ss_cold); ``make crossed``.
+   * - T7
+     - A FAIL of the Verilator bench exited 0, train_long passed with errors, ``rxmodel run``
+       defaulted to 0 ppm, a slip on a 256-bit block boundary counted nothing, and phase_error_ui
+       was the last crossing's.
+     - a failure could read as a pass
+     - FAIL ends in ``$fatal``; a long run with errors fails; one 200 ppm default; each block is
+       counted at the lag held from the blocks before; the phase error is a mean over the compared
+       bits. Bench lane prints each stage and the transient's progress.
+     - logic bench and its tests, the model's tests (a slip on a block boundary), pytest.

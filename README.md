@@ -49,15 +49,15 @@ model at that corner.
 
 ## Results
 
-The figures come from a whole run of `bash .ci/run` on a fresh clone of commit b7e13d7, which ran
-`signoff run` on `signoff/lane.toml` and `signoff/pd.toml` side by side, took 37 minutes on 8
-cores and ended SIGNOFF OPEN for both: the loop's phase margin at ss and the detector's density
-shift on its extracted layout failed, and both are listed in `signoff/pending`. The lane's
-transistor figures are schematic (transistors with estimated wire loads): the detector is drawn,
-DRC and LVS clean, but its extracted netlist has no stable zero yet, so the lane still simulates
-its schematic. Each lane run started from the codes that rx_logic found on the model at that
-corner, settled 320 bits and compared 256, with the aggressor switching and 3 ps rms of random edge
-jitter at each driver. Model and AMI figures are estimates from parameters characterised in the
+The figures come from a whole run of `bash .ci/run` on a fresh clone of commit c1aa3f3, which ran
+`signoff run` on `signoff/lane.toml` and `signoff/pd.toml` side by side, took 46 minutes on 8
+cores and ended SIGNOFF OPEN for both: the loop's phase margin at ss, the logic bench's highest
+clk_word and the detector's density shift on its extracted layout failed, and all three are listed
+in `signoff/pending`. The lane's transistor figures are schematic (transistors with estimated wire
+loads): the detector is drawn, DRC and LVS clean, but its extracted netlist has no stable zero, so
+the lane still simulates its schematic. Each lane run started from the codes that rx_logic found on
+the model at that corner, settled 320 bits and compared 256, with the aggressor switching and 3 ps
+rms of random edge jitter at each driver. Model and AMI figures are estimates from parameters characterised in the
 same run at the same corner.
 
 | row | limit | figure | corner | from |
@@ -72,11 +72,12 @@ same run at the same corner.
 | recovered-clock jitter (stretch) | at most 5 ps rms | 2.2, 3.3, 1.8 ps rms | tt, ss, ff | model, bench model |
 | logic bench | 0 failures, at least 5 cases | 0 failures in 11 cases | | Verilator bench on committed tt and ff parameters |
 | logic reset test | 0 unknown output bits | 0 | | Icarus |
+| highest clk_word frequency in any logic bench case (project row) | at most 137.5 MHz | 187.2 MHz in no_band (ring 2.5 times fast), 130.9 MHz or less in the others; listed | | Verilator bench on the model |
 | logic flow: routing DRC and antenna violations | 0 | 0 (2478 cells) | slow and fast Liberty | stock ORFS on sky130hd, bench flow |
 | logic flow: worst setup and hold slack, 5 % derate, clk_word at 137.5 MHz | at least 0 ns | +0.081 ns setup (slow), +0.081 ns hold (fast) | slow and fast Liberty | stock ORFS on sky130hd, bench flow |
-| detector zero-crossing shift, density 0.25 to 0.75, extracted layout | at most 0.03 UI | no stable zero at tt and ss, 0.137 UI at ff; listed | tt, ss, ff | extracted layout, `signoff/pd.toml` |
+| detector zero-crossing shift, density 0.25 to 0.75, extracted layout | at most 0.03 UI | no stable zero at any corner; listed after three attempts | tt, ss, ff | extracted layout, `signoff/pd.toml` |
 | the same on the schematic | at most 0.03 UI | 0.004, 0.002, 0.016 UI | tt, ss, ff | schematic, bench pd (detector driven from the limiter) |
-| detector DRC and LVS | zero errors, a match | no error (KLayout deck and Magic), 309 devices and 24 ports match, 1565 fF of wiring | | `signoff/pd.toml` |
+| detector DRC and LVS | zero errors, a match | no error (KLayout deck and Magic), 309 devices and 24 ports match, 1389 fF of wiring | | `signoff/pd.toml` |
 | delay range | at least 0.6 UI | 1.32, 1.56, 1.10 UI | tt, ss, ff | schematic, bench delay |
 | delay step | at most 25 ps | 15.0, 18.9, 11.5 ps | tt, ss, ff | schematic, bench delay |
 | differential return loss, 10 MHz to 1 GHz | at least 15 dB | 30.0, 20.9, 21.0 dB | tt, ss, ff | schematic, bench term |
@@ -110,29 +111,31 @@ The eyes at tt and ss and the training trace at tt below come from the same run.
 
 Beside each transistor figure the lane bench prints the model's, on the same bits:
 
-| corner | pads' DC level | ring frequency error at the handed vctrl | sampling offset from eye centre, transistors and model | phase error at the first compared bit, transistors and model |
-|---|---|---|---|---|
-| tt | 1.206 V | +0.06 % | -0.098 and -0.034 UI | -0.117 and -0.041 UI |
-| ss | 1.146 V | +0.13 % | -0.151 and -0.021 UI | -0.204 and -0.035 UI |
-| ff | 1.266 V | -0.02 % | -0.113 and -0.036 UI | -0.115 and -0.032 UI |
+| corner | pads' DC level | ring frequency error at the handed vctrl | sampling offset from eye centre, transistors and model | phase error at the first compared bit, transistors and model | mean phase error over the compared bits, transistors and model |
+|---|---|---|---|---|---|
+| tt | 1.206 V | +0.06 % | -0.098 and -0.034 UI | -0.117 and -0.041 UI | -0.100 and -0.028 UI |
+| ss | 1.146 V | +0.13 % | -0.151 and -0.021 UI | -0.204 and -0.035 UI | -0.158 and -0.015 UI |
+| ff | 1.266 V | -0.02 % | -0.113 and -0.036 UI | -0.115 and -0.032 UI | -0.108 and -0.029 UI |
 
 The release's IBIS model, link budget and datasheet are in `doc/datasheet.md`. The drawn detector
 is shown there too.
 
 Not met, with its figure, and listed in `signoff/pending`: the loop's phase margin at ss; the
-detector's density shift on its extracted layout (attempt 1 of 3); the samplers' position in the
-eye moves 0.45 to 0.49 UI over temperature and supply at fixed codes against a 0.1 UI budget after
-three recorded attempts (`doc/drift.md`, model on schematic parameters, outside CI); at the slow
-crossed corners (`doc/crossed_corners.md`, schematic, outside CI) the detector finds no stable zero,
-so the model and the lane could run only at the fast ones; and the detector, driven through the
-delay line as in the lane instead of from the limiter, moves its zero 0.033 UI between densities at
-tt.
+detector's density shift on its extracted layout, after three recorded attempts (the resized
+detector that meets it on its own extraction slows the loop too much to enter the lane); the
+highest clk_word in the logic bench, 187 MHz in the no_band case, whose ring runs 2.5 times fast;
+the samplers' position in the eye moves 0.45 to 0.49 UI over temperature and supply at fixed codes
+against a 0.1 UI budget after three recorded attempts (`doc/drift.md`, model on schematic
+parameters, outside CI); at the slow crossed corners (`doc/crossed_corners.md`, schematic, outside
+CI) the detector finds no stable zero, so the model and the lane could run only at the fast ones;
+and the detector, driven through the delay line as in the lane instead of from the limiter, moves
+its zero 0.033 UI between densities at tt.
 
 A transient lane run proves no low error rate: ngspice's devices are silent in transient, so the
-count of bits compared is given beside every error count. In CI, bench lane costs 28 to 31 minutes a
-corner, of which 5.8 to 7.8 minutes are characterisation on two workers, and 14 to 17 s training;
-the three corners run side by side with the flow (14 minutes on four cores) and the detector's
-configuration (bench pd on the extraction, 9 to 17 minutes a corner).
+count of bits compared is given beside every error count. In CI, bench lane costs 33 to 39 minutes a
+corner, of which 8.0 to 10.5 minutes are characterisation on two workers, and 18 to 22 s training;
+the three corners run side by side with the flow (15 minutes on four cores) and the detector's
+configuration (bench pd on the extraction, 12 to 20 minutes a corner).
 
 ## Sign-off
 

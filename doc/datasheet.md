@@ -64,7 +64,7 @@ reg_rdata, one clk_word cycle of read latency):
 
 Training from reset takes 14.3 ms at tt, 19.0 ms at ss and 8.8 ms at ff, most of it the RESET wait
 for the coupling capacitors (model with the logic, bench model in the fresh-clone CI run of
-b7e13d7).
+c1aa3f3).
 
 ## Operating conditions
 
@@ -135,16 +135,22 @@ costs about 7 mV of height at tt against a 400 ns record.
 The pulse generator and phase detector (`pd`) are drawn by `layout/pd.py`, a klayout.db script
 that places the devices in rows, runs nets inside a row on a met1 band above it and nets between
 rows on met3 tracks in the channel above each row, joined by met4 risers (`make layout` writes
-`build/layout/pd.gds`). The block is 108.0 × 256.8 µm (27736 µm²) with 309 devices. It has no DRC
-error in the kit's KLayout deck or in Magic's full rules, and its LVS matches `lane/pd.sp` less its
-estimated wire loads. Magic's capacitance-only extraction finds 1565 fF of wiring (`signoff/pd.toml` in the
-fresh-clone CI run of b7e13d7).
+`build/layout/pd.gds`). Timing nets take the tracks nearest their row, and the two halves of a
+differential pair are kept off neighbouring tracks. The block is 108.0 × 259.6 µm with 309
+devices. It has no DRC error in the kit's KLayout deck or in Magic's full rules, and its LVS
+matches `lane/pd.sp` less its estimated wire loads. Magic's capacitance-only extraction finds 1389
+fF of wiring (`signoff/pd.toml` in the fresh-clone CI run of c1aa3f3).
 
-The extracted detector does not work yet. Its replica cells' outputs, taps, followers and pulse
-node carry 18 to 45 fF against the 2 to 10 fF estimates the detector was tuned on, so its pulse is
-0.59 to 0.79 UI wide and its windows lag their sampled crossings by 52 to 120 ps. Bench pd on the
-extraction finds no stable zero at tt and ss and a 0.137 UI shift at ff (extracted layout, same run). The lane's figures in this sheet therefore come from
-the detector's schematic with its estimated wire loads.
+The extracted detector does not work yet. Its replica cells' outputs carry 18 to 33 fF against the
+2 to 4 fF the detector was tuned on, so its pulse is 0.76 to 1.05 UI wide and moves 142 to 234 ps
+with the run length before it, and bench pd on the extraction finds no stable zero at any corner.
+A detector resized for this wiring (replica cells at three quarters of the ring's widths, stronger
+converters, window gates, window taps and followers) meets the density row on its own extraction
+(0.004, 0.022 and 0.009 UI at tt, ss and ff), but in the lane's characterisation its update is
+slower and, driven through the delay line at ss, its curve is five times flatter, which would put
+the loop's crossover at ss at 1.5 to 2.5 MHz. It is recorded in the failure notes and is not in
+the lane. The lane's figures in this sheet therefore come from the detector's schematic with its
+estimated wire loads.
 
 ![Layout of the detector](pd_layout.png)
 
@@ -156,11 +162,11 @@ sits at 125 °C, 1.71 V or 1.89 V, so these two bound the lane's range from outs
 the fastest the logic sees, clk_word at 137.5 MHz (125 MHz and 10 %), because the band search runs
 from the slowest band and stops one band step above 500 MHz at most. The routed block has 2478
 cells, no routing DRC or antenna violation, and +0.081 ns of worst setup slack (slow) and +0.081 ns
-of worst hold slack (fast), from bench flow in the fresh-clone CI run of b7e13d7.
+of worst hold slack (fast), from bench flow in the fresh-clone CI run of c1aa3f3.
 
 ## Results per corner
 
-The figures come from a fresh-clone run of the project's CI on commit b7e13d7 (`signoff run` on
+The figures come from a fresh-clone run of the project's CI on commit c1aa3f3 (`signoff run` on
 `signoff/lane.toml` and `signoff/pd.toml`). Transistor figures are schematic (the detector's
 schematic with estimated wire loads, see Drawn detector). Model and AMI figures are estimates from
 parameters characterised in the same run at the same corner, with 3 ps rms random jitter at the
@@ -179,7 +185,7 @@ error rate below about 1e-2 is shown only by the model's 1e6-bit runs.
 | jitter tolerance at 4 MHz, BER 1e-12 | ≥ 0.25 UIpp at ss | 0.80 UIpp | 0.73 UIpp | 0.82 UIpp | model estimate |
 | recovered-clock jitter (stretch) | ≤ 5 ps rms | 2.2 ps | 3.3 ps | 1.8 ps | model estimate |
 | detector zero shift, density 0.25 to 0.75 | ≤ 0.03 UI | 0.004 UI | 0.002 UI | 0.016 UI | schematic |
-| the same, extracted layout | ≤ 0.03 UI | no stable zero | no stable zero | 0.137 UI | extracted layout |
+| the same, extracted layout | ≤ 0.03 UI | no stable zero | no stable zero | no stable zero | extracted layout |
 | delay range | ≥ 0.6 UI | 1.32 UI | 1.56 UI | 1.10 UI | schematic |
 | delay step | ≤ 25 ps | 15.0 ps | 18.9 ps | 11.5 ps | schematic |
 | differential return loss, 10 MHz to 1 GHz | ≥ 15 dB | 30.0 dB | 20.9 dB | 21.0 dB | schematic |
@@ -187,6 +193,7 @@ error rate below about 1e-2 is shown only by the model's 1e6-bit runs.
 | loop crossover at the trained codes | 8 to 12 MHz | 10.0 MHz | 8.42 MHz | 11.4 MHz | model |
 | loop phase margin at the trained codes | ≥ 50 degrees | 51.3 | 43.5 | 50.5 | model |
 | training from reset | | 14.3 ms | 19.0 ms | 8.8 ms | model with the logic |
+| highest clk_word in any logic bench case | ≤ 137.5 MHz | 187.2 MHz (no_band, ring 2.5 times fast) | | | model with the logic |
 
 ## Not met
 
@@ -194,8 +201,11 @@ These are listed in the project's pending list with their figures and reasons:
 
 - The loop's phase margin is 43.5 degrees at ss against 50. The detector's update through its
   sampling switch and tap follower is slower than planned and costs most of the margin there.
-- The drawn detector's extracted netlist has no stable zero at tt and ss (attempt 1 of 3), so the
-  lane's figures are schematic.
+- The drawn detector's extracted netlist has no stable zero (three recorded attempts), so the
+  lane's figures are schematic. The resized detector that meets the row on its own extraction
+  slows the loop too much to enter the lane.
+- In the logic bench's no_band case, which runs the model ring 2.5 times fast, clk_word reaches
+  187 MHz against the 137.5 MHz the flow times. Every other case stays below 131 MHz.
 - After training, the samplers move 0.45 to 0.49 UI in the eye over temperature and supply at
   fixed codes, against 0.1 UI (model, three recorded attempts). A lane trained cold and run hot at
   ss made 53 errors in 256 bits. Live traffic carries no PRBS7 to retrain on, so the host must
