@@ -96,6 +96,17 @@ def rising_edges(time, volts, level=0.0):
     return time[index] + (time[index + 1] - time[index]) * (level - volts[index]) / (volts[index + 1] - volts[index])
 
 
+def _after_instants(time, volts, instants, ui):
+    """Time of each 0 V crossing within half a UI of the compared bits after the latest sampling instant."""
+    time, volts = _waveform(time, volts)
+    instants = _instants(time, instants, ui)
+    crossings = crossing_times(time, volts, instants[0] - ui / 2, instants[-1] + ui / 2)
+    if crossings.size == 0:
+        raise ValueError("the waveform never crosses 0 V near the compared bits")
+    latest = np.clip(np.searchsorted(instants, crossings, side="right") - 1, 0, None)
+    return crossings - instants[latest]
+
+
 def eye_width(time, volts, instants, ui):
     """Inner eye width at 0 V and its centre, as (width, centre) in seconds.
 
@@ -104,14 +115,7 @@ def eye_width(time, volts, instants, ui):
     gap between the folded crossings, counted around the circle, and the
     centre is the middle of that gap relative to the sampling instant.
     """
-    time, volts = _waveform(time, volts)
-    instants = _instants(time, instants, ui)
-    crossings = crossing_times(time, volts, instants[0] - ui / 2, instants[-1] + ui / 2)
-    if crossings.size == 0:
-        raise ValueError("the waveform never crosses 0 V near the compared bits")
-
-    latest = np.clip(np.searchsorted(instants, crossings, side="right") - 1, 0, None)
-    phases = np.sort(np.mod(crossings - instants[latest], ui))
+    phases = np.sort(np.mod(_after_instants(time, volts, instants, ui), ui))
     gaps = np.diff(np.append(phases, phases[0] + ui))
     widest = int(np.argmax(gaps))
     centre = np.mod(phases[widest] + gaps[widest] / 2 + ui / 2, ui) - ui / 2
@@ -124,13 +128,7 @@ def phase_error(time, volts, instants, ui):
     Each crossing within half a UI of the compared bits gives one error, its distance from half a UI
     after the latest sampling instant, wrapped into [-UI/2, UI/2).
     """
-    time, volts = _waveform(time, volts)
-    instants = _instants(time, instants, ui)
-    crossings = crossing_times(time, volts, instants[0] - ui / 2, instants[-1] + ui / 2)
-    if crossings.size == 0:
-        raise ValueError("the waveform never crosses 0 V near the compared bits")
-    latest = np.clip(np.searchsorted(instants, crossings, side="right") - 1, 0, None)
-    errors = 0.5 - (crossings - instants[latest]) / ui
+    errors = 0.5 - _after_instants(time, volts, instants, ui) / ui
     return float(np.mean(errors - np.floor(errors + 0.5)))
 
 
