@@ -319,8 +319,9 @@ and ff were measured. Seven findings. T1 and T7 are fixed; the other five are op
      - bring-up at ff; flow figures untrue
      - RESET holds band 15 and the search runs from band 15 towards band 0, stopping at the first
        count above 1280. The flow times clk_word at 137.5 MHz.
-     - logic bench (max_clk_word): 130.9 MHz at most in every case but no_band, whose ring runs 2.5
-       times fast and gives 187.2 MHz even in band 15, listed; bench flow.
+     - logic bench (max_clk_word, model, fresh-clone CI run of c1aa3f3): 130.9 MHz at most in every
+       case but no_band, whose ring runs 2.5 times fast and gives 187.2 MHz even in band 15, listed;
+       bench flow.
    * - T2
      - The ring's control node carries about 0.85 pF on one diode, a pole the model's loop leaves out.
      - loop margin overstated

@@ -146,7 +146,8 @@ The extracted detector does not work yet. Its replica cells' outputs carry 18 to
 with the run length before it, and bench pd on the extraction finds no stable zero at any corner.
 A detector resized for this wiring (replica cells at three quarters of the ring's widths, stronger
 converters, window gates, window taps and followers) meets the density row on its own extraction
-(0.004, 0.022 and 0.009 UI at tt, ss and ff), but in the lane's characterisation its update is
+(0.004, 0.022 and 0.009 UI at tt, ss and ff, extracted layout, runs outside CI described in the
+failure notes), but in the lane's characterisation its update is
 slower and, driven through the delay line at ss, its curve is five times flatter, which would put
 the loop's crossover at ss at 1.5 to 2.5 MHz. It is recorded in the failure notes and is not in
 the lane. The lane's figures in this sheet therefore come from the detector's schematic with its

@@ -417,6 +417,11 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
   these extracted capacitances written in (a back-annotated copy, pulse generator deck) starts its
   pulse 973 ps after the data at ss against 610 ps, drops 35 of 89 pulses and spreads the pulse
   width from 0.52 to 0.79 UI. The input buffer took 278 ps and the first converter 315 to 407 ps.
+- **The back-annotated copy was optimistic.** Sizing was first done on the schematic with the
+  extraction's net capacitances written in, averaged over the instances of each subcircuit. On the
+  real extraction the same detector's windows came about 30 ps later and its pulse 0.05 UI wider,
+  so at ss a design with a 44 ps lag on the copy had 75 ps and no stable zero. Every later step was
+  judged on the extraction itself.
 - **Detector sized for its drawn wiring (attempt 3, met on its own, not in the lane).** A
   quarter-scale replica cell has about as much device load as the wiring it now drives, and one
   cell of 0.5 UI left 75 ps of memory after a one-bit run. We scaled the replica cells to three
@@ -429,8 +434,10 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
   than the taps' RC lag does, and stronger path gates did not move ss. Window taps at 1.5 times
   the current with two thirds of the load (rl 8.7, wt 15) and 8 µm lag caps put the windows at
   -18, +31 and -66 ps. With band caps at 1.25 times and the followers' tails doubled, the zero
-  moves 0.004, 0.022 and 0.009 UI at tt, ss and ff (bench pd on the extraction, Kpd 0.149, 0.099
-  and 0.186 V/rad). In the lane's characterisation (bench model on the extraction, detector driven
+  moves 0.004, 0.022 and 0.009 UI at tt, ss and ff (bench pd on the variant's extraction, Kpd
+  0.149, 0.099 and 0.186 V/rad). These and the bench model figures below come from copies of
+  signoff/pd.toml and signoff/lane.toml pointed at the variant's netlist and layout, run outside CI
+  on this tree; the variant is not committed. In the lane's characterisation (bench model on the extraction, detector driven
   through the delay line) that detector's update pole fell from 33 MHz to 13.9 to 16.8 MHz at tt,
   so the loop's phase margin at tt fell to 30 to 37 degrees,
   and at ss its curve through the delay line is five times flatter than at tt (Kpd 0.06 to 0.10
@@ -480,3 +487,16 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
   clk_word runs at 56 to 121 MHz, while the case's time-out assumed 125 MHz. The time-out now
   takes 18 ns a clk_word cycle, the slowest that band 15 gives at 0.5·VDD (ss), and the case
   passes.
+
+## Bench hygiene
+
+- **Planted loop-filter fault no longer caught.** Once train_long failed on any error, the faulted
+  lane's long run ended in FAIL and a non-zero exit, so bench model at ss stopped before it measured
+  jitter tolerance, and jtol_4mhz gave no value instead of failing (fresh-clone CI run of 186c9bd,
+  SIGNOFF FAIL). A long run that reaches RUN and ends in FAIL with its error count is now a result,
+  and only a run without that verdict stops the bench. The fault fails jtol_4mhz again (fresh-clone
+  CI run of c1aa3f3).
+- **clk_word row missed in no_band.** The new row on the highest clk_word reads 187.2 MHz against
+  137.5 in the no_band case, whose model ring runs 2.5 times fast so that band 15 too is above 500
+  MHz. Every other case stays at or below 130.9 MHz. Not mended: no logic can slow a ring that is
+  too fast in its slowest band.
