@@ -214,7 +214,8 @@ def transistor_check(trained_path, run_path, corner, folder):
                                      aggressor, stop)
     lane_bench.spice.run(deck, folder, timeout=7200)
     data = lane_bench.spice.read_wrdata(folder / "lane.txt")
-    figures = lane_bench.measure(folder, data, setup.vdd, corner, False)
+    figures = lane_bench.measure(folder, data, setup.vdd, corner, False,
+                                 aperture=run_params["clock_path"]["t_ap_s"])
 
     figures["model_sample_offset_ui"] = -model.centre / lane_bench.UI
     figures["model_eye_errors"] = handoff["model.eye_errors"]

@@ -21,6 +21,17 @@ TAIL_BITS = 24
 VICTIM_SEED = 0x7F
 AGGRESSOR_SEED = 0x1ACE
 DRIVER_JITTER = 3e-12
+RING_PERIOD = 4 * UI
+# The compare waits until the ring's mean period over the last SETTLE_PERIODS is this close to 2 ns.
+SETTLE_PPM = 200
+SETTLE_PERIODS = 40
+# figures taken on the compared bits, withheld while the loop is still pulling in
+COMPARED = ("errors", "bits", "eye_height_mv", "eye_width_ui", "sample_offset_ui", "phase_error_first_ui",
+            "phase_error_ui", "sampler_bits_errors")
+COMPARED_MODEL = ("model_eye_height_mv", "model_eye_width_ui", "model_sample_offset_ui", "model_phase_error_first_ui",
+                  "model_phase_error_ui", "model_eye_errors", "model_height_err_pct", "model_width_err_pct",
+                  "sample_offset_gap_ui", "ami_eye_height_mv", "ami_eye_width_ui", "ami_eye_errors",
+                  "ami_height_err_pct", "ami_width_err_pct")
 # simulated time between progress lines of the transient
 PROGRESS_STEP = 20e-9
 
@@ -33,60 +44,144 @@ def received_bits(data, vdd, start):
     return words.reshape(-1).astype(np.uint8), edges
 
 
-def sampling_instants(data, vdd, start, stop):
-    """Sampler clock edges (ck1, ck3, ck5, ck7 rising) between start and stop."""
+def sampling_instants(data, vdd, start, stop, aperture=0.0):
+    """Decision instants between start and stop: the sampler clock edges (ck1, ck3, ck5, ck7 rising) plus the
+    samplers' aperture delay, the instant the model samples at."""
     clocks = [eye.rising_edges(data["time"], data[f"v(xlane.ck{phase})"], vdd / 2) for phase in (1, 3, 5, 7)]
-    instants = np.sort(np.concatenate(clocks))
+    instants = np.sort(np.concatenate(clocks)) + aperture
     return instants[(instants >= start) & (instants < stop)]
 
 
-def measure(folder, data, vdd, corner, plot):
+def ring_period_before(edges, instant, periods=SETTLE_PERIODS):
+    """Mean ring period over the last `periods` whole periods before instant, nan if the ring has fewer."""
+    before = edges[edges < instant]
+    if before.size <= periods:
+        return float("nan")
+    return float(before[-1] - before[-1 - periods]) / periods
+
+
+def compare_start(edges, arrival, first, last):
+    """The first bit count from first to last after the data's arrival at which the ring has settled.
+
+    Returns (bits, period), with bits None if the ring never settled, and period the mean over the
+    SETTLE_PERIODS before that point (before the last one if it never settled).
+    """
+    if last < first:
+        raise ValueError(f"the deck holds no compare window after {first} bits")
+    for bits in range(first, last + 1):
+        period = ring_period_before(edges, arrival + bits * UI)
+        if abs(period / RING_PERIOD - 1) <= SETTLE_PPM * 1e-6:
+            return bits, period
+    return None, period
+
+
+def loop_drift(data, ring, start, stop):
+    """Detector output, vctrl against its handed value and its drift, and the ring's phase walk over one window.
+
+    The walk is positive when the ring runs slower than the data, so the sampling clocks fall later.
+    """
+    time_axis = data["time"]
+    window = (time_axis >= start) & (time_axis < stop)
+    span = time_axis[window][-1] - time_axis[window][0]
+    detector = data["v(xlane.pdp)"] - data["v(xlane.pdn)"]
+    mean_detector = np.trapezoid(detector[window], time_axis[window]) / span
+
+    # The slopes come from line fits because vctrl carries a few mV of ripple and the ring the driver's jitter.
+    grid = np.arange(start, stop, UI / 8)
+    vctrl = np.interp(grid, time_axis, data["v(xlane.vctrl)"])
+    vctrl_slope = np.polyfit(grid, vctrl, 1)[0]
+    inside = ring[(ring >= start) & (ring < stop)]
+    if inside.size < 3:
+        raise ValueError(f"only {inside.size} ring periods fall in the compared window")
+    period = np.polyfit(np.arange(inside.size), inside, 1)[0]
+    return {"compare_detector_mv": mean_detector * 1e3,
+            "compare_vctrl_drift_mv": vctrl_slope * (stop - start) * 1e3,
+            "compare_vctrl_from_handoff_mv": (vctrl.mean() - data["v(xlane.vctrl)"][0]) * 1e3,
+            "compare_phase_walk_ui": (period / RING_PERIOD - 1) * (stop - start) / UI}
+
+
+def measure(folder, data, vdd, corner, plot, sent=SETTLE_BITS + COMPARE_BITS + TAIL_BITS, aperture=0.0):
+    """Figures of the transistor lane from `sent` bits, with the compared window's start in bits after arrival.
+
+    When the loop had not settled before the bits ran out, the start and the figures on the compared bits
+    are nan, and the settling figures are those of the last window the deck holds.
+    """
     time_axis = data["time"]
     volts = data["v(xlane.dp)"] - data["v(xlane.dn)"]
     arrival = lanedeck.arrival(data)
-    settle_end = arrival + SETTLE_BITS * UI
+
+    # first settled point at or after SETTLE_BITS
+    ring = eye.rising_edges(time_axis, data["v(xlane.s1p)"] - data["v(xlane.s1n)"], 0.0)
+    ring = ring[ring > 2e-9]
+    # The deck sends exactly SETTLE_BITS + COMPARE_BITS + TAIL_BITS, so this is SETTLE_BITS itself, and
+    # each bit added to the deck gives the loop one more UI to settle in.
+    last = sent - COMPARE_BITS - TAIL_BITS
+    start_bits, period = compare_start(ring, arrival, SETTLE_BITS, last)
+    settled = start_bits is not None
+    start = arrival + (start_bits if settled else last) * UI
+    stop = start + COMPARE_BITS * UI
+    figures = {"settled": int(settled), "compare_start_bits": start_bits if settled else float("nan"),
+               "settle_ns": start_bits * UI * 1e9 if settled else float("nan"), "settle_period_ps": period * 1e12}
+    figures.update(loop_drift(data, ring, start, stop))
+
+    # supply current and pads over the compared bits, ring frequency before the data arrives
+    window = (time_axis >= start) & (time_axis < stop)
+    span = time_axis[window][-1] - time_axis[window][0]
+    current = -np.trapezoid(data["i(vdd)"][window], time_axis[window]) / span
+    before = ring[ring < arrival]
+    figures.update({
+        "energy_pj_per_bit": current * vdd / 2e9 * 1e12,
+        "supply_current_ma": current * 1e3,
+        "pad_dc_v": 0.5 * (data["v(padp)"] + data["v(padn)"])[window].mean(),
+        "ring_freq_err_pct": ((before.size - 1) / (before[-1] - before[0]) / 500e6 - 1) * 100 if before.size > 2
+        else float("nan"),
+    })
+    if not settled:
+        return figures | dict.fromkeys(COMPARED, float("nan"))
 
     # bits from the deserialiser
-    received, edges = received_bits(data, vdd, settle_end)
+    received, edges = received_bits(data, vdd, start)
     if received.size < COMPARE_BITS:
         raise SystemExit(f"lane: only {received.size} bits were captured after the settling window")
     pattern = prbs.prbs7(127, VICTIM_SEED)
     errors, count, _ = prbs.count_errors(received[:COMPARE_BITS], pattern)
 
     # eye at the sampler inputs over the compared bits
-    start, stop = settle_end, settle_end + COMPARE_BITS * UI
-    instants = sampling_instants(data, vdd, start, stop)
+    instants = sampling_instants(data, vdd, start, stop, aperture)
     sampled = (np.interp(instants, time_axis, volts) > 0).astype(np.uint8)
     sampler_errors, _, lag = prbs.count_errors(sampled, pattern)
     expected = pattern[(np.arange(instants.size) + lag) % pattern.size]
     lane_eye = eye.measure_eye(time_axis, volts, instants, expected, UI)
     first = eye.eye_width(time_axis, volts, instants[:32], UI)[1]
 
-    # supply current and pads over the compared bits, ring frequency before the data arrives
-    window = (time_axis >= start) & (time_axis < stop)
-    span = time_axis[window][-1] - time_axis[window][0]
-    current = -np.trapezoid(data["i(vdd)"][window], time_axis[window]) / span
-    pads = 0.5 * (data["v(padp)"] + data["v(padn)"])[window].mean()
-    ring = eye.rising_edges(time_axis, data["v(xlane.s1p)"] - data["v(xlane.s1n)"], 0.0)
-    ring = ring[(ring > 2e-9) & (ring < arrival)]
-    ring_error = ((ring.size - 1) / (ring[-1] - ring[0]) / 500e6 - 1) * 100 if ring.size > 2 else float("nan")
-
     if plot:
         eye.plot_eye(folder / "eye.png", time_axis, volts, instants, UI,
                      title=f"sampler inputs, transistors, {corner}")
-    return {
+    figures.update({
         "errors": errors,
         "bits": count,
         "eye_height_mv": lane_eye.height * 1e3,
         "eye_width_ui": lane_eye.width / UI,
-        "energy_pj_per_bit": current * vdd / 2e9 * 1e12,
-        "supply_current_ma": current * 1e3,
-        "pad_dc_v": pads,
-        "ring_freq_err_pct": ring_error,
         "sample_offset_ui": -lane_eye.centre / UI,
         "phase_error_first_ui": -first / UI,
         "phase_error_ui": eye.phase_error(time_axis, volts, instants, UI),
         "sampler_bits_errors": sampler_errors,
+    })
+    return figures
+
+
+def model_figures(model, model_wave, transistors):
+    """The model's eye on the same bits, defined alike, and its distance from the transistors' figures."""
+    offset = -model.centre / UI
+    return {
+        "model_eye_height_mv": model.height * 1e3,
+        "model_eye_width_ui": model.width / UI,
+        "model_sample_offset_ui": offset,
+        "model_phase_error_first_ui": -eye.eye_width(model_wave[0], model_wave[1], model_wave[2][:32], UI)[1] / UI,
+        "model_phase_error_ui": eye.phase_error(*model_wave, UI),
+        "model_height_err_pct": error_pct(model.height * 1e3, transistors["eye_height_mv"]),
+        "model_width_err_pct": error_pct(model.width / UI, transistors["eye_width_ui"]),
+        "sample_offset_gap_ui": abs(transistors["sample_offset_ui"] - offset),
     }
 
 
@@ -114,15 +209,15 @@ def driver_edges(count, seed, start):
     return driver.edge_times(count, UI, DRIVER_JITTER, seed, start)
 
 
-def model_eye(folder, params, codes, bits):
-    """The model on the same bits and driver edges as the transistor deck, and its hand-off state."""
+def model_eye(folder, params, codes, bits, settle=SETTLE_BITS):
+    """The model on the same bits and driver edges as the transistor deck, and its hand-off state at settle."""
     bits_file, edges_file, out = folder / "bits.txt", folder / "edges.txt", folder / "model_eye.csv"
     bits_file.write_text("\n".join(str(int(bit)) for bit in bits) + "\n")
     edges = driver_edges(bits.size, lanedeck.JITTER_SEED, lanedeck.DRIVER_START)
     edges_file.write_text("\n".join(f"{edge:.6e}" for edge in edges) + "\n")
     command = [training.MODEL, "eye", folder / "params.json", "--band", codes["band"], "--code", codes["delay_code"],
                "--vctrl", f"{codes['vctrl_v']:.6f}", "--gm", codes["gm"], "--rd", codes["rd"], "--cs", codes["cs"],
-               "--bits-file", bits_file, "--start", f"{lanedeck.DRIVER_START:.6e}", "--settle", SETTLE_BITS,
+               "--bits-file", bits_file, "--start", f"{lanedeck.DRIVER_START:.6e}", "--settle", settle,
                "--compare", COMPARE_BITS, "--out", out, "--edges-file", edges_file]
     found, _ = training.run(command, timeout=300)
     training.require(found, ("handoff.ring_phase_rad", "handoff.vctrl_v", "handoff.vz_v", "model.eye_errors"),
@@ -131,12 +226,12 @@ def model_eye(folder, params, codes, bits):
     return found, eye.measure_eye(time_axis, volts, instants, sent, UI), (time_axis, volts, instants)
 
 
-def ami_eye(folder, codes, bits, aggressor, stop):
+def ami_eye(folder, codes, bits, aggressor, stop, settle):
     """The AMI library through pyibis-ami on the pads' waveform of the same bits, edges and aggressor."""
     victim_edges = driver_edges(bits.size, lanedeck.JITTER_SEED, lanedeck.DRIVER_START)
     aggressor_edges = driver_edges(aggressor.size, lanedeck.AGGRESSOR_JITTER_SEED, lanedeck.AGGRESSOR_START)
     found, errors, _ = ami.lane_eye(folder / "params.json", codes, bits, victim_edges, aggressor, aggressor_edges,
-                                    SETTLE_BITS, COMPARE_BITS, lanedeck.DRIVER_START, stop)
+                                    settle, COMPARE_BITS, lanedeck.DRIVER_START, stop)
     return found, errors
 
 
@@ -179,10 +274,9 @@ def main():
     total = SETTLE_BITS + COMPARE_BITS + TAIL_BITS
     bits = prbs.prbs7(total, VICTIM_SEED)
     aggressor = prbs.prbs15(total, AGGRESSOR_SEED)
-    say("model and AMI eyes on the lane's bits")
-    handoff, model, model_wave = model_eye(folder, params, codes, bits)
+    say("model on the lane's bits")
+    handoff, model, model_wave = model_eye(folder, params, codes, bits, SETTLE_BITS)
     stop = lanedeck.DRIVER_START + (total + 24) * UI
-    ami_found, ami_errors = ami_eye(folder, codes, bits, aggressor, stop)
 
     # the transistor lane from the model's hand-off: codes, vctrl on C1 and C2, ring phase at full swing
     initial = lanedeck.ring_state(handoff["handoff.ring_phase_rad"])
@@ -195,19 +289,25 @@ def main():
     spice.run(deck, folder, timeout=7200, progress=transient_progress(stop))
     say("comparison of transistors, model and AMI")
     data = spice.read_wrdata(folder / "lane.txt")
-    figures.update(measure(folder, data, setup.vdd, setup.corner, not args.no_plot))
-
-    # the model's eye on the same bits, defined alike
-    figures["model_eye_height_mv"] = model.height * 1e3
-    figures["model_eye_width_ui"] = model.width / UI
-    figures["model_sample_offset_ui"] = -model.centre / UI
-    figures["model_phase_error_first_ui"] = -eye.eye_width(model_wave[0], model_wave[1], model_wave[2][:32], UI)[1] / UI
-    figures["model_phase_error_ui"] = eye.phase_error(*model_wave, UI)
-    figures["model_eye_errors"] = handoff["model.eye_errors"]
+    figures.update(measure(folder, data, setup.vdd, setup.corner, not args.no_plot, bits.size,
+                           params["clock_path"]["t_ap_s"]))
     figures["model_pad_dc_v"] = params["common_mode"]["final_v"]
-    figures["model_height_err_pct"] = error_pct(model.height * 1e3, figures["eye_height_mv"])
-    figures["model_width_err_pct"] = error_pct(model.width / UI, figures["eye_width_ui"])
-    figures.update(ami_figures(ami_found, ami_errors, figures))
+
+    # model and AMI on the compared bits, none while the transistor loop still pulls in
+    if not figures["settled"]:
+        say(f"the loop had not settled when the deck's bits ran out (ring period {figures['settle_period_ps']:.2f} ps "
+            f"over the last {SETTLE_PERIODS} periods), so no bits were compared")
+        figures.update(dict.fromkeys(COMPARED_MODEL, float("nan")))
+    else:
+        start_bits = figures["compare_start_bits"]
+        model_errors = handoff["model.eye_errors"]
+        if start_bits != SETTLE_BITS:
+            found, model, model_wave = model_eye(folder, params, codes, bits, start_bits)
+            model_errors = found["model.eye_errors"]
+        figures.update(model_figures(model, model_wave, figures))
+        figures["model_eye_errors"] = model_errors
+        ami_found, ami_errors = ami_eye(folder, codes, bits, aggressor, stop, start_bits)
+        figures.update(ami_figures(ami_found, ami_errors, figures))
     figures.update({f"start_{name}": value for name, value in codes.items()})
     figures["start_ring_phase_rad"] = handoff["handoff.ring_phase_rad"]
     figures["wall_s"] = time.time() - started

@@ -2,12 +2,16 @@
 
 * Data phases (UI after a ring boundary) from this bench's nominal curve at each corner, and the ring's
 * band and vctrl for 500 MHz from the ring characterisation, keyed by the supply: tt band 6, ss band 3,
-* ff band 14. The trough and peak sit 0.15 to 0.2 UI from the curve's steep drop, where a pulse
-* straddles two windows. Nearer the drop, one pulse in four pulled the output the other way in some
-* mismatch samples, and it neither settled nor repeated between runs.
-.param trough_ui = {vdd < 1.75 ? 0.67 : (vdd > 1.85 ? 0.55 : 0.22)}
-.param zero_ui = {vdd < 1.75 ? 0.874 : (vdd > 1.85 ? 0.919 : 0.468)}
-.param peak_ui = {vdd < 1.75 ? 0.35 : (vdd > 1.85 ? 0.19 : 0.82)}
+* ff band 14. The curve came from a copy of this deck at the loop fields below that steps the data phase
+* over one UI in 0.05 UI steps, four pattern periods a step, run at each corner on the cells of commit
+* 7754d18. The zero is interpolated between the two steps around it. The trough and peak sit 0.23 UI
+* after and before the curve's steep drop, where a pulse straddles two windows (its falling crossing at
+* 0.99, 0.53 and 0.36 UI at tt, ss and ff). Mismatch moved the tt curve by up to about 0.13 UI in ten
+* samples, and nearer the drop the output of some samples wandered between pattern periods and did not
+* settle (two of the ten at 0.2 UI).
+.param trough_ui = {vdd < 1.75 ? 0.76 : (vdd > 1.85 ? 0.59 : 0.22)}
+.param zero_ui = {vdd < 1.75 ? 0.874 : (vdd > 1.85 ? 0.911 : 0.479)}
+.param peak_ui = {vdd < 1.75 ? 0.30 : (vdd > 1.85 ? 0.13 : 0.76)}
 .param ring_vctrl = {vdd < 1.75 ? 0.807 : (vdd > 1.85 ? 0.961 : 0.844)}
 .param band0 = {vdd < 1.75 ? vdd : 0}
 .param band2 = {vdd < 1.75 ? 0 : vdd}
@@ -25,7 +29,8 @@ Iref vdd iref 50u
 xbias iref vbn vdd 0 bias
 Cwvbn vbn 0 70f
 
-* controls as register outputs through 1 kohm: band, delay code 32, R_D and C_S fields 1, gm field 2
+* controls as register outputs through 1 kohm: band, delay code 32, and the loop fields that rx_logic
+* sets at tt, ss and ff (R_D field 3, C_S field 0, gm field 0)
 Vb0 b0s 0 {band0}
 Vb1 b1s 0 {vdd}
 Vb2 b2s 0 {band2}
@@ -43,11 +48,11 @@ Rc3 low c3 1k
 Rc4 low c4 1k
 Rc5 high c5 1k
 Rrd0 high rd0 1k
-Rrd1 low rd1 1k
-Rcs0 high cs0 1k
+Rrd1 high rd1 1k
+Rcs0 low cs0 1k
 Rcs1 low cs1 1k
 Rg0 low g0 1k
-Rg1 high g1 1k
+Rg1 low g1 1k
 
 * equaliser output into the limiter: 300 ohm loads, 0.3 V under the supply, 600 mVppd
 * An 8-bit pattern 1 0 0 1 1 1 0 0 puts one edge on each path every pattern period, two rising and

@@ -325,13 +325,18 @@ and ff were measured. Seven findings. T1 and T7 are fixed; the other five are op
    * - T2
      - The ring's control node carries about 0.85 pF on one diode, a pole the model's loop leaves out.
      - loop margin overstated
-     - Not built yet.
-     - ``signoff/pending`` (loop_phase_margin).
+     - The ring's characterisation steps vctrl by 10 mV and fits the frequency's lag as a pole and a
+       delay (nb and the vctrl mirror). The model's loop counts both, and its ring follows vctrl
+       through one lag of their sum. Shorter mirrors at nb and pg, tried as the repair, moved the
+       lane's operating points and lost margin at ss, so the margin is still short (doc/failures.md).
+     - bench model (ring step in the characterisation); ``signoff/pending`` (loop_phase_margin).
    * - T3
      - Bench pdoffset and the gm offset run at other fields than the logic sets.
      - row off the operating point
-     - Not built yet.
-     - bench pdoffset.
+     - Bench pdoffset runs at gm field 0, R_D 3 and C_S 0, with its data phases taken again from its
+       own curve at those fields. params carry the gm's offset for each field, and the model uses
+       the offset of the field in use.
+     - bench pdoffset (pd_restoring_mismatch); the model's tests (offset by field).
    * - T4
      - The transistors sample 0.065 to 0.13 UI from where the model does on the same bits.
      - model timing untrue

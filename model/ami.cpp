@@ -178,7 +178,7 @@ Receiver::Receiver(const Settings& settings, const Params& params)
                    "gmlf.vctrl_max_v");
   DelayLine delayLine(params);
   PulsePd pd(params, delayLine);
-  int stable = pd.restoring(params.gmlf.offset, params.gmlf.sign).stable;
+  int stable = pd.restoring(params.gmlf.offset.at(static_cast<std::size_t>(settings.gm)), params.gmlf.sign).stable;
   if (stable != 1)
     throw AmiError("the detector curve plus the gm offset has " + std::to_string(stable) +
                    " stable zeros in one UI, so the loop cannot lock");

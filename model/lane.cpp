@@ -93,14 +93,15 @@ Lane::Lane(const Params& params, const LaneOptions& options, DriverSetup victim,
   clockPath_.setShift(options.sampleShiftUi);
   if (!options.samplerNoise) sampler_.setNoise(0);
   loopFilter_.set(params.gmlf.resetV, params.gmlf.resetV);
-  pd_.set(-loopFilter_.inputOffset());
+  ringControl_ = loopFilter_.vctrl();
+  pd_.set(-loopFilter_.inputOffset(controls_.gm));
   findStableZero();
   resyncSamples();
 }
 
 void Lane::findStableZero() {
   int count = 0;
-  for (const auto& zero : pd_.zeros(loopFilter_.inputOffset()))
+  for (const auto& zero : pd_.zeros(loopFilter_.inputOffset(controls_.gm)))
     if (zero.slope * params_.gmlf.sign < 0) {
       stableZero_ = zero.phase;
       ++count;
@@ -110,7 +111,9 @@ void Lane::findStableZero() {
 
 void Lane::setControls(const Controls& controls) {
   bool wasFast = fast();
+  int gm = controls_.gm;
   controls_ = controls;
+  if (controls_.gm != gm) findStableZero();
   if (wasFast && !fast()) restartData();
 }
 
@@ -264,7 +267,7 @@ void Lane::fastPeriod(double thetaStop, Period& period) {
   dataRunning_ = false;
   updates_.clear();
   loopFilter_.advance(0, LoopFilter::Mode::Reset, 0, controls_.gm);
-  double f = ring_.frequency(controls_.band, loopFilter_.vctrl());
+  double f = ringFrequency();
   double fall = thetaStop - 2 * M_PI;
   double high = std::max(0.0, fall - theta_) / (2 * M_PI * f);
   double low = (thetaStop - std::max(fall, theta_)) / (2 * M_PI * f);
@@ -275,10 +278,18 @@ void Lane::fastPeriod(double thetaStop, Period& period) {
   period.high = high;
   period.low = low;
   loopFilter_.advance(high + low, LoopFilter::Mode::Reset, 0, controls_.gm);
+  followRing(high + low);
   t_ += high + low;
   theta_ = thetaStop;
   nextSample_ = 8 * nextRise_;
   deserialiser_.launch(false);
+}
+
+// The ring's frequency follows vctrl through its tail bias node. The measured pole and delay are taken
+// here as one first-order lag of their sum, which has the same phase lag at the loop's crossover.
+void Lane::followRing(double h) {
+  double tau = 1 / (2 * M_PI * params_.ring.controlPole) + params_.ring.controlDelay;
+  ringControl_ += (loopFilter_.vctrl() - ringControl_) * -std::expm1(-h / tau);
 }
 
 void Lane::runFor(double seconds) {
@@ -292,7 +303,7 @@ Lane::Stop Lane::advance(double tEnd, double thetaStop) {
   while (true) {
     double stepEnd = std::min(tEnd, t_ + ui_);
     produce(stepEnd + lookahead());
-    double f = ring_.frequency(controls_.band, loopFilter_.vctrl());
+    double f = ringFrequency();
     noiseRate_ = options_.ringNoise ? ring_.phaseNoise(ui_, f) * ringNoise_() / ui_ : 0.0;
 
     while (true) {
@@ -317,7 +328,7 @@ Lane::Stop Lane::advance(double tEnd, double thetaStop) {
 
 Lane::Stop Lane::advanceClock(double tEnd, double thetaStop) {
   double h = tEnd - t_;
-  double f = ring_.frequency(controls_.band, loopFilter_.vctrl());
+  double f = ringFrequency();
   double rate = 2 * M_PI * f + noiseRate_;
   double end = theta_ + rate * h;
   Stop stop = Stop::Time;
@@ -337,6 +348,7 @@ Lane::Stop Lane::advanceClock(double tEnd, double thetaStop) {
   }
 
   loopFilter_.advance(h, mode(), gmInput(), controls_.gm);
+  followRing(h);
   t_ = stop == Stop::Phase ? t_ + h : tEnd;
   theta_ = end;
   return stop;
@@ -356,7 +368,7 @@ void Lane::sample(double edge, long long index) {
 }
 
 void Lane::crossing(double t) {
-  double f = ring_.frequency(controls_.band, loopFilter_.vctrl());
+  double f = ringFrequency();
   double since = std::fmod(theta_, kQuarter);
   if (since < 0) since += kQuarter;
   double e = since / (2 * M_PI * f) / ui_;
@@ -434,7 +446,8 @@ double Lane::s1Phase() const {
 
 void Lane::lockTo(double vctrl, std::size_t wanted) {
   loopFilter_.set(vctrl, vctrl);
-  pd_.set(-loopFilter_.inputOffset());
+  ringControl_ = loopFilter_.vctrl();
+  pd_.set(-loopFilter_.inputOffset(controls_.gm));
   if (std::isnan(stableZero_)) throw std::runtime_error("the detector curve has no single stable zero to lock to");
   if (!dataRunning_) restartData();
   if (wanted == 0) return;

@@ -85,12 +85,13 @@ class Lane {
   double time() const { return t_; }
   double vctrl() const { return loopFilter_.vctrl(); }
   double vz() const { return loopFilter_.vz(); }
-  double detector() const { return pd_.output() + loopFilter_.inputOffset(); }
+  double detector() const { return pd_.output() + loopFilter_.inputOffset(controls_.gm); }
   // Mean phase error of the crossings since the count began, NaN before the first
   double phaseError() const;
   long long bitsCompared() const { return counter_.bits(); }
   long long bitErrors() const { return counter_.errors(); }
-  double ringFrequency() const { return ring_.frequency(controls_.band, loopFilter_.vctrl()); }
+  // the ring follows vctrl through the pole of its control node
+  double ringFrequency() const { return ring_.frequency(controls_.band, ringControl_); }
   double commonMode() const { return commonMode_.level(t_); }
   double samplingOffset() const;
   int bestCode() const;
@@ -117,6 +118,7 @@ class Lane {
   std::size_t crossingsAhead() const { return crossings_.size(); }
 
  private:
+  void followRing(double h);
   struct Update {
     double time, target;
   };
@@ -170,6 +172,7 @@ class Lane {
 
   // clock side
   double t_ = 0, theta_ = 0;
+  double ringControl_ = 0;
   double noiseRate_ = 0;
   long long nextSample_ = 0;
   long long nextRise_ = 1;

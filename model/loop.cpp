@@ -21,20 +21,21 @@ double kpdAtStableZero(const PulsePd& pd, double offset, int sign) {
 LoopSetup loopSetup(const Params& params, const Ring& ring, const PulsePd& pd, int band, double vctrl, int gm, int rd,
                     int cs, int code) {
   LoopSetup loop;
-  loop.kpd = kpdAtStableZero(pd, params.gmlf.offset, params.gmlf.sign);
+  loop.kpd = kpdAtStableZero(pd, params.gmlf.offset.at(static_cast<std::size_t>(gm)), params.gmlf.sign);
   loop.gm = params.gmlf.gm.at(static_cast<std::size_t>(gm));
   loop.gmPole = 2 * M_PI * params.gmlf.pole.at(static_cast<std::size_t>(gm));
   loop.r = params.gmlf.r;
   loop.c1 = params.gmlf.c1;
   loop.c2 = params.gmlf.c2;
   loop.kvco = ring.kvco(band, vctrl);
+  loop.ringPole = 2 * M_PI * params.ring.controlPole;
 
   // pulses at the density's rate, each closing the measured fraction of the error
   double rate = kLoopDensity / params.ui;
   loop.updatePole = -std::log(1 - pd.fraction(rd, cs)) * rate;
   // C_S holds between pulses: the mean age of the held value over geometric gaps, E[T^2] / 2 E[T]
   double holdLag = (2 - kLoopDensity) / (2 * kLoopDensity) * params.ui;
-  loop.delay = holdLag + pd.latency(code);
+  loop.delay = holdLag + pd.latency(code) + params.ring.controlDelay;
   return loop;
 }
 
@@ -45,6 +46,7 @@ std::complex<double> openLoop(const LoopSetup& loop, double f) {
   std::complex<double> gain = loop.kpd * loop.gm * filter * (2 * M_PI * loop.kvco) / s;
   if (loop.updatePole > 0) gain /= 1.0 + s / loop.updatePole;
   if (loop.gmPole > 0) gain /= 1.0 + s / loop.gmPole;
+  if (loop.ringPole > 0) gain /= 1.0 + s / loop.ringPole;
   return gain * std::exp(-s * loop.delay);
 }
 
@@ -54,6 +56,7 @@ double openLoopPhaseDeg(const LoopSetup& loop, double f) {
   double phase = -M_PI + std::atan(w * loop.r * loop.c1) - std::atan(w * loop.r * series) - w * loop.delay;
   if (loop.updatePole > 0) phase -= std::atan(w / loop.updatePole);
   if (loop.gmPole > 0) phase -= std::atan(w / loop.gmPole);
+  if (loop.ringPole > 0) phase -= std::atan(w / loop.ringPole);
   return phase * 180 / M_PI;
 }
 

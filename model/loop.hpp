@@ -15,6 +15,7 @@ struct LoopSetup {
   double kvco = 0;        // Hz/V
   double updatePole = 0;  // rad/s, 0 for none
   double gmPole = 0;      // rad/s, 0 for none
+  double ringPole = 0;    // rad/s, 0 for none
   double delay = 0;       // s, hold lag and latency
 };
 

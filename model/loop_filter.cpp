@@ -12,7 +12,6 @@ LoopFilter::LoopFilter(const Params& params)
       c2_(params.gmlf.c2),
       resetV_(params.gmlf.resetV),
       droop_(params.gmlf.droop),
-      offset_(params.gmlf.offset),
       vmin_(params.gmlf.vctrlMin),
       vmax_(params.gmlf.vctrlMax),
       sign_(params.gmlf.sign),
@@ -21,6 +20,7 @@ LoopFilter::LoopFilter(const Params& params)
   for (int i = 0; i < kFields; ++i) {
     gm_[i] = params.gmlf.gm[static_cast<std::size_t>(i)];
     pole_[i] = 2 * M_PI * params.gmlf.pole[static_cast<std::size_t>(i)];
+    offset_[i] = params.gmlf.offset[static_cast<std::size_t>(i)];
   }
 }
 
@@ -33,7 +33,7 @@ void LoopFilter::set(double vctrl, double vz) {
 double LoopFilter::current(Mode mode, double input, int gmField) const {
   // in hold and reset both gm inputs sit on vcm and its output is steered off the filter
   bool driven = mode == Mode::Pump || mode == Mode::Track;
-  return sign_ * gm_[gmField] * ((driven ? input : 0) + inputOffset());
+  return sign_ * gm_[gmField] * ((driven ? input : 0) + inputOffset(gmField));
 }
 
 void LoopFilter::advance(double h, Mode mode, double input, int gmField) {

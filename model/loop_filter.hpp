@@ -20,13 +20,13 @@ class LoopFilter {
   double gmCurrent() const { return lagged_; }
   double vctrl() const { return vz_ + across_; }
   double vz() const { return vz_; }
-  double inputOffset() const { return offset_ + gmOffset_; }
+  double inputOffset(int gmField) const { return offset_[gmField] + gmOffset_; }
 
  private:
   void clamp();
 
-  double r_, c1_, c2_, resetV_, droop_, offset_, gmOffset_ = 0, vmin_, vmax_;
-  double gm_[kFields], pole_[kFields];
+  double r_, c1_, c2_, resetV_, droop_, gmOffset_ = 0, vmin_, vmax_;
+  double gm_[kFields], pole_[kFields], offset_[kFields];
   int sign_;
   double tau_;
   double vz_, across_ = 0, lagged_ = 0;

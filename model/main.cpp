@@ -104,12 +104,26 @@ int check(const Arguments& args) {
   Params params = loadParams(args.params());
   DelayLine delayLine(params);
   PulsePd pd(params, delayLine);
-  Restoring found = pd.restoring(params.gmlf.offset, params.gmlf.sign);
-  count("model.stable_zeros", found.stable);
-  if (found.stable != 1) {
-    std::fprintf(stderr, "check: %d stable zeros in one UI with the gm offset, wanted exactly one\n", found.stable);
-    return 3;
+
+  // Training has not chosen the gm field yet, so every field's offset must leave one stable zero. The
+  // figures are those of the field with the least restoring range.
+  Restoring found;
+  int weakest = -1;
+  for (int gm = 0; gm < kFields; ++gm) {
+    Restoring field = pd.restoring(params.gmlf.offset[static_cast<std::size_t>(gm)], params.gmlf.sign);
+    if (field.stable != 1) {
+      count("model.stable_zeros", field.stable);
+      std::fprintf(stderr, "check: %d stable zeros in one UI with the offset of gm field %d, wanted exactly one\n",
+                   field.stable, gm);
+      return 3;
+    }
+    if (weakest < 0 || std::min(field.early, field.late) < std::min(found.early, found.late)) {
+      found = field;
+      weakest = gm;
+    }
   }
+  count("model.stable_zeros", found.stable);
+  count("model.weakest_gm", weakest);
   print("model.stable_zero_ui", found.zero);
   print("model.kpd_v_per_rad", std::abs(found.slope) / (M_PI / 2));
   print("model.restore_early_mv", found.early * 1e3);
@@ -159,6 +173,7 @@ int loop(const Arguments& args) {
   print("model.zero_mhz", 1 / (2 * M_PI * setup.r * setup.c1) / 1e6);
   print("model.update_pole_mhz", setup.updatePole / (2 * M_PI) / 1e6);
   print("model.gm_pole_mhz", setup.gmPole / (2 * M_PI) / 1e6);
+  print("model.ring_pole_mhz", setup.ringPole / (2 * M_PI) / 1e6);
   print("model.loop_delay_ns", setup.delay * 1e9);
   std::printf("# update pole and hold lag at transition density %.2f\n", kLoopDensity);
   return 0;

@@ -196,7 +196,7 @@ Params loadParams(const std::string& path) {
 
   p.gmlf.gm = in.positiveVector("gmlf.gm_a_per_v", kFields);
   p.gmlf.pole = in.positiveVector("gmlf.pole_hz", kFields);
-  p.gmlf.offset = in.number("gmlf.offset_v");
+  p.gmlf.offset = in.vector("gmlf.offset_v", kFields);
   p.gmlf.droop = in.number("gmlf.droop_v_per_s");
   p.gmlf.r = in.positive("gmlf.r_ohm");
   p.gmlf.c1 = in.positive("gmlf.c1_f");
@@ -233,6 +233,9 @@ Params loadParams(const std::string& path) {
   }
   p.ring.stageJitter = in.number("ring.stage_jitter_s");
   if (p.ring.stageJitter < 0) Reader::fail("ring.stage_jitter_s", "must not be negative");
+  p.ring.controlPole = in.positive("ring.control_pole_hz");
+  p.ring.controlDelay = in.number("ring.control_delay_s");
+  if (p.ring.controlDelay < 0) Reader::fail("ring.control_delay_s", "must not be negative");
 
   p.clockPath.tTap = in.number("clock_path.t_tap_s");
   p.clockPath.tCkbuf = in.number("clock_path.t_ckbuf_s");

@@ -54,8 +54,8 @@ struct Params {
   } pd;
 
   struct {
-    std::vector<double> gm, pole;
-    double offset = 0, droop = 0, r = 0, c1 = 0, c2 = 0, resetV = 0, fllV = 0;
+    std::vector<double> gm, pole, offset;
+    double droop = 0, r = 0, c1 = 0, c2 = 0, resetV = 0, fllV = 0;
     int sign = 0;
     double vctrlMin = 0, vctrlMax = 0;
   } gmlf;
@@ -63,6 +63,7 @@ struct Params {
   struct {
     std::vector<RingBand> bands;
     double stageJitter = 0;
+    double controlPole = 0, controlDelay = 0;
   } ring;
 
   struct {

@@ -89,7 +89,7 @@ Params synthetic() {
   p.pd.update = 0.3;
   p.gmlf.gm = {10e-6, 15e-6, 20e-6, 30e-6};
   p.gmlf.pole = {200e6, 150e6, 150e6, 100e6};
-  p.gmlf.offset = 0;
+  p.gmlf.offset = {0, 0, 0, 0};
   p.gmlf.droop = 20;
   p.gmlf.r = 10e3;
   p.gmlf.c1 = 20e-12;
@@ -110,6 +110,8 @@ Params synthetic() {
     p.ring.bands.push_back(band);
   }
   p.ring.stageJitter = 0.2e-12;
+  p.ring.controlPole = 90e6;
+  p.ring.controlDelay = 0.3e-9;
   p.clockPath = {40e-12, 150e-12, 30e-12};
   p.sampler.offset = {0, 0, 0, 0};
   p.sampler.noiseRms = 0;
@@ -142,7 +144,8 @@ nlohmann::json toJson(const Params& p) {
                {"vctrl_max_v", p.gmlf.vctrlMax}};
   nlohmann::json bands = nlohmann::json::array();
   for (const auto& band : p.ring.bands) bands.push_back({{"band", band.band}, {"vctrl_v", band.vctrl}, {"f_hz", band.f}});
-  j["ring"] = {{"bands", bands}, {"stage_jitter_s", p.ring.stageJitter}};
+  j["ring"] = {{"bands", bands}, {"stage_jitter_s", p.ring.stageJitter}, {"control_pole_hz", p.ring.controlPole},
+               {"control_delay_s", p.ring.controlDelay}};
   j["clock_path"] = {{"t_tap_s", p.clockPath.tTap}, {"t_ckbuf_s", p.clockPath.tCkbuf}, {"t_ap_s", p.clockPath.tAp}};
   j["sampler"] = {{"offset_v", p.sampler.offset}, {"noise_v_rms", p.sampler.noiseRms}};
   return j;
@@ -314,6 +317,15 @@ void testLoopFilter() {
   filter.set(0.9, 0.9);
   filter.advance(1e-6, LoopFilter::Mode::Pump, 0.05, 0);
   expect(filter.vctrl() < 0.9 - 0.0024, "fll_up with sign -1 lowers vctrl by gm fll_v t / C");
+
+  // each gm field carries its own input offset, and the lane's extra offset adds to it
+  Params offsets = p;
+  offsets.gmlf.offset = {4e-3, 3e-3, 2e-3, 1e-3};
+  LoopFilter offset(offsets);
+  near(offset.current(LoopFilter::Mode::Track, 0.01, 0), -10e-6 * 0.014, 1e-15, "field 0 takes its own offset");
+  near(offset.current(LoopFilter::Mode::Track, 0.01, 3), -30e-6 * 0.011, 1e-15, "field 3 takes its own offset");
+  offset.setGmOffset(-1e-3);
+  near(offset.inputOffset(2), 1e-3, 1e-15, "extra offset adds to the field's");
 }
 
 void testLoop() {
@@ -348,6 +360,24 @@ void testLoop() {
   Ring ring(p);
   LoopSetup setup = loopSetup(p, ring, pd, 0, 0.9, 2, 1, 1, 32);
   near(setup.gmPole, 2 * M_PI * 120e6, 1e-3, "loop takes the pole of its own gm field");
+  near(setup.ringPole, 2 * M_PI * 90e6, 1e-3, "loop takes the ring's control pole");
+  LoopSetup without = setup;
+  without.ringPole = 0;
+  double fcRing = crossover(setup);
+  near(phaseMargin(without) - phaseMargin(setup), std::atan(fcRing / 90e6) * 180 / M_PI, 0.2,
+       "the ring's control pole takes atan(f / f_p) of margin");
+
+  // an offset beyond the curve's peak on field 0 alone leaves the other fields locking
+  p.gmlf.offset = {0.2, 0, 0, 0};
+  near(loopSetup(p, ring, pd, 0, 0.9, 2, 1, 1, 32).kpd, kpdAtStableZero(pd, 0, p.gmlf.sign), 1e-12,
+       "loop takes the offset of its own gm field");
+  bool refused = false;
+  try {
+    loopSetup(p, ring, pd, 0, 0.9, 0, 1, 1, 32);
+  } catch (const std::runtime_error&) {
+    refused = true;
+  }
+  expect(refused, "field 0's offset leaves no stable zero");
 }
 
 void testChannel() {
@@ -495,9 +525,13 @@ void testParams() {
   broken("garbled", [](nlohmann::json& k) { k["pd"]["width_s"] = "250p"; }, "pd.width_s");
   broken("length", [](nlohmann::json& k) { k["delay"]["code_s"].erase(0); }, "delay.code_s");
   broken("bands", [](nlohmann::json& k) { k["ring"]["bands"][3].erase("f_hz"); }, "ring.bands[3].f_hz");
+  broken("ring_pole", [](nlohmann::json& k) { k["ring"].erase("control_pole_hz"); }, "ring.control_pole_hz");
+  broken("ring_delay", [](nlohmann::json& k) { k["ring"]["control_delay_s"] = -1e-9; }, "ring.control_delay_s");
   broken("sign", [](nlohmann::json& k) { k["gmlf"]["sign"] = 0; }, "gmlf.sign");
   broken("pole", [](nlohmann::json& k) { k["gmlf"]["pole_hz"][1] = -150e6; }, "gmlf.pole_hz");
   broken("poles", [](nlohmann::json& k) { k["gmlf"]["pole_hz"].erase(3); }, "gmlf.pole_hz");
+  broken("offset", [](nlohmann::json& k) { k["gmlf"]["offset_v"] = 0.001; }, "gmlf.offset_v");
+  broken("offsets", [](nlohmann::json& k) { k["gmlf"]["offset_v"].erase(0); }, "gmlf.offset_v");
   // Python's json module writes NaN and Infinity as bare words
   for (const char* word : {"NaN", "-Infinity"}) {
     std::string text = j.dump();

@@ -67,6 +67,11 @@ def block_ring(setup):
     return ringchar.params(setup["header"], setup["netlist"], setup["folder"] / "ring", setup["vdd"]), {}
 
 
+def block_ring_control(setup, band, vctrl):
+    tau, delay = ringchar.control_step(setup["header"], setup["netlist"], setup["folder"] / "ring_step", band, vctrl)
+    return ringchar.control_params(tau, delay), {}
+
+
 def block_pd(setup, band, vctrl):
     # one worker inside, since two blocks already run side by side
     figures = {}
@@ -160,7 +165,8 @@ def run_blocks(setup, workers=2):
                     continue
                 checks["ring"] = {"band": band, "vctrl_v": vctrl}
                 queue[:0] = [("pd", block_pd, (setup, band, vctrl)),
-                             ("clock_path", block_clock_path, (setup, band, vctrl))]
+                             ("clock_path", block_clock_path, (setup, band, vctrl)),
+                             ("ring_control", block_ring_control, (setup, band, vctrl))]
             # the gm's offset is measured with its inputs at the detector's own common mode
             if name == "pd":
                 queue.insert(0, ("gmlf", block_gmlf, (setup, checks["ring"]["vctrl_v"], check["common_mode_v"])))
@@ -207,7 +213,7 @@ def assemble(setup, results, checks, cpu, command):
         "delay": results["delay"],
         "pd": results["pd"],
         "gmlf": results["gmlf"],
-        "ring": results["ring"],
+        "ring": results["ring"] | results["ring_control"],
         "clock_path": clock,
         "sampler": {"offset_v": results["sampler"]["offset_v"],
                     "noise_v_rms": checks["clock_path"]["sa_ktc_v_rms"]},
@@ -233,10 +239,11 @@ SCHEMA = {
     "pd.curve_phase_ui": list, "pd.curve_v": list, "pd.curve_code": int, "pd.curve_rd": int,
     "pd.curve_cs": int, "pd.width_s": float, "pd.t_pg_s": float, "pd.rd_ohm": (list, 4), "pd.cs_f": (list, 4),
     "pd.kpd_v_per_rad": float,
-    "gmlf.gm_a_per_v": (list, 4), "gmlf.pole_hz": (list, 4), "gmlf.offset_v": float, "gmlf.droop_v_per_s": float,
+    "gmlf.gm_a_per_v": (list, 4), "gmlf.pole_hz": (list, 4), "gmlf.offset_v": (list, 4), "gmlf.droop_v_per_s": float,
     "gmlf.r_ohm": float, "gmlf.c1_f": float, "gmlf.c2_f": float, "gmlf.reset_v": float, "gmlf.fll_v": float,
     "gmlf.sign": int, "gmlf.vctrl_min_v": float, "gmlf.vctrl_max_v": float,
-    "ring.bands": (list, 16), "ring.stage_jitter_s": float,
+    "ring.bands": (list, 16), "ring.stage_jitter_s": float, "ring.control_pole_hz": float,
+    "ring.control_delay_s": float,
     "clock_path.t_tap_s": float, "clock_path.t_ckbuf_s": float, "clock_path.t_ap_s": float,
     "sampler.offset_v": (list, 4), "sampler.noise_v_rms": float,
 }

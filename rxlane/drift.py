@@ -121,8 +121,7 @@ def term_figures(params):
         "t_tap_ps": clock["t_tap_s"] * 1e12,
         "t_ckbuf_ps": clock["t_ckbuf_s"] * 1e12,
         "t_ap_ps": clock["t_ap_s"] * 1e12,
-        "gm_offset_mv": params["gmlf"]["offset_v"] * 1e3,
-    }
+    } | {f"gm{field}_offset_mv": offset * 1e3 for field, offset in enumerate(params["gmlf"]["offset_v"])}
 
 
 def with_delay(params, delays_s):

@@ -1,4 +1,5 @@
-"""Detector curve with the lane's loads: data slipping past the transistor ring, once each way."""
+"""Detector curve with the lane's loads: data slipping past the transistor ring once each way, then placed
+in phase by the detector's loop closed on the ring."""
 
 import argparse
 import json
@@ -40,6 +41,20 @@ SOURCE_OHM = 300
 SOURCE_DROP = 0.3
 SOURCE_SWING = 0.15
 PROBES = ["dd", "dl", "s1", "vpd", "vcm", "pulse"]
+# The detector then closes a loop onto the ring and settles on PRBS7, and the swept curve is placed in
+# phase through the lock point found. The sweeps' fit left the stable zero 0.01 to 0.04 UI from where
+# the closed loop settles (tt, ss, ff), a larger error than any other term.
+# The lock run's loop is ideal, with no offset and about twice the lane's crossover and five times its zero,
+# so it settles in about 200 bits where gmlf's 20 pF take several hundred more to pull the ring in.
+LOCK_GM = 20e-6
+LOCK_R = 10e3
+LOCK_C = 4.2e-12
+LOCK_SETTLE_BITS = 256
+LOCK_BITS = 64
+# between the two halves of the measured window
+LOCK_DRIFT = 0.01
+# between the swept curve's point at the lock output and the lock phase
+LOCK_SHIFT_MOST = 0.1
 
 
 def bit_times(direction, ring_hz=500e6, count_settle=SETTLE_BITS, count_slip=SLIP_BITS, count_tail=TAIL_BITS,
@@ -79,9 +94,11 @@ def ring_ic(phase=math.pi / 2):
     return ".ic " + " ".join(nodes)
 
 
-def deck_body(vdd, band, vctrl, code, rd, cs, gm, bits, times, stop, step=STEP):
+def deck_body(vdd, band, vctrl, code, rd, cs, gm, bits, times, stop, step=STEP, ring_phase=math.pi / 2,
+              closed=False):
     """The detector in the lane's surroundings: limiter, delay line, ring, clock buffers, gmlf.
 
+    The ring is held at vctrl, or with `closed` an ideal loop on the detector's output drives it from vctrl.
     The samplers are left out for their cost, as capacitors on the data and their clocks."""
     common = vdd - SOURCE_DROP
     high, low = common + SOURCE_SWING, common - SOURCE_SWING
@@ -125,17 +142,34 @@ def deck_body(vdd, band, vctrl, code, rd, cs, gm, bits, times, stop, step=STEP):
         "xpd dlp dln s1p s1n s2p s2n s3p s3n s4p s4n vctrl b0 b1 b2 b3 rd0 rd1 cs0 cs1 pdp pdn vbn vdd 0 pd",
         "Cwpdp pdp 0 11f",
         "Cwpdn pdn 0 11f",
+    ]
+    lines += [
         f"Vfilt vfilt 0 {vctrl}",
         "xgmlf pdp pdn pd_en fll_up fll_dn lf_rst g0 g1 vfilt vbn vdd 0 gmlf",
         "",
-        "* ring held at its control voltage through the filter's resistor",
-        f"Vctl vset 0 {vctrl}",
-        "Rctl vset vctrl 10k",
-        "Cctl vctrl 0 0.1p",
-        "Cwvctrl vctrl 0 22f",
-        "xring vctrl b0 b1 b2 b3 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring",
-        ring_ic(),
     ]
+    if closed:
+        # a positive output lowers vctrl and slows the ring, as gmlf does; 1 Gohm gives C's node a DC path
+        lines += [
+            "* ring on an ideal loop from the detector's output, charged to vctrl",
+            f"Glock vctrl 0 pdp pdn {LOCK_GM:.4g}",
+            f"Rlock vctrl vlock {LOCK_R:.4g}",
+            f"Clock vlock 0 {LOCK_C:.4g}",
+            "Rleak vlock 0 1g",
+            "Cwvctrl vctrl 0 22f",
+            "xring vctrl b0 b1 b2 b3 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring",
+            ring_ic(ring_phase) + f" v(vctrl)={vctrl:.5f} v(vlock)={vctrl:.5f}",
+        ]
+    else:
+        lines += [
+            "* ring held at its control voltage through the filter's resistor",
+            f"Vctl vset 0 {vctrl}",
+            "Rctl vset vctrl 10k",
+            "Cctl vctrl 0 0.1p",
+            "Cwvctrl vctrl 0 22f",
+            "xring vctrl b0 b1 b2 b3 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring",
+            ring_ic(ring_phase),
+        ]
     lines += [f"Cw{node} {node} 0 14f" for node in ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n")]
     lines += [
         "xck0 s1p s1n ck0 ck4 vbn vdd 0 ckbuf",
@@ -202,6 +236,11 @@ def detector_phase(crossings, ring_rises):
         raise ValueError("a data crossing lies outside the ring's crossings")
     quarter = (ring_rises[index + 1] - ring_rises[index]) / 4
     return ((crossings - ring_rises[index]) / quarter) % 1.0
+
+
+def circular_mean(phase):
+    """Mean of phases in UI, in [0, 1)."""
+    return float(np.angle(np.mean(np.exp(2j * np.pi * np.asarray(phase, dtype=float)))) / (2 * np.pi)) % 1.0
 
 
 def sweep_span(phase):
@@ -277,7 +316,10 @@ def measure(data, window, vdd):
     held = np.interp(starts[following], time, data["vpd"])
     before = np.interp(pulses, time, data["vpd"])
     inside = (time >= start) & (time < stop)
+    # phase of the data before the slip begins, where the lock run starts from
+    settling = inputs[(inputs > rises[0]) & (inputs < start)]
     return {
+        "start_phase": circular_mean(detector_phase(settling, rises)) if settling.size else float("nan"),
         "phase": detector_phase(chosen, rises),
         "held": held,
         "before": before,
@@ -331,6 +373,63 @@ def combine(slow, fast, bins=BINS):
     alone = [settle_fit((sweep,), bins, update)[0] for sweep in (slow, fast)]
     grid = (np.arange(bins) + 0.5) / bins
     return grid, curve, update, misfit, float(np.max(np.abs(alone[0] - alone[1])))
+
+
+def lock_point(data, start, stop):
+    """Data phase and time-averaged detector output over a window of the closed loop, and the phase's drift
+    from the window's first half to its second."""
+    for name in ("time", "dd", "s1", "vpd"):
+        if name not in data:
+            raise spice.SimulationError(f"lock run output has no column {name}")
+    time = data["time"]
+    if time[-1] < stop:
+        raise spice.SimulationError(f"lock run output ends at {time[-1]:.4g} s, before {stop:.4g} s")
+    rises = zc.crossings(time, data["s1"], 0.0, True)
+    inputs = np.sort(np.r_[zc.crossings(time, data["dd"], 0.0, True), zc.crossings(time, data["dd"], 0.0, False)])
+    if rises.size < 2:
+        raise spice.SimulationError("the ring does not run in the lock run")
+    # crossings the ring's rises enclose, so a stopped ring leaves too few
+    inputs = inputs[(inputs >= rises[0]) & (inputs < rises[-1])]
+    middle = 0.5 * (start + stop)
+    halves = [inputs[(inputs >= start) & (inputs < middle)], inputs[(inputs >= middle) & (inputs < stop)]]
+    if min(half.size for half in halves) < 8:
+        raise spice.SimulationError("fewer than 8 data crossings in half of the lock window")
+    first, second = (circular_mean(detector_phase(half, rises)) for half in halves)
+    inside = (time >= start) & (time <= stop)
+    output = np.trapezoid(data["vpd"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return {"phase": circular_mean(detector_phase(np.r_[halves[0], halves[1]], rises)), "output_v": float(output),
+            "drift_ui": float(zc.wrap(second - first))}
+
+
+def place(phase, value, lock_phase, lock_value):
+    """The curve moved in phase to pass through the lock point, on the rising side nearest to it.
+
+    Returns the moved grid, its values in the same order and the shift in UI."""
+    phase, value = np.asarray(phase, dtype=float), np.asarray(value, dtype=float)
+    rising = [z for z, slope in zc.zeros(phase, value - lock_value) if slope > 0]
+    if not rising:
+        raise ValueError(f"the curve never rises through the lock output {lock_value * 1e3:.1f} mV")
+    shift = min((float(zc.wrap(lock_phase - z)) for z in rising), key=abs)
+    moved = np.mod(np.round(phase + shift, 12), 1.0)
+    order = np.argsort(moved)
+    return moved[order], value[order], shift
+
+
+def run_lock(header, netlist, folder, vdd, band, vctrl, ring_phase, ring_hz=500e6, code=CURVE_CODE, rd=CURVE_RD,
+             cs=CURVE_CS, gm=GM_FIELD):
+    """Write and run the closed-loop deck in folder; return what lock_point() finds over its last bits."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    times, _ = bit_times(0, ring_hz, LOCK_SETTLE_BITS + LOCK_BITS, 0, TAIL_BITS)
+    bits = prbs.prbs7(times.size, SEED)
+    body = deck_body(vdd, band, vctrl, code, rd, cs, gm, bits, times, times[-1], ring_phase=ring_phase, closed=True)
+    deck = spice.write_deck(folder / "pdchar.sp", "* pdchar: detector loop closed on the ring, data at the ring's rate",
+                            [header, netlist], body)
+    output = folder / "pdchar.txt"
+    if output.exists():
+        output.unlink()
+    spice.run(deck, folder)
+    return lock_point(spice.read_wrdata(output), times[LOCK_SETTLE_BITS], times[LOCK_SETTLE_BITS + LOCK_BITS])
 
 
 def slope_at(phase, value, zero, span=0.1):
@@ -458,10 +557,41 @@ def characterise(header, netlist, folder, vdd, band, vctrl, workers=2, ring_hz=5
                             rd, cs) for name, direction in (("slow", 1), ("fast", -1))]
         slow, fast = [job.result() for job in jobs]
     phase, value, update, misfit, lag = combine(slow, fast, bins)
+    common_mode = 0.5 * (slow["common_mode_v"] + fast["common_mode_v"])
+
     if figures is not None:
         figures["curve"] = [(float(p), float(v)) for p, v in zip(phase, value)]
-    common_mode = 0.5 * (slow["common_mode_v"] + fast["common_mode_v"])
-    resistances, capacitances = network(header, netlist, folder, vdd, common_mode)
+
+    # the loop closed from the swept curve's zero, and the curve placed through the point it settles at
+    try:
+        fitted, _ = zc.stable_zero(phase, value)
+    except ValueError as error:
+        if figures is not None:
+            figures.update({"curve_error": str(error), "common_mode_v": common_mode, "update": update})
+        raise spice.SimulationError(f"swept detector curve: {error}") from error
+    if not np.isfinite(slow["start_phase"]):
+        raise spice.SimulationError("no data crossing before the slow sweep's slip")
+    ring_phase = math.pi / 2 + float(zc.wrap(fitted - slow["start_phase"])) * math.pi / 2
+    # The lock run's data keeps the rate the ring ran at in the sweeps, so the loop has little to pull in.
+    ring_rate = 0.5 * (slow["ring_hz"] + fast["ring_hz"])
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        lock_job = pool.submit(run_lock, header, netlist, folder / "lock", vdd, band, vctrl, ring_phase, ring_rate,
+                               code, rd, cs)
+        network_job = pool.submit(network, header, netlist, folder, vdd, common_mode)
+        lock = lock_job.result()
+        resistances, capacitances = network_job.result()
+    if abs(lock["drift_ui"]) > LOCK_DRIFT:
+        raise spice.SimulationError(f"the closed detector loop still moved {lock['drift_ui']:+.3f} UI in its window")
+    try:
+        phase, value, shift = place(phase, value, lock["phase"], lock["output_v"])
+    except ValueError as error:
+        raise spice.SimulationError(f"lock point: {error}") from error
+    if abs(shift) > LOCK_SHIFT_MOST:
+        raise spice.SimulationError(f"the swept curve misses the lock point by {shift:+.3f} UI")
+    if figures is not None:
+        figures["curve"] = [(float(p), float(v)) for p, v in zip(phase, value)]
+        figures.update({"swept_zero_ui": fitted, "lock_phase_ui": lock["phase"], "lock_output_v": lock["output_v"],
+                        "lock_drift_ui": lock["drift_ui"], "lock_shift_ui": shift})
     try:
         zero, _ = zc.stable_zero(phase, value)
         slope = slope_at(phase, value, zero)

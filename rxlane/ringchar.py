@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline, PchipInterpolator
-from scipy.optimize import brentq
+from scipy.optimize import brentq, curve_fit
 
 from rxlane import eye, spice
 
@@ -35,6 +35,13 @@ SURVEY_MEASURE = 7e-9
 SURVEY_AGREEMENT = 0.02
 NOISE_START = 1e6
 NOISE_STOP = 100e9
+# vctrl stepped on an ideal source, so the response is the ring's own: its tail bias node nb carries
+# the gates of every tail on one diode
+CONTROL_STEP = 0.01
+CONTROL_AT = 35e-9
+CONTROL_STOP = 80e-9
+CONTROL_FIT_FROM = 15e-9
+CONTROL_TIME_STEP = 5e-12
 
 
 @dataclass
@@ -359,6 +366,98 @@ def stage_noise(header, netlist, folder, band, vctrl):
     return noise
 
 
+def control_body(band, vctrl, detector=()):
+    """The loaded ring at a fixed band, vctrl stepped by CONTROL_STEP at CONTROL_AT from an ideal source."""
+    step = f"pwl(0 {vctrl:.6g} {CONTROL_AT:.6g} {vctrl:.6g} {CONTROL_AT + 1e-12:.6g} {vctrl + CONTROL_STEP:.6g})"
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        "Iref vdd iref 50u",
+        "xbias iref vbn vdd 0 bias",
+        "Cwvbn vbn 0 70f",
+        f"Vctl vctrl 0 {step}",
+    ]
+    for bit in range(4):
+        lines.append(f"Vb{bit} b{bit}s 0 {'{vdd}' if band >> bit & 1 else '0'}")
+        lines.append(f"Rb{bit} b{bit}s b{bit} 1k")
+    lines += [
+        "xring vctrl b0 b1 b2 b3 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring",
+        ".ic v(s1p)=1.7 v(s1n)=0.9",
+    ]
+    lines += ring_loads(detector)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "option klu",
+        f"tran {CONTROL_TIME_STEP:.3g} {CONTROL_STOP:.6g}",
+        "let sdiff = v(s1p) - v(s1n)",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "wrdata ringstep.txt sdiff",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def _lag(time, rise, tau, delay):
+    """Timing of a ring whose frequency rises by `rise` (a fraction) after a delay and a pole."""
+    after = np.maximum(time - CONTROL_AT - delay, 0.0)
+    return -rise * (after - tau * -np.expm1(-after / tau))
+
+
+def control_response(time, signal):
+    """Pole time constant and delay of the ring's frequency after the vctrl step, and the fraction it rises.
+
+    Every zero crossing is compared with where the ring would have crossed at its frequency before the
+    step; the lag of that timing error behind a ramp gives the pole and the delay."""
+    crossings = eye.crossing_times(time, signal)
+    count = np.arange(crossings.size)
+    before = (crossings > CONTROL_FIT_FROM) & (crossings < CONTROL_AT)
+    after = crossings > CONTROL_AT
+    if np.count_nonzero(before) < 8 or np.count_nonzero(after) < 8:
+        raise ValueError(f"{np.count_nonzero(before)} crossings before the step and {np.count_nonzero(after)} after")
+    line = np.polyfit(count[before], crossings[before], 1)
+    error = crossings - np.polyval(line, count)
+
+    # fitted in ps, ns and parts per thousand, so that the solver's steps suit every parameter
+    def lag(time_ns, rise, tau, delay):
+        return 1e12 * _lag(time_ns * 1e-9, rise * 1e-3, tau * 1e-9, delay * 1e-9)
+
+    try:
+        (rise, tau, delay), _ = curve_fit(lag, crossings[after] * 1e9, error[after] * 1e12, p0=[1.0, 1.0, 0.2],
+                                          bounds=([-1e3, 1e-3, 0], [1e3, 20, 10]))
+    except RuntimeError as failure:
+        raise ValueError(f"no fit of the step response: {failure}") from failure
+    if rise <= 0:
+        raise ValueError("the ring did not speed up after vctrl rose")
+    return float(tau * 1e-9), float(delay * 1e-9), float(rise * 1e-3)
+
+
+def control_step(header, netlist, folder, band, vctrl):
+    """The ring's response to a small vctrl step at its band and vctrl: pole time constant and delay, in s."""
+    folder = _inputs(header, netlist, folder)
+    deck = spice.write_deck(folder / "ringstep.sp", f"* ringstep: loaded ring, band {band}, vctrl stepped",
+                            [header, netlist], control_body(band, vctrl, _detector(netlist)))
+    output = folder / "ringstep.txt"
+    if output.exists():
+        output.unlink()
+    spice.run(deck, folder)
+    data = spice.read_wrdata(output)
+    if data["time"][-1] < CONTROL_STOP * 0.999:
+        raise spice.SimulationError(f"ringstep output ends at {data['time'][-1]:.4g} s")
+    try:
+        tau, delay, _ = control_response(data["time"], data["sdiff"])
+    except ValueError as error:
+        raise spice.SimulationError(f"ring step: {error}") from error
+    return tau, delay
+
+
+def control_params(tau, delay):
+    """The ring entry's control pole and delay, from control_step."""
+    if not (tau > 0 and delay >= 0):
+        raise spice.SimulationError(f"ring step: pole time constant {tau} s and delay {delay} s")
+    return {"control_pole_hz": float(1 / (2 * np.pi * tau)), "control_delay_s": float(delay)}
+
+
 @dataclass
 class Result:
     table: list
@@ -559,6 +658,8 @@ def main(argv=None):
     try:
         result = run(args.header, args.netlist, args.folder, args.vdd, args.target)
         to_params(result)
+        control = control_params(*control_step(args.header, args.netlist, Path(args.folder) / "step", result.band,
+                                               result.vctrl))
     except (spice.SimulationError, ValueError) as error:
         print(f"ringchar: {error}", file=sys.stderr)
         return 1
@@ -570,6 +671,8 @@ def main(argv=None):
     print(f"ringchar.slope_v_per_ns = {result.slope_v_per_s * 1e-9:.4f}")
     print(f"ringchar.noise_mv = {result.noise_v * 1e3:.4f}")
     print(f"ringchar.stage_jitter_fs = {result.stage_jitter_s * 1e15:.2f}")
+    print(f"ringchar.control_pole_mhz = {control['control_pole_hz'] * 1e-6:.1f}")
+    print(f"ringchar.control_delay_ps = {control['control_delay_s'] * 1e12:.0f}")
     print(f"ringchar.cpu_s = {result.cpu_s:.1f}")
     return 0
 

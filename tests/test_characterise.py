@@ -167,6 +167,7 @@ def test_committed_parameters_are_complete(name):
     ("sampler.offset_v", "0", "sampler: sampler.offset_v is str"),
     ("gmlf.pole_hz", [1e8] * 3, "gmlf: gmlf.pole_hz holds 3"),
     ("gmlf.pole_hz", None, "gmlf: gmlf.pole_hz is missing"),
+    ("gmlf.offset_v", 1e-3, "gmlf: gmlf.offset_v is float"),
 ])
 def test_validate_names_the_block(key, value, words):
     params = _complete()

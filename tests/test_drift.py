@@ -49,6 +49,12 @@ def test_terms_known_sum():
         drift.terms(params, 64, 0.71)
 
 
+def test_term_figures_give_each_gm_field_its_offset():
+    figures = drift.term_figures(params_with(gmlf__offset_v=[4e-3, 3e-3, 2e-3, 1e-3]))
+    assert figures["t_pg_ps"] == pytest.approx(500)
+    assert [figures[f"gm{field}_offset_mv"] for field in range(4)] == pytest.approx([4, 3, 2, 1])
+
+
 def test_worst_both_orders():
     cover = drift.Cover(3, 0.9, True, True)
 

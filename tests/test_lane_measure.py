@@ -82,3 +82,115 @@ def test_transient_progress_every_step(capsys):
         "lane: transient at 80 ns of 100 ns",
         "lane: transient at 100 ns of 100 ns",
     ]
+
+
+def ring_edges(periods, start=2.5e-9):
+    return start + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def test_compare_waits_for_the_ring():
+    # 120 periods 500 ppm slow, then exactly 2 ns: the mean over 40 periods is within 200 ppm
+    # once 16 or fewer slow periods remain in it
+    edges = ring_edges(np.r_[np.full(120, 2001e-12), np.full(200, 2000e-12)])
+    arrival = 8e-9
+    bits, period = lane.compare_start(edges, arrival, 100, 1000)
+    assert abs(period / 2e-9 - 1) <= 200e-6
+    assert abs(lane.ring_period_before(edges, arrival + (bits - 1) * lane.UI) / 2e-9 - 1) > 200e-6
+    assert edges[120 + 24] < arrival + bits * lane.UI <= edges[120 + 24] + lane.UI
+
+
+def test_compare_starts_no_earlier_than_asked():
+    edges = ring_edges(np.full(300, 2000e-12))
+    assert lane.compare_start(edges, 8e-9, 320, 330) == (320, pytest.approx(2e-9))
+
+
+def test_compare_never_settles():
+    edges = ring_edges(np.full(300, 2000.48e-12))
+    bits, period = lane.compare_start(edges, 8e-9, 320, 400)
+    assert bits is None
+    assert period == pytest.approx(2000.48e-12)
+
+
+def test_compare_needs_room_in_the_deck():
+    with pytest.raises(ValueError):
+        lane.compare_start(ring_edges(np.full(300, 2e-9)), 8e-9, 320, 319)
+
+
+def lane_waveforms(ring_period, stop=320e-9, step=10e-12, arrival=8e-9):
+    """Pads, ring, detector, vctrl and supply of a lane whose ring runs at ring_period throughout."""
+    time = np.arange(0, stop, step)
+    data = {"time": time}
+    swing = np.where(time >= arrival, 0.2 * np.sign(np.sin(2 * np.pi * time / 2e-9) + 0.1), 0.0)
+    data["v(padp)"], data["v(padn)"] = 1.2 + swing / 2, 1.2 - swing / 2
+    ring = 0.5 * np.sin(2 * np.pi * time / ring_period)
+    data["v(xlane.s1p)"], data["v(xlane.s1n)"] = 1.2 + ring, 1.2 - ring
+    data["v(xlane.pdp)"], data["v(xlane.pdn)"] = np.full(time.size, 0.52), np.full(time.size, 0.5)
+    # 3 mV a microsecond of drift under 5 mV of ripple at the ring's frequency
+    data["v(xlane.vctrl)"] = 0.8 + 3e3 * time + 2.5e-3 * np.sin(2 * np.pi * time / 2e-9)
+    data["i(vdd)"] = np.full(time.size, -17e-3)
+    data["v(xlane.dp)"] = data["v(xlane.dn)"] = np.zeros(time.size)
+    return data
+
+
+def test_loop_drift_over_the_window():
+    data = lane_waveforms(2000.5e-12)
+    ring = eye.rising_edges(data["time"], data["v(xlane.s1p)"] - data["v(xlane.s1n)"])
+    start, stop = 168e-9, 296e-9
+    found = lane.loop_drift(data, ring, start, stop)
+    assert found["compare_detector_mv"] == pytest.approx(20, abs=0.01)
+    # the ripple tilts the fit by 0.075 mV over 64 of its periods
+    assert found["compare_vctrl_drift_mv"] == pytest.approx(3e3 * (stop - start) * 1e3, abs=0.1)
+    assert found["compare_vctrl_from_handoff_mv"] == pytest.approx(3e3 * (start + stop) / 2 * 1e3, abs=0.05)
+    # 0.5 ps a period over 64 periods is 32 ps, 0.064 UI
+    assert found["compare_phase_walk_ui"] == pytest.approx(0.064, abs=1e-3)
+
+
+def test_unsettled_lane_compares_no_bits(tmp_path):
+    figures = lane.measure(tmp_path, lane_waveforms(2000.48e-12), 1.8, "ss", False, 600)
+    assert figures["settled"] == 0
+    assert figures["settle_period_ps"] == pytest.approx(2000.48, abs=0.01)
+    for name in ("compare_start_bits", "settle_ns") + lane.COMPARED:
+        assert np.isnan(figures[name]), name
+
+
+def nrz_wave(bits, shift):
+    """Sampler-input wave with crossings on the bit boundaries, and instants `shift` UI after each bit's centre."""
+    ui = lane.UI
+    centres = (np.arange(bits.size) + 0.5) * ui
+    time = np.arange(0, bits.size * ui, ui / 32)
+    volts = np.interp(time, centres, np.where(bits, 0.4, -0.4))
+    return time, volts, centres[2:-2] + shift * ui
+
+
+def test_sampling_point_gap():
+    bits = np.random.default_rng(5).integers(0, 2, 300)
+    time, volts, instants = nrz_wave(bits, -0.05)
+    model = eye.measure_eye(time, volts, instants, bits[2:-2], lane.UI)
+    transistors = {"eye_height_mv": 700.0, "eye_width_ui": 0.9, "sample_offset_ui": -0.12}
+    found = lane.model_figures(model, (time, volts, instants), transistors)
+    assert found["model_sample_offset_ui"] == pytest.approx(-0.05, abs=1e-3)
+    assert found["sample_offset_gap_ui"] == pytest.approx(0.07, abs=1e-3)
+    transistors["sample_offset_ui"] = 0.02
+    found = lane.model_figures(model, (time, volts, instants), transistors)
+    assert found["sample_offset_gap_ui"] == pytest.approx(0.07, abs=1e-3)
+
+
+def test_compared_figures_all_withheld():
+    model = eye.Eye(0.7, 0.9 * lane.UI, 0.0, 100)
+    bits = np.random.default_rng(6).integers(0, 2, 100)
+    time, volts, instants = nrz_wave(bits, 0.0)
+    transistors = {"eye_height_mv": 700.0, "eye_width_ui": 0.9, "sample_offset_ui": 0.0}
+    produced = set(lane.model_figures(model, (time, volts, instants), transistors))
+    produced |= set(lane.ami_figures(model, 0, transistors))
+    assert produced <= set(lane.COMPARED_MODEL)
+
+
+def test_sampling_instants_add_the_aperture():
+    time = np.arange(0, 20e-9, 5e-12)
+    data = {"time": time}
+    for phase in (1, 3, 5, 7):
+        data[f"v(xlane.ck{phase})"] = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * (time - phase * 0.25e-9) / 2e-9))
+    edges = lane.sampling_instants(data, 1.8, 4e-9, 16e-9)
+    late = lane.sampling_instants(data, 1.8, 4e-9, 16e-9, aperture=30e-12)
+    assert edges.size == late.size > 0
+    assert np.allclose(late - edges, 30e-12)

@@ -172,3 +172,72 @@ def test_network_devices_without_the_sampling_nodes_fails(tmp_path):
     empty.write_text("* no detector here\n")
     with pytest.raises(SimulationError, match="no subckt"):
         pdchar.network_devices(empty)
+
+
+def locked(phase, output, drift=0.0, count=96):
+    """Closed-loop output: S1 at 500 MHz, data crossing every UI at `phase` after each boundary, moving by
+    `drift` over the run, and the detector output constant."""
+    time = np.arange(0, (count + 4) * 500e-12, 5e-12)
+    s1 = np.sin(2 * np.pi * 500e6 * time)
+    boundaries = 500e-12 * np.arange(2, count + 2)
+    crossings = boundaries + (phase + drift * np.linspace(0, 1, count)) * 500e-12
+    dd = np.ones_like(time)
+    for index, crossing in enumerate(crossings):
+        dd[time >= crossing] = -1.0 if index % 2 == 0 else 1.0
+    return {"time": time, "dd": dd, "s1": s1, "vpd": np.full_like(time, output)}
+
+
+def test_lock_point_reads_phase_output_and_drift():
+    found = pdchar.lock_point(locked(0.3, 0.004), 3e-9, 40e-9)
+    assert found["phase"] == pytest.approx(0.3, abs=0.01)
+    assert found["output_v"] == pytest.approx(0.004)
+    assert found["drift_ui"] == pytest.approx(0.0, abs=0.01)
+    moving = pdchar.lock_point(locked(0.3, 0.0, drift=0.1), 3e-9, 40e-9)
+    assert moving["drift_ui"] == pytest.approx(0.04, abs=0.01)
+
+
+def test_lock_point_short_run_fails():
+    with pytest.raises(SimulationError, match="ends"):
+        pdchar.lock_point(locked(0.3, 0.0), 3e-9, 80e-9)
+    data = locked(0.3, 0.0)
+    del data["vpd"]
+    with pytest.raises(SimulationError, match="vpd"):
+        pdchar.lock_point(data, 3e-9, 40e-9)
+
+
+def test_place_moves_the_rising_side_through_the_lock_point():
+    grid = (np.arange(24) + 0.5) / 24
+    phase, value, shift = pdchar.place(grid, sawtooth(grid), 0.45, 0.01)
+    assert shift == pytest.approx(0.03, abs=1e-9)
+    assert np.all(np.diff(phase) > 0) and phase[0] >= 0 and phase[-1] < 1
+    assert zc.stable_zero(phase, value)[0] == pytest.approx(0.43, abs=1e-9)
+    across, _, shift = pdchar.place(grid, sawtooth(grid, zero=0.98), 0.02, 0.0)
+    assert shift == pytest.approx(0.04, abs=1e-9)
+    with pytest.raises(ValueError, match="never rises"):
+        pdchar.place(grid, sawtooth(grid), 0.45, 0.5)
+
+
+def test_closed_deck_drives_the_ring_from_the_detector():
+    times, _ = pdchar.bit_times(0, count_settle=16, count_slip=0, count_tail=2)
+    bits = np.tile([0, 1, 1, 0], 5)[:times.size]
+    closed = pdchar.deck_body(1.8, 6, 0.86, 32, 3, 0, 0, bits, times, times[-1], ring_phase=1.0, closed=True)
+    assert "Vctl " not in closed and "g0 g1 vfilt vbn" in closed
+    assert "Glock vctrl 0 pdp pdn" in closed and "v(vlock)=0.86000" in closed
+    held = pdchar.deck_body(1.8, 6, 0.86, 32, 3, 0, 0, bits, times, times[-1])
+    assert "Vctl vset 0 0.86" in held and "g0 g1 vfilt vbn" in held and "Glock" not in held
+
+
+def test_characterise_without_a_swept_zero_fails_with_the_curve(tmp_path, monkeypatch):
+    def twice(phase):
+        return 0.05 * np.sin(4 * np.pi * phase)
+
+    common = {"start_phase": 0.3, "width_s": np.full(60, 2.6e-10), "t_pg_s": np.full(60, 5e-10),
+              "delay_s": np.full(60, 9.6e-10), "ring_hz": 500e6, "common_mode_v": 0.45}
+    sweeps = {1: sweep(twice, 1, 0.3) | common, -1: sweep(twice, -1, 0.3) | common}
+    monkeypatch.setattr(pdchar, "run_sweep", lambda *args, **kwargs: sweeps[args[6]])
+    for name in ("header", "netlist"):
+        (tmp_path / name).write_text("*\n")
+    figures = {}
+    with pytest.raises(SimulationError, match="swept detector curve"):
+        pdchar.characterise(tmp_path / "header", tmp_path / "netlist", tmp_path, 1.8, 6, 0.86, figures=figures)
+    assert len(figures["curve"]) == pdchar.BINS and "curve_error" in figures

@@ -314,3 +314,47 @@ def test_survey_window_holds_two_crossings_of_the_slowest_band():
     time, signal = sine(172e6, stop=200e-9, points=40000)
     start = 100e-9 - ringchar.SURVEY_MEASURE
     assert ringchar.frequency(time, signal, start, 100e-9) == pytest.approx(172e6, rel=0.02)
+
+
+def stepped_ring(rate=500e6, rise=2e-3, tau=1.5e-9, delay=0.5e-9):
+    """S1 of a ring whose frequency rises by `rise` after a delay and a pole at CONTROL_AT."""
+    time = np.arange(0, ringchar.CONTROL_STOP, 5e-12)
+    after = np.maximum(time - ringchar.CONTROL_AT - delay, 0.0)
+    cycles = rate * time + rate * rise * (after - tau * -np.expm1(-after / tau))
+    return time, 0.8 * np.sin(2 * np.pi * cycles + 0.3)
+
+
+def test_control_response_finds_pole_and_delay():
+    tau, delay, rise = ringchar.control_response(*stepped_ring())
+    assert tau == pytest.approx(1.5e-9, rel=0.02)
+    assert delay == pytest.approx(0.5e-9, abs=20e-12)
+    assert rise == pytest.approx(2e-3, rel=0.01)
+
+
+def test_control_response_without_delay():
+    tau, delay, _ = ringchar.control_response(*stepped_ring(tau=3e-9, delay=0.0))
+    assert tau == pytest.approx(3e-9, rel=0.02)
+    assert delay < 20e-12
+
+
+def test_control_response_refuses_a_ring_that_slows():
+    with pytest.raises(ValueError):
+        ringchar.control_response(*stepped_ring(rise=-2e-3))
+
+
+def test_control_response_refuses_a_stopped_ring():
+    time = np.arange(0, ringchar.CONTROL_STOP, 5e-12)
+    with pytest.raises(ValueError):
+        ringchar.control_response(time, np.full(time.size, 0.3))
+
+
+def test_control_params():
+    control = ringchar.control_params(1.6e-9, 0.4e-9)
+    assert control["control_pole_hz"] == pytest.approx(1 / (2 * np.pi * 1.6e-9))
+    assert control["control_delay_s"] == pytest.approx(0.4e-9)
+
+
+@pytest.mark.parametrize("tau, delay", [(0.0, 0.4e-9), (1.6e-9, -1e-12), (float("nan"), 0.0)])
+def test_control_params_refuses_an_unmeasured_pole(tau, delay):
+    with pytest.raises(spice.SimulationError):
+        ringchar.control_params(tau, delay)

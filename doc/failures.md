@@ -331,6 +331,8 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
 - **The model's C2 leaves out the vctrl load.** The ring's, detector's and gm's inputs and the wire bring the node to about 120 fF against the 53 fF capacitor; counted by hand this costs another 2.5 to 3 degrees.
 - **Crossover over 12 MHz at ff** (12.03 MHz) once the update was measured at LOOP's fields, because Kpd rose; R1 went from 12.4 to 11.8 kohm.
 - **Logic bench bring-up at ff took a wrapped code for a miss.** With 64 codes spanning more than a UI, the logic settled at code 4 while the model's best code was 60, one UI away and the same eye position. The bench now also accepts a code within 0.06 UI of an eye centre.
+- **The ring's control node was left out of the loop (design review T2).** A 10 mV vctrl step on an ideal source, with the ring on the lane's loads at the lane's band and vctrl, moves the ring's frequency after a lag that a pole and a delay describe to 0.02 ps rms: 104 MHz and 536 ps at tt, 71 MHz and 694 ps at ss, and about 0.8 ns of delay at ff (step decks outside CI on the cells and headers of the fresh-clone CI run of c1aa3f3). The pole is nb, which carries every tail's gate on one diode, and the delay is mostly pg, the vctrl mirror's gate node. With them the margins on that run's parameters fall from 51.3, 43.5 and 50.5 to 43.7, 35.1 and 48.1 degrees (`rxmodel loop`, outside CI). The ring's characterisation now measures both, and the model's loop and ring carry them.
+- **Short mirrors at nb and pg (loop margin attempt 3, not in the lane).** The ring's tail mirror at 0.25 um (diode 2.5 um, tails 30 um, replica 3.75 um) and the vctrl mirror at 2/0.25 um move the ss pole to 244 MHz with 381 ps of delay. They also raise the ring's current by about 6 % and lower Kvco by 14 %, so the lane's operating points move. In bench model (outside CI) tt reached 54.8 degrees, but its crossover fell to 7.91 MHz against 8. At ss the band search took band 4 at 0.966 V, where the pulse is 228 ps wide and the update pole 13.9 MHz, so the margin fell to 28.3 degrees. The ring was left as it was. A stronger tap follower (twice the width and current) raised the per-pulse update at ss from 0.21 to 0.31, but it also flattened the curve's negative lobe from -74 to -45 mV and its slope from 0.235 to 0.159 V/rad (pd characterisation outside CI), so it was not kept either.
 ## Constant-gm tails (CTLE and limiter)
 - **Beta-multiplier resistor a few hundred ohms.** Its length was chosen for kilohms at the load's 5.73 um width, so each branch ran 130 to 180 uA. Now w 1.41, l 18.8 (about 4.5 kohm, 15 uA).
 - **A 1:1 mirror of the reference moved the tails too little** (-33 to +50 % across the crossings); the limiter needs about twice its current at ff_hot_low because its short pair's gm grows more slowly than the square root of the current. The tail mirror takes 1.6 times the branch current less a fixed 0.6 from vbn, and the limiter's loads are 460 ohm.

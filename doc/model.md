@@ -57,7 +57,7 @@ an error that names the key. The characterisation also writes `generated_by`, `n
 | `pd.update` | fraction of the way to the curve that one pulse moves V_CS at the curve's fields; other fields scale its time constant by R_D C_S |
 | `gmlf.gm_a_per_v` | transconductance by g field (4) |
 | `gmlf.pole_hz` | the gm's pole by g field (4): the single pole whose phase lag matches the gm's from 1 to 30 MHz, with its output held at the lock level. The loop's gain and the current into the loop filter both pass through it |
-| `gmlf.offset_v` | gm input offset, added to the detector's output |
+| `gmlf.offset_v` | gm input offset by g field (4), added to the detector's output at the field in use |
 | `gmlf.droop_v_per_s` | vctrl drift in hold (signed) |
 | `gmlf.r_ohm`, `gmlf.c1_f`, `gmlf.c2_f` | loop filter |
 | `gmlf.reset_v` | vctrl with lf_rst high |
@@ -66,6 +66,7 @@ an error that names the key. The characterisation also writes `generated_by`, `n
 | `gmlf.vctrl_min_v`, `gmlf.vctrl_max_v` | vctrl's range |
 | `ring.bands` | 16 entries `{band, vctrl_v[], f_hz[]}`, vctrl rising: the loaded ring's points at the band chosen for 500 MHz, and every other band that curve scaled by a stepped survey at mid vctrl (about 1 %) |
 | `ring.stage_jitter_s` | rms jitter of one stage crossing, from .noise of one stage |
+| `ring.control_pole_hz`, `ring.control_delay_s` | the ring's frequency after a 10 mV vctrl step at the chosen band and vctrl, fitted as a pole and a delay: the tail bias node nb and the vctrl mirror. The loop takes both; the lane's ring follows vctrl through one lag of their sum |
 | `clock_path.t_tap_s`, `clock_path.t_ckbuf_s`, `clock_path.t_ap_s` | detector tap, clock buffer and sampler aperture delays |
 | `sampler.offset_v` | the four samplers' offsets |
 | `sampler.noise_v_rms` | input-referred noise of one decision |
@@ -83,7 +84,7 @@ import "DPI-C" function void rxm_set(input string key, input real value);
 
 `rxm_init` returns 0, or prints the reason and returns non-zero. Options are `key=value` words:
 `seed`, `ppm` (driver rate against 2 Gb/s), `aggressor` (0 or 1), `cm_start_v` (pads' initial DC
-level, default `common_mode.final_v`), `gm_offset_v` (added to `gmlf.offset_v`), `ring_scale`
+level, default `common_mode.final_v`), `gm_offset_v` (added to the `gmlf.offset_v` of the field in use), `ring_scale`
 (multiplies every ring frequency), `kvco_scale` (multiplies the ring's frequency change from the
 vctrl of its band's reset point), `sample_shift_ui` (moves every sampling instant). `rxm_set` changes
 one of them while running. The defaults are 1, 200, 1, final, 0, 1, 1 and 0.
