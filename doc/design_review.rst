@@ -350,8 +350,11 @@ and ff were measured. Seven findings. T1 and T7 are fixed; the other five are op
    * - T6
      - Cold at low supply the detector's window gates do not switch.
      - lane dead at a specified condition
-     - Not built yet.
-     - ``signoff/pending`` (crossed_pd_ss_cold); ``make crossed``.
+     - The window gates are replaced by CML-to-CMOS converters on S2 and S4 and NAND2 gates, every
+       edge from a converter's falling node. The detector has one stable zero at every crossing,
+       tt at -40 °C and 1.71 V among them; the layout follows (DRC and LVS clean).
+     - bench pd at the crossings (``doc/crossed_corners.md``, outside CI); bench model and bench lane
+       at the crossings not run yet, ``signoff/pending``.
    * - T7
      - A FAIL of the Verilator bench exited 0, train_long passed with errors, ``rxmodel run``
        defaulted to 0 ppm, a slip on a 256-bit block boundary counted nothing, and phase_error_ui

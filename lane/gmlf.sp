@@ -88,7 +88,7 @@ XS10 go vmid drive_b drive vdd vss gmlf_tg
 XS11 vmid vctrl lf_rst lf_rst_b vdd vss gmlf_tg
 
 * loop filter
-XR1 vctrl vz vss sky130_fd_pr__res_high_po w=1.41 l=50    ; 11.8 kohm, so gm field 0 crosses over at 8 to 12 MHz at every corner
+XR1 vctrl vz vss sky130_fd_pr__res_high_po w=1.41 l=52.5  ; 12.4 kohm, so gm field 0 crosses over at 8 to 12 MHz at every corner
 XC1 vz vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100         ; 20 pF
 XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5          ; 53 fF, and the ring's and detector's vctrl inputs add 55 fF
 

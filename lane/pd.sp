@@ -21,11 +21,20 @@ XF1N t1n f1n vbn vdd vss pd_follower
 XF3P t3p f3p vbn vdd vss pd_follower
 XF3N t3n f3n vbn vdd vss pd_follower
 
+* window converters, one a polarity
+XCW2 t2p t2n s2c s2z vbn vdd vss pd_c2c
+XCW2B t2n t2p s2c_b s2z_b vbn vdd vss pd_c2c
+XCW4 t4p t4n s4c s4z vbn vdd vss pd_c2c
+XCW4B t4n t4p s4c_b s4z_b vbn vdd vss pd_c2c
+
 * window decode, active low: (-S4)(-S2), S2(-S4), S4 S2, (-S2) S4
-XW0 t4n t4p t2n t2p win0_b vbn vdd vss pd_andc
-XW1 t2p t2n t4n t4p win1_b vbn vdd vss pd_andc
-XW2 t4p t4n t2p t2n win2_b vbn vdd vss pd_andc
-XW3 t2n t2p t4p t4n win3_b vbn vdd vss pd_andc
+* Both edges of a window come from a converter whose y falls, the opening one through one inverter (z of
+* the opposite polarity) and the closing one through two (out). A converter's y rises late at ss and
+* -40 C, so windows taken from rising and falling y were 0.73 UI wide there against 0.92 UI at tt.
+XW0 win0_b s4z s2c_b vdd vss pd_nand2
+XW1 win1_b s2z_b s4c_b vdd vss pd_nand2
+XW2 win2_b s4z_b s2c vdd vss pd_nand2
+XW3 win3_b s2z s4c vdd vss pd_nand2
 
 * pulse generator: din against din delayed by two ring-cell replicas on vctrl and band
 XDB vctrl nb vbp vdd vss pd_dbias
@@ -34,10 +43,10 @@ XD1 a0p a0n a1p a1n nb vbp b0 b1 b2 b3 vdd vss pd_dcell
 XD2 a1p a1n a2p a2n nb vbp b0 b1 b2 b3 vdd vss pd_dcell
 
 * each polarity has its own converter, so both pulse edges pass the same kind of edge
-XCA a0p a0n da vbn vdd vss pd_c2c
-XCAB a0n a0p da_b vbn vdd vss pd_c2c
-XCB a2p a2n db vbn vdd vss pd_c2c
-XCBB a2n a2p db_b vbn vdd vss pd_c2c
+XCA a0p a0n da da_z vbn vdd vss pd_c2c
+XCAB a0n a0p da_b da_bz vbn vdd vss pd_c2c
+XCB a2p a2n db db_z vbn vdd vss pd_c2c
+XCBB a2n a2p db_b db_bz vbn vdd vss pd_c2c
 XPX pulse_x da db_b da_b db vdd vss pd_xnor
 XPB1 pulse pulse_x vdd vss pd_inv w=1
 XPB2 pulse_b pulse vdd vss pd_inv w=4   ; drives four path gates
@@ -94,6 +103,14 @@ Cwf1p f1p vss 8f
 Cwf1n f1n vss 8f
 Cwf3p f3p vss 8f
 Cwf3n f3n vss 8f
+Cws2c s2c vss 2f
+Cws2cb s2c_b vss 2f
+Cws4c s4c vss 2f
+Cws4cb s4c_b vss 2f
+Cws2z s2z vss 2f
+Cws2zb s2z_b vss 2f
+Cws4z s4z vss 2f
+Cws4zb s4z_b vss 2f
 Cwwin0 win0_b vss 3f
 Cwwin1 win1_b vss 3f
 Cwwin2 win2_b vss 3f
@@ -150,30 +167,20 @@ XM1 vdd in out vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12
 XT out vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends pd_follower
 
-* AND of two CML inputs straight to CMOS, output low while both are high
-* The third tail sinks from the output side, which puts the threshold between one and two inputs high.
-.subckt pd_andc ap an bp bn y_b vbn vdd vss
-XMA1 a ap sa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA2 y an sa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB1 a bp sb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB2 y bn sb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTA sa vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XTB sb vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XTO y vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM3 a a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIN y_b y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIP y_b y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwsa sa vss 1f
-Cwsb sb vss 1f
-Cwa a vss 1f
-Cwy y vss 1f
-.ends pd_andc
 
 .subckt pd_inv y a vdd vss w=1
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf=1 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={2*w} l=0.15 nf=1 ad={0.58*w} as={0.58*w} pd={2*(2*w+0.29)} ps={2*(2*w+0.29)}
 .ends pd_inv
+
+* nfets narrow and pfets wide, which trims the window to one UI
+.subckt pd_nand2 y a b vdd vss
+XMNA y a m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB m b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cwm m vss 1f
+.ends pd_nand2
 
 .subckt pd_nor2 y a b vdd vss
 XMNA y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -184,7 +191,7 @@ Cwm m vss 1f
 .ends pd_nor2
 
 * CML to CMOS, rise and fall within 5 ps of each other at tt
-.subckt pd_c2c inp inn out vbn vdd vss
+.subckt pd_c2c inp inn out z vbn vdd vss
 XM1 a inp s vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM2 y inn s vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XT s vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -32,6 +32,7 @@ ROWS = [
     ("m", ["xt1", "xf1p", "xf1n", "xsp0", "xsn2", "xsn0", "xsp2", "xsp1", "xsn3", "xsn1", "xsp3", "xf3n", "xf3p", "xt3"]),
     ("m", ["~xg0", "~xw0", "xw1", "xg1"]),
     ("m", ["~xg2", "~xw2", "xw3", "xg3"]),
+    ("m", ["xcw2b", "xcw2", "xcw4", "xcw4b"]),
     ("m", ["xt2", "xpx", "xpb1", "xpb2", "xt4"]),
     ("m", ["xca", "xcab", "xcb", "xcbb"]),
     ("m", ["xd2"]),
@@ -42,8 +43,8 @@ ROWS = [
 ORDER = {
     "pd_tap": ["xra1 xra2 xrs", "xta xm1 xm2 xtb", "xrb2 xrb1"],
     "pd_follower": ["xm1 xt"],
-    "pd_andc": ["xta xma1 xma2", "xm3 xm4 xip", "xin xto xmb2 xmb1 xtb"],
     "pd_nor2": ["xmna xmnb", "xmpb xmpa"],
+    "pd_nand2": ["xmna xmnb", "xmpb xmpa"],
     "pd_inv": ["xmn", "xmp"],
     "pd_xnor": ["xmn2 xmn1 xmn3 xmn4", "xmp2 xmp1 xmp3 xmp4"],
     "pd_c2c": ["xi2n xi1n xm2 xt xm1", "xm3 xm4 xi1p xi2p"],

@@ -9,11 +9,11 @@ package band_table_pkg;
 
   /* verilator lint_off ASCRANGE */
   localparam band_entry_t [0:15] BAND_TABLE = {
-    {7'd30, 2'd0},  // band 0, from ss
-    {7'd30, 2'd0},  // band 1, from ss
-    {7'd30, 2'd0},  // band 2, from ss
-    {7'd30, 2'd0},  // band 3, from ss
-    {7'd30, 2'd0},  // band 4, from ss
+    {7'd29, 2'd0},  // band 0, from ss
+    {7'd29, 2'd0},  // band 1, from ss
+    {7'd29, 2'd0},  // band 2, from ss
+    {7'd29, 2'd0},  // band 3, from ss
+    {7'd29, 2'd0},  // band 4, from ss
     {7'd37, 2'd0},  // band 5, from tt
     {7'd37, 2'd0},  // band 6, from tt
     {7'd37, 2'd0},  // band 7, from tt

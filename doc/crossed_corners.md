@@ -48,6 +48,7 @@ They must be found again whenever the ring or the detector changes.
 | ff_hot_low | 13 | 0.831 V | 0.489 V | 14 | 0.946 V |
 | ss_low_rc | 8 | 0.913 V | 0.407 V | 7 | 0.716 V |
 | ff_high_rc | 8 | 0.932 V | 0.505 V | 7 | 0.692 V |
+| tt_cold_low | 4 | 0.798 V | 0.402 V | 6 | 1.49 V |
 
 The pd deck drives band bit 1 high and takes vctl and the other three bits (`band0`, `band2`,
 `band3`, at VDD or 0) from the params. None of the bands chosen at the crossings has bit 1 set, so
@@ -305,6 +306,47 @@ and 1.71 V (0.247 V across it against a vdsat of 0.283 V at 2.48 mA). The limite
 w = 300 as the CTLE's are, with their diode doubled so the current stays. At tt the front end then
 gives 11.9 dB of peaking and 16.5 dB of limiter gain, and at ss_low_rc 10.3 dB and 16.5 dB, with no
 error in 261 bits at either (`signoff sim corners/crossed.toml frontend`, schematic).
+
+## Window decode rebuilt (design review T6)
+
+The window gates (pd_andc) could not switch cold at low supply. Their DC levels were right: with both
+inputs high the gate's node y settles at 1.41 V at ss_cold. The failure was speed. With one input
+high the tails sink more than the mirror gives, so y and the pair's tail nodes fall to 0.1 to 0.35 V
+and the tails leave saturation. y must then climb about 0.65 V to an inverter threshold near 1.0 V,
+and the 0.15 µm mirror pfets lose current as it rises (45 µA at 0.4 V, 21 µA at 1.0 V, into 11.6 fF),
+so y peaked at 1.03 V. Wider or longer mirror pfets gave more current but as much more capacitance,
+and a lower tap common mode changed nothing.
+
+The windows are now made by four CML-to-CMOS converters on S2 and S4, one a polarity (the pulse
+generator's pd_c2c), and four NAND2 gates. Both edges of every window come from a converter whose
+internal node falls, which is the edge that tracks across corners: the opening edge through one
+inverter and the closing edge through two. The NAND's narrow nfets and wide pfets trim the window to
+one UI. The converters draw 480 µA against the gates' 600 µA. Bench pd on the schematic (`signoff sim`
+on copies of the configurations pointing at a copy of the cells of commit 7754d18 with the new
+decode, outside CI; tt_cold_low at a vctl of 1.49 V):
+
+| corner | zero shift, density 0.25 to 0.75 (UI), before and after | window offset (ps), before and after | detector current (mA), before and after |
+|---|---|---|---|
+| tt | 0.0043, 0.0074 | −22.2, −13.1 | 2.772, 2.754 |
+| ss | 0.0023, 0.0014 | +15.5, +28.8 | 2.553, 2.473 |
+| ff | 0.0156, 0.0050 | −50.5, −21.2 | 3.007, 3.005 |
+| ss_cold | no stable zero, 0.0049 | none, +21.1 | 2.482, 2.495 |
+| tt_cold_low | no stable zero, 0.0118 | none, −5.6 | 2.701, 2.717 |
+| ff_hot_low | 0.0045, 0.0015 | −42.3, −1.4 | 2.888, 2.842 |
+| ss_low_rc | no stable zero, 0.0009 | none, +74.8 | 2.657, 2.629 |
+| ff_high_rc | 0.056, 0.045 | −97.9, −77.5 | 2.780, 2.773 |
+
+Every crossing now has one stable zero. ff_high_rc still misses the density shift, from the pulse
+generator at the deck's band 7 (its pulse centre moves 62 ps with run length), and the windows at
+ss_low_rc and ff_high_rc stay outside the plan's ±60 ps. At ss_low_rc the curve's weaker restoring
+side is 36 mV. Other decodes tried first: a wider third tail (ss_cold opened but tt grew to 1.30 UI),
+a feedback resistor round the output inverter (win_b reached only 0.43 to 0.57 V), windows from both
+edges of the converters (0.73 UI at ss_cold against 0.92 at tt), from rising edges only (the centre
+moved 116 ps between tt and ss_cold), and nfet gate caps in place of the MIM lag caps (about 10 ps
+better at the two crossings, but the density shift rose to 0.019 UI at tt and 0.024 at ff).
+
+Bench model and bench lane have not run at any crossing with the new decode, so `make crossed` has
+not shown the lane locked there, and the T6 row stays open in `signoff/pending`.
 
 ## Not in this run
 

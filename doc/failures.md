@@ -330,6 +330,7 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
 - **The gm's lag looks like a delay.** Its magnitude barely drops by 30 MHz while its phase lags, so a -3 dB point does not describe it. The characterisation fits one pole to the phase lag from 1 to 30 MHz (`gmlf.pole_hz`).
 - **The model's C2 leaves out the vctrl load.** The ring's, detector's and gm's inputs and the wire bring the node to about 120 fF against the 53 fF capacitor; counted by hand this costs another 2.5 to 3 degrees.
 - **Crossover over 12 MHz at ff** (12.03 MHz) once the update was measured at LOOP's fields, because Kpd rose; R1 went from 12.4 to 11.8 kohm.
+- **Crossover under 8 MHz at ss** (7.88 MHz) once the window decode was rebuilt and the curve placed by its closed loop, because Kpd at ss fell to 0.335 V/rad; R1 went back to 12.4 kohm, which gives 9.91, 8.22 and 10.31 MHz at tt, ss and ff (`rxmodel loop` on the parameters now in tests/cases, outside CI).
 - **Logic bench bring-up at ff took a wrapped code for a miss.** With 64 codes spanning more than a UI, the logic settled at code 4 while the model's best code was 60, one UI away and the same eye position. The bench now also accepts a code within 0.06 UI of an eye centre.
 - **The ring's control node was left out of the loop (design review T2).** A 10 mV vctrl step on an ideal source, with the ring on the lane's loads at the lane's band and vctrl, moves the ring's frequency after a lag that a pole and a delay describe to 0.02 ps rms: 104 MHz and 536 ps at tt, 71 MHz and 694 ps at ss, and about 0.8 ns of delay at ff (step decks outside CI on the cells and headers of the fresh-clone CI run of c1aa3f3). The pole is nb, which carries every tail's gate on one diode, and the delay is mostly pg, the vctrl mirror's gate node. With them the margins on that run's parameters fall from 51.3, 43.5 and 50.5 to 43.7, 35.1 and 48.1 degrees (`rxmodel loop`, outside CI). The ring's characterisation now measures both, and the model's loop and ring carry them.
 - **Short mirrors at nb and pg (loop margin attempt 3, not in the lane).** The ring's tail mirror at 0.25 um (diode 2.5 um, tails 30 um, replica 3.75 um) and the vctrl mirror at 2/0.25 um move the ss pole to 244 MHz with 381 ps of delay. They also raise the ring's current by about 6 % and lower Kvco by 14 %, so the lane's operating points move. In bench model (outside CI) tt reached 54.8 degrees, but its crossover fell to 7.91 MHz against 8. At ss the band search took band 4 at 0.966 V, where the pulse is 228 ps wide and the update pole 13.9 MHz, so the margin fell to 28.3 degrees. The ring was left as it was. A stronger tap follower (twice the width and current) raised the per-pulse update at ss from 0.21 to 0.31, but it also flattened the curve's negative lobe from -74 to -45 mV and its slope from 0.235 to 0.159 V/rad (pd characterisation outside CI), so it was not kept either.
@@ -354,6 +355,7 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
 ## Crossed corners: detector
 - **Windows closed at ss_cold.** pd_andc's output node with both inputs high is charged only by twice the tail current less the third tail's, through cold weak pfets, so it reaches 1.01 V and no path gate fires. A narrower third tail opens the windows (650 ps at w 2.5). Not mended yet.
 - **Windows late at ss_low_rc by 51.5 ps, early at ff_high_rc by about 100 ps.** The window path is transistor delay while the taps' lag comes from MIM caps and poly loads, so the two do not track across the crossings.
+- **The window gates stayed too slow cold at low supply (design review T6).** With one input high, pd_andc's tails sank more than its mirror gave, so its node y fell to 0.1 to 0.35 V and then could not climb the 0.65 V to its inverter's threshold within a quarter period at ss_cold (peak 1.03 V). Mirror sizes traded current for capacitance, and a lower tap common mode changed nothing. The windows are now four CML-to-CMOS converters and four NAND2 gates, every edge from a converter's falling internal node: one stable zero at every crossing in bench pd (`doc/crossed_corners.md`, Window decode rebuilt).
 ## Detector driven through the delay line
 - **Density shift over the row when bench pd drives the detector as the lane does.** Through the delay line at code 32 the zero moves 0.039, 0.016 and 0.054 UI at tt, ss and ff (old limiter; 0.033 UI at tt with the constant-gm limiter), against 0.010, 0.001 and 0.008 UI with the limiter driving the detector directly. The detector sees the delay line's slower 0.55 Vppd edges, and the line adds its own pattern dependence (about 0.012 UI). Bench pd still drives from the limiter and the miss is listed in signoff/pending; not mended yet.
 - **Decode at -40 C and 1.71 V, first attempt (not in the lane).** The window taps sit near VDD (1.04 to 1.72 V) and pd_andc's diode-connected pfet load needs 1.1 to 1.3 V when cold, so its mirror node sits at 0.45 to 0.60 V and the input pair leaves saturation. Mirror loads three times wider and a stronger output pull-up make the gates swing rail to rail when cold, but the windows there are about 0.25 UI late and 0.65 UI wide, the curve stays positive, and the ff window offset moves to -74 ps against +-60. An AC-coupled inverter decode swung rail to rail but spread 245 ps in timing between ss and ff. The taps' common mode is the next thing to move.
@@ -502,3 +504,4 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
   137.5 in the no_band case, whose model ring runs 2.5 times fast so that band 15 too is above 500
   MHz. Every other case stays at or below 130.9 MHz. Not mended: no logic can slow a ring that is
   too fast in its slowest band.
+- **Bench lane's transient printed no progress under signoff.** signoff's ngspice start-up file sets `norefvalue`, which silences the reference values that the progress lines follow, so a whole run printed the stage lines and then nothing for the whole transient (a bench lane run at ss outside CI). The lane deck unsets it before its transient.
