@@ -90,8 +90,6 @@ xlane padp padn iref {" ".join(CONTROLS)} {" ".join(OUTPUTS)} vdd 0 rx_lane
 .control
 set num_threads=1
 option klu
-* signoff's start-up file sets norefvalue, which silences the progress the bench follows
-unset norefvalue
 save {probes}
 tran {STEP} {stop:.4e}
 set wr_vecnames

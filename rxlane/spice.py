@@ -1,5 +1,6 @@
 """Running ngspice decks from scripts and reading what they wrote."""
 
+import os
 import re
 import subprocess
 import threading
@@ -53,9 +54,28 @@ def run(deck, folder, timeout=3600, progress=None):
     return log
 
 
+def startup_with_progress(folder):
+    """Environment whose ngspice start-up file is the caller's less `norefvalue`, or None where there is none.
+
+    signoff's start-up file sets norefvalue, which silences the reference values for the whole run (unset
+    in a deck does not bring them back), so a followed run gets a copy without that line in its folder."""
+    startup = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    if not os.environ.get("SPICE_USERINIT_DIR") or not startup.is_file():
+        return None
+    lines = startup.read_text().splitlines()
+    kept = [line for line in lines if line.split()[:2] != ["set", "norefvalue"]]
+    if len(kept) == len(lines):
+        return None
+    copy = Path(folder) / "startup"
+    copy.mkdir(parents=True, exist_ok=True)
+    (copy / ".spiceinit").write_text("\n".join(kept) + "\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(copy.resolve()))
+
+
 def _followed(command, folder, timeout, progress):
     """Output (both streams) and exit code of a run whose reference values go to progress as they come."""
-    process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               env=startup_with_progress(folder))
     expired = threading.Event()
 
     def expire():

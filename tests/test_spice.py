@@ -70,3 +70,22 @@ tran 1p 400n
     assert all(0 < value <= 400e-9 for value in seen)
     assert seen == sorted(seen)
     assert "Reference value" in log.read_text()
+
+
+def test_followed_run_drops_norefvalue(tmp_path, monkeypatch):
+    startup = tmp_path / "init"
+    startup.mkdir()
+    (startup / ".spiceinit").write_text("set num_threads=1\nset norefvalue\nset ngbehavior=hsa\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(startup))
+    env = spice.startup_with_progress(tmp_path / "run")
+    copy = env["SPICE_USERINIT_DIR"]
+    assert copy != str(startup)
+    assert (tmp_path / "run" / "startup" / ".spiceinit").read_text() == "set num_threads=1\nset ngbehavior=hsa\n"
+
+
+def test_followed_run_keeps_a_startup_without_norefvalue(tmp_path, monkeypatch):
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    assert spice.startup_with_progress(tmp_path / "run") is None
+    monkeypatch.delenv("SPICE_USERINIT_DIR")
+    assert spice.startup_with_progress(tmp_path / "run") is None

@@ -504,4 +504,4 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
   137.5 in the no_band case, whose model ring runs 2.5 times fast so that band 15 too is above 500
   MHz. Every other case stays at or below 130.9 MHz. Not mended: no logic can slow a ring that is
   too fast in its slowest band.
-- **Bench lane's transient printed no progress under signoff.** signoff's ngspice start-up file sets `norefvalue`, which silences the reference values that the progress lines follow, so a whole run printed the stage lines and then nothing for the whole transient (a bench lane run at ss outside CI). The lane deck unsets it before its transient.
+- **Bench lane's transient printed no progress under signoff.** signoff's ngspice start-up file sets `norefvalue`, which silences the reference values that the progress lines follow, so a whole run printed the stage lines and then nothing for the whole transient (a bench lane run at ss outside CI, and the first CI run of this change). `unset norefvalue` in the deck does not bring the values back, so a followed run now gets a copy of the start-up file without that line.
