@@ -301,8 +301,8 @@ Review of the corners work
 --------------------------
 
 The corners work's netlists, logic and model were read, and the transistor lane's waveforms at tt, ss
-and ff were measured. Seven findings. T1 and T7 are fixed; the other five are open and stand in
-``signoff/pending``.
+and ff were measured. Seven findings. T1, T3 and T7 are fixed. T2, T4, T5 and T6 are built, but
+rows they feed are still open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -340,13 +340,19 @@ and ff were measured. Seven findings. T1 and T7 are fixed; the other five are op
    * - T4
      - The transistors sample 0.065 to 0.13 UI from where the model does on the same bits.
      - model timing untrue
-     - Not built yet.
-     - ``signoff/pending`` (pd_density_through_dly); bench lane prints both offsets.
+     - Bench lane timed the transistors at the clock edge and the model at the decision instant, so
+       it now times both at the edge plus the samplers' aperture. The detector's swept curve is
+       placed in phase through the lock point of its loop closed on the ring, which moved the
+       model's zero 0.013 to 0.028 UI. The detector driven through the delay line is a row.
+     - bench lane (sample_point_agreement: 0.004 UI at tt, 0.009 at ff, not compared at ss); bench
+       pd_dly (pd_density_through_dly, listed); ``signoff/pending``.
    * - T5
      - At ss the lane compares while its loop is still pulling in.
      - offset read mid-transient
-     - Not built yet.
-     - bench lane.
+     - Bench lane compares only once the ring's period over the last 40 periods is within 200 ppm of
+       2 ns, and prints the settling figures. At ss it had not settled by the end of the deck
+       (225 ppm), so nothing is compared there and the ss rows are open.
+     - bench lane; ``signoff/pending``.
    * - T6
      - Cold at low supply the detector's window gates do not switch.
      - lane dead at a specified condition

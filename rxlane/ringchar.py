@@ -142,22 +142,12 @@ def ring_loads(detector=()):
     return lines
 
 
-def deck_body(steps, detector=()):
-    """The loaded ring: bias, ring, detector lines (or a 15 fF tap estimate), four clock buffers, loads."""
-    stop = steps[-1].stop
-    vctrl = _staircase(steps, lambda step: f"{{{step.level}*vdd}}")
-    lines = [
-        "Vdd vdd 0 {vdd}",
-        "Iref vdd iref 50u",
-        "xbias iref vbn vdd 0 bias",
-        "Cwvbn vbn 0 70f",
-        f"Vctl vset 0 {_pwl(vctrl)}",
-        "Rctl vset vctrl 1k",
-        "Cctl vctrl 0 0.2p",
-    ]
-    for bit in range(4):
-        points = _staircase(steps, lambda step, bit=bit: "{vdd}" if step.band >> bit & 1 else "0")
-        lines.append(f"Vb{bit} b{bit}s 0 {_pwl(points)}")
+def ring_deck(control, bands, detector, time_step, stop, probes, output):
+    """The loaded ring: bias, vctrl and band sources, ring, detector lines (or a tap estimate), four clock
+    buffers and their loads, and a transient that writes `probes` to `output`."""
+    lines = ["Vdd vdd 0 {vdd}", "Iref vdd iref 50u", "xbias iref vbn vdd 0 bias", "Cwvbn vbn 0 70f"] + control
+    for bit, level in enumerate(bands):
+        lines.append(f"Vb{bit} b{bit}s 0 {level}")
         lines.append(f"Rb{bit} b{bit}s b{bit} 1k")
     lines += [
         "xring vctrl b0 b1 b2 b3 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring",
@@ -168,15 +158,27 @@ def deck_body(steps, detector=()):
         ".control",
         "set num_threads=1",
         "option klu",
-        f"tran {STEP:.3g} {stop:.6g}",
+        f"tran {time_step:.3g} {stop:.6g}",
         "let sdiff = v(s1p) - v(s1n)",
-        "let vc = v(vctrl)",
+    ]
+    if "vc" in probes:
+        lines.append("let vc = v(vctrl)")
+    lines += [
         "set wr_vecnames",
         "set wr_singlescale",
-        "wrdata ringchar.txt sdiff vc",
+        f"wrdata {output} {' '.join(probes)}",
         ".endc",
     ]
     return "\n".join(lines)
+
+
+def deck_body(steps, detector=()):
+    """The loaded ring with band and vctrl stepped by `steps`."""
+    vctrl = _staircase(steps, lambda step: f"{{{step.level}*vdd}}")
+    control = [f"Vctl vset 0 {_pwl(vctrl)}", "Rctl vset vctrl 1k", "Cctl vctrl 0 0.2p"]
+    bands = [_pwl(_staircase(steps, lambda step, bit=bit: "{vdd}" if step.band >> bit & 1 else "0"))
+             for bit in range(4)]
+    return ring_deck(control, bands, detector, STEP, steps[-1].stop, ["sdiff", "vc"], "ringchar.txt")
 
 
 def frequency(time, signal, start, stop):
@@ -369,33 +371,9 @@ def stage_noise(header, netlist, folder, band, vctrl):
 def control_body(band, vctrl, detector=()):
     """The loaded ring at a fixed band, vctrl stepped by CONTROL_STEP at CONTROL_AT from an ideal source."""
     step = f"pwl(0 {vctrl:.6g} {CONTROL_AT:.6g} {vctrl:.6g} {CONTROL_AT + 1e-12:.6g} {vctrl + CONTROL_STEP:.6g})"
-    lines = [
-        "Vdd vdd 0 {vdd}",
-        "Iref vdd iref 50u",
-        "xbias iref vbn vdd 0 bias",
-        "Cwvbn vbn 0 70f",
-        f"Vctl vctrl 0 {step}",
-    ]
-    for bit in range(4):
-        lines.append(f"Vb{bit} b{bit}s 0 {'{vdd}' if band >> bit & 1 else '0'}")
-        lines.append(f"Rb{bit} b{bit}s b{bit} 1k")
-    lines += [
-        "xring vctrl b0 b1 b2 b3 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring",
-        ".ic v(s1p)=1.7 v(s1n)=0.9",
-    ]
-    lines += ring_loads(detector)
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        f"tran {CONTROL_TIME_STEP:.3g} {CONTROL_STOP:.6g}",
-        "let sdiff = v(s1p) - v(s1n)",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "wrdata ringstep.txt sdiff",
-        ".endc",
-    ]
-    return "\n".join(lines)
+    bands = ["{vdd}" if band >> bit & 1 else "0" for bit in range(4)]
+    return ring_deck([f"Vctl vctrl 0 {step}"], bands, detector, CONTROL_TIME_STEP, CONTROL_STOP, ["sdiff"],
+                     "ringstep.txt")
 
 
 def _lag(time, rise, tau, delay):

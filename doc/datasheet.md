@@ -64,7 +64,7 @@ reg_rdata, one clk_word cycle of read latency):
 
 Training from reset takes 14.3 ms at tt, 19.0 ms at ss and 8.8 ms at ff, most of it the RESET wait
 for the coupling capacitors (model with the logic, bench model in the fresh-clone CI run of
-c1aa3f3).
+773c341).
 
 ## Operating conditions
 
@@ -136,13 +136,13 @@ The pulse generator and phase detector (`pd`) are drawn by `layout/pd.py`, a kla
 that places the devices in rows, runs nets inside a row on a met1 band above it and nets between
 rows on met3 tracks in the channel above each row, joined by met4 risers (`make layout` writes
 `build/layout/pd.gds`). Timing nets take the tracks nearest their row, and the two halves of a
-differential pair are kept off neighbouring tracks. The block is 108.0 × 259.6 µm with 309
-devices. It has no DRC error in the kit's KLayout deck or in Magic's full rules, and its LVS
-matches `lane/pd.sp` less its estimated wire loads. Magic's capacitance-only extraction finds 1389
-fF of wiring (`signoff/pd.toml` in the fresh-clone CI run of c1aa3f3).
+differential pair are kept off neighbouring tracks. The block is 108.0 × 282.0 µm with 317
+devices, the window decode's converters and NAND gates in a row of their own. It has no DRC error
+in the kit's KLayout deck or in Magic's full rules, and its LVS matches `lane/pd.sp` less its
+estimated wire loads (`signoff/pd.toml` in the fresh-clone CI run of 773c341).
 
 The extracted detector does not work yet. Its replica cells' outputs carry 18 to 33 fF against the
-2 to 4 fF the detector was tuned on, so its pulse is 0.76 to 1.05 UI wide and moves 142 to 234 ps
+2 to 4 fF the detector was tuned on, so its pulse is 0.60 to 1.32 UI wide and moves 143 to 173 ps
 with the run length before it, and bench pd on the extraction finds no stable zero at any corner.
 A detector resized for this wiring (replica cells at three quarters of the ring's widths, stronger
 converters, window gates, window taps and followers) meets the density row on its own extraction
@@ -161,38 +161,42 @@ estimated wire loads.
 (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty corners with a 5 % derate. No hd library
 sits at 125 °C, 1.71 V or 1.89 V, so these two bound the lane's range from outside. The clock is
 the fastest the logic sees, clk_word at 137.5 MHz (125 MHz and 10 %), because the band search runs
-from the slowest band and stops one band step above 500 MHz at most. The routed block has 2478
-cells, no routing DRC or antenna violation, and +0.081 ns of worst setup slack (slow) and +0.081 ns
-of worst hold slack (fast), from bench flow in the fresh-clone CI run of c1aa3f3.
+from the slowest band and stops one band step above 500 MHz at most. The routed block has 2454
+cells, no routing DRC or antenna violation, and +0.062 ns of worst setup slack and +0.094 ns of
+worst hold slack, from bench flow in the fresh-clone CI run of 773c341.
 
 ## Results per corner
 
-The figures come from a fresh-clone run of the project's CI on commit c1aa3f3 (`signoff run` on
+The figures come from a fresh-clone run of the project's CI on commit 773c341 (`signoff run` on
 `signoff/lane.toml` and `signoff/pd.toml`). Transistor figures are schematic (the detector's
 schematic with estimated wire loads, see Drawn detector). Model and AMI figures are estimates from
 parameters characterised in the same run at the same corner, with 3 ps rms random jitter at the
-driver and on the recovered clock. Lane runs compare 256 bits after 320 bits of settling, so an
-error rate below about 1e-2 is shown only by the model's 1e6-bit runs.
+driver and on the recovered clock. Lane runs compare 256 bits once the loop has settled (the ring's
+period over the last 40 periods within 200 ppm of 2 ns) after at least 320 bits, so an error rate
+below about 1e-2 is shown only by the model's 1e6-bit runs. At ss the loop had not settled when the
+deck's bits ran out, so no bits were compared there.
 
 | figure | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| PRBS7 errors, aggressor on | 0 | 0 in 256 bits | 0 in 256 bits | 0 in 256 bits | schematic |
-| eye height at the sampler inputs | ≥ 100 mVppd at ss | 1413 mVppd | 1612 mVppd | 1230 mVppd | schematic |
-| eye width at the sampler inputs | ≥ 0.45 UI at ss | 0.813 UI | 0.729 UI | 0.843 UI | schematic |
-| energy per bit | ≤ 36 pJ/bit at tt (stretch 18) | 15.6 pJ/bit (17.3 mA) | 14.2 pJ/bit | 17.8 pJ/bit (18.9 mA) | schematic |
-| model eye against transistors, height and width | within 20 % at tt and ss | 0.4 %, 1.6 % | 2.0 %, 6.5 % | 3.1 %, 3.7 % | model against schematic |
-| AMI eye through pyibis-ami against transistors | within 20 % at tt and ss | 0.4 %, 1.5 % | 2.2 %, 7.5 % | 3.1 %, 3.7 % | AMI library against schematic |
+| PRBS7 errors, aggressor on | 0 | 0 in 256 bits | not compared (loop not settled) | 0 in 256 bits | schematic |
+| eye height at the sampler inputs | ≥ 100 mVppd at ss | 1331 mVppd | not compared | 1165 mVppd | schematic |
+| eye width at the sampler inputs | ≥ 0.45 UI at ss | 0.813 UI | not compared | 0.843 UI | schematic |
+| energy per bit | ≤ 36 pJ/bit at tt (stretch 18) | 15.6 pJ/bit (17.3 mA) | 14.1 pJ/bit | 17.8 pJ/bit (18.9 mA) | schematic |
+| model eye against transistors, height and width | within 20 % at tt and ss | 5.8 %, 1.7 % | not compared | 9.1 %, 3.5 % | model against schematic |
+| AMI eye through pyibis-ami against transistors | within 20 % at tt and ss | 5.9 %, 1.6 % | not compared | 9.2 %, 3.7 % | AMI library against schematic |
+| sampling points, transistors against model | within 0.03 UI | 0.004 UI | not compared | 0.009 UI | schematic and model |
 | long PRBS7 run with the logic | 0 errors in ≥ 1e6 bits | 0 in 1000190 | 0 in 1000190 | 0 in 1000190 | model |
-| jitter tolerance at 4 MHz, BER 1e-12 | ≥ 0.25 UIpp at ss | 0.80 UIpp | 0.73 UIpp | 0.82 UIpp | model estimate |
-| recovered-clock jitter (stretch) | ≤ 5 ps rms | 2.2 ps | 3.3 ps | 1.8 ps | model estimate |
-| detector zero shift, density 0.25 to 0.75 | ≤ 0.03 UI | 0.004 UI | 0.002 UI | 0.016 UI | schematic |
+| jitter tolerance at 4 MHz, BER 1e-12 | ≥ 0.25 UIpp at ss | 0.77 UIpp | 0.66 UIpp | 0.84 UIpp | model estimate |
+| recovered-clock jitter (stretch) | ≤ 5 ps rms | 2.3 ps | 3.6 ps | 1.9 ps | model estimate |
+| detector zero shift, density 0.25 to 0.75 | ≤ 0.03 UI | 0.007 UI | 0.001 UI | 0.005 UI | schematic |
+| the same, through the delay line at code 32 | ≤ 0.03 UI | 0.036 UI | 0.014 UI | 0.064 UI | schematic |
 | the same, extracted layout | ≤ 0.03 UI | no stable zero | no stable zero | no stable zero | extracted layout |
 | delay range | ≥ 0.6 UI | 1.32 UI | 1.56 UI | 1.10 UI | schematic |
 | delay step | ≤ 25 ps | 15.0 ps | 18.9 ps | 11.5 ps | schematic |
 | differential return loss, 10 MHz to 1 GHz | ≥ 15 dB | 30.0 dB | 20.9 dB | 21.0 dB | schematic |
 | sampler offset, 10 mismatch samples | ≤ 25 mV | 8.9 mV worst | | | schematic |
-| loop crossover at the trained codes | 8 to 12 MHz | 10.0 MHz | 8.42 MHz | 11.4 MHz | model |
-| loop phase margin at the trained codes | ≥ 50 degrees | 51.3 | 43.5 | 50.5 | model |
+| loop crossover at the trained codes | 8 to 12 MHz | 9.94 MHz | 8.22 MHz | 10.4 MHz | model |
+| loop phase margin at the trained codes, with the ring's control pole and delay | ≥ 50 degrees | 45.7 | 38.9 | 55.2 | model |
 | training from reset | | 14.3 ms | 19.0 ms | 8.8 ms | model with the logic |
 | highest clk_word in any logic bench case | ≤ 137.5 MHz | 187.2 MHz (no_band, ring 2.5 times fast) | | | model with the logic |
 
@@ -200,21 +204,29 @@ error rate below about 1e-2 is shown only by the model's 1e6-bit runs.
 
 These are listed in the project's pending list with their figures and reasons:
 
-- The loop's phase margin is 43.5 degrees at ss against 50. The detector's update through its
-  sampling switch and tap follower is slower than planned and costs most of the margin there.
+- At ss the transistor lane had not settled after its 320 settling bits: its vctrl sat 8.9 mV under
+  the model's hand-off and the ring's period was 225 ppm off, so the lane bench compared no bits
+  there. The ss rows of errors, eye and model and AMI agreement are therefore open.
+- The loop's phase margin is 45.7 degrees at tt and 38.9 at ss against 50, now that the ring's
+  control pole and delay are counted. The detector's update through its sampling switch and tap
+  follower, and the loop's delay, cost most of it. Shorter mirrors in the ring's bias moved the
+  pole but also the lane's operating points, and were not kept.
 - The drawn detector's extracted netlist has no stable zero (three recorded attempts), so the
-  lane's figures are schematic. The resized detector that meets the row on its own extraction
-  slows the loop too much to enter the lane.
+  lane's figures are schematic.
+- Driven through the delay line as in the lane, the detector's zero moves 0.036 UI at tt and
+  0.064 UI at ff between densities 0.25 and 0.75, against 0.03.
+- Three of the ten mismatch samples of the detector's restoring-range bench give no figure with
+  the rebuilt window decode; the other seven give 66 mV worst against 20.
 - In the logic bench's no_band case, which runs the model ring 2.5 times fast, clk_word reaches
-  187 MHz against the 137.5 MHz the flow times. Every other case stays below 131 MHz.
+  187 MHz against the 137.5 MHz the flow times.
 - After training, the samplers move 0.45 to 0.49 UI in the eye over temperature and supply at
   fixed codes, against 0.1 UI (model, three recorded attempts). A lane trained cold and run hot at
   ss made 53 errors in 256 bits. Live traffic carries no PRBS7 to retrain on, so the host must
   retrain (CTRL.restart with a training pattern) after large temperature changes.
-- Cold at low supply (−40 °C and 1.71 V, ss and tt) the detector's window gates do not switch and
-  the lane does not lock. At ss with low-R passives the detector has no stable zero at density
-  0.75, and at ff with high-R passives its windows lead by about 100 ps.
+- Cold at low supply the detector now has a stable zero (the window decode was rebuilt), but the
+  model and the lane have not run at the crossed corners since. The windows at ss and ff with
+  low-R and high-R passives sit 75 and 78 ps from their crossings against 60.
 - The crossover stays in 8 to 12 MHz only near the trained vctrl.
-- Block budgets that the lane's rows absorb: the detector draws 2.6 to 3.0 mA against 0.9 mA, the
+- Block budgets that the lane's rows absorb: the detector draws 2.5 to 3.0 mA against 0.9 mA, the
   delay line 1.3 to 1.4 mA against 1 mA, the CTLE and limiter slightly over 4 and 3 mA, and the
   sampler resolves 10 mV in 285 ps at ss against 250 ps.

@@ -49,7 +49,7 @@ an error that names the key. The characterisation also writes `generated_by`, `n
 | `frontend.lim_poles_hz` | real poles after the limiter's tanh |
 | `frontend.latency_s` | pure delay from pads to sampler inputs beyond the poles |
 | `delay.code_s` | 64 delays of dly, input to output, code 0 to 63 |
-| `pd.curve_phase_ui`, `pd.curve_v` | the detector's settled output against `e` over one UI, offset included, at `pd.curve_code` with the lane's loads |
+| `pd.curve_phase_ui`, `pd.curve_v` | the detector's settled output against `e` over one UI, offset included, at `pd.curve_code` with the lane's loads, placed in phase through the lock point of the detector's loop closed on the ring |
 | `pd.curve_code`, `pd.curve_rd`, `pd.curve_cs` | delay code and R_D, C_S fields of the curve |
 | `pd.width_s`, `pd.t_pg_s` | pulse width and the pulse's start after the data crossing at dly's output |
 | `pd.rd_ohm`, `pd.cs_f` | R_D and C_S by field (4 each) |
