@@ -49,7 +49,7 @@ model at that corner.
 
 ## Results
 
-The figures come from a whole run of `bash .ci/run` on a fresh clone of commit 773c341, which ran
+The figures come from a whole run of `bash .ci/run` on a fresh clone of commit 547fe9f, which ran
 `signoff run` on `signoff/lane.toml` and `signoff/pd.toml` side by side on 8 cores and ended SIGNOFF
 OPEN for both. Every row that failed is listed in `signoff/pending` with its figure. The lane's
 transistor figures are schematic (transistors with estimated wire loads): the detector is drawn, DRC
@@ -107,8 +107,8 @@ a 10 mV vctrl step in the characterisation:
 | ss | 3, 0.814 V, 37, 0 | 19.0 ms | 8.22 MHz, 38.9 degrees | 21.8 MHz, 71 MHz and 683 ps, 4.55 ns | 0.90 UI, 63 mV |
 | ff | 14, 0.911 V, 4, 0 | 8.8 ms | 10.4 MHz, 55.2 degrees | 49.0 MHz, a delay of 820 ps alone, 3.79 ns | 0.96 UI, 131 mV |
 
-The eyes at tt and ss and the training trace at tt below come from the previous CI run (c1aa3f3);
-this run makes its eye plots in its own folders and at ss compared no bits.
+The eye at tt and the training trace at tt below come from the same run. The eye at ss is from the
+CI run of c1aa3f3, because this run compared no bits at ss.
 
 ![Eye at the sampler inputs at tt](doc/eye_tt.png) ![Eye at the sampler inputs at ss](doc/eye_ss.png) ![Training on the model at tt](doc/training_tt.png)
 
@@ -138,12 +138,12 @@ schematic parameters, outside CI); and at the crossed corners (`doc/crossed_corn
 detector now has a stable zero everywhere, but bench model and bench lane have not run there since.
 
 A transient lane run proves no low error rate: ngspice's devices are silent in transient, so the
-count of bits compared is given beside every error count. In CI, bench lane costs 45 to 52 minutes
-a corner, of which 16 to 22 minutes are characterisation on two workers (the detector's closed-loop
-lock run and the ring's step run are new), and 15 to 16 s training; the three corners run side by
-side with bench model (15 to 18 minutes a corner), the flow and the detector's configuration (bench
-pd on the extraction, 13 to 26 minutes a corner). The whole run took CI_MINUTES minutes, over the
-30-minute aim.
+count of bits compared is given beside every error count. In CI, bench lane costs 44 to 51 minutes
+a corner, of which 15 to 21 minutes are characterisation on two workers (the detector's closed-loop
+lock run and the ring's step run are new), and 20 to 30 s training. The three corners run side by
+side with bench model (16 to 19 minutes a corner), bench pd_dly (7 to 14 minutes), the flow (23
+minutes) and the detector's configuration (bench pd on the extraction, 12 to 26 minutes a corner).
+The whole run took 60 minutes, twice the 30-minute aim.
 
 ## Sign-off
 

@@ -64,7 +64,7 @@ reg_rdata, one clk_word cycle of read latency):
 
 Training from reset takes 14.3 ms at tt, 19.0 ms at ss and 8.8 ms at ff, most of it the RESET wait
 for the coupling capacitors (model with the logic, bench model in the fresh-clone CI run of
-773c341).
+547fe9f).
 
 ## Operating conditions
 
@@ -139,7 +139,7 @@ rows on met3 tracks in the channel above each row, joined by met4 risers (`make 
 differential pair are kept off neighbouring tracks. The block is 108.0 × 282.0 µm with 317
 devices, the window decode's converters and NAND gates in a row of their own. It has no DRC error
 in the kit's KLayout deck or in Magic's full rules, and its LVS matches `lane/pd.sp` less its
-estimated wire loads (`signoff/pd.toml` in the fresh-clone CI run of 773c341).
+estimated wire loads (`signoff/pd.toml` in the fresh-clone CI run of 547fe9f).
 
 The extracted detector does not work yet. Its replica cells' outputs carry 18 to 33 fF against the
 2 to 4 fF the detector was tuned on, so its pulse is 0.60 to 1.32 UI wide and moves 143 to 173 ps
@@ -163,11 +163,11 @@ sits at 125 °C, 1.71 V or 1.89 V, so these two bound the lane's range from outs
 the fastest the logic sees, clk_word at 137.5 MHz (125 MHz and 10 %), because the band search runs
 from the slowest band and stops one band step above 500 MHz at most. The routed block has 2454
 cells, no routing DRC or antenna violation, and +0.062 ns of worst setup slack and +0.094 ns of
-worst hold slack, from bench flow in the fresh-clone CI run of 773c341.
+worst hold slack, from bench flow in the fresh-clone CI run of 547fe9f.
 
 ## Results per corner
 
-The figures come from a fresh-clone run of the project's CI on commit 773c341 (`signoff run` on
+The figures come from a fresh-clone run of the project's CI on commit 547fe9f (`signoff run` on
 `signoff/lane.toml` and `signoff/pd.toml`). Transistor figures are schematic (the detector's
 schematic with estimated wire loads, see Drawn detector). Model and AMI figures are estimates from
 parameters characterised in the same run at the same corner, with 3 ps rms random jitter at the

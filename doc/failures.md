@@ -505,3 +505,6 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
   MHz. Every other case stays at or below 130.9 MHz. Not mended: no logic can slow a ring that is
   too fast in its slowest band.
 - **Bench lane's transient printed no progress under signoff.** signoff's ngspice start-up file sets `norefvalue`, which silences the reference values that the progress lines follow, so a whole run printed the stage lines and then nothing for the whole transient (a bench lane run at ss outside CI, and the first CI run of this change). `unset norefvalue` in the deck does not bring the values back, so a followed run now gets a copy of the start-up file without that line.
+
+## Lane settling at ss (design review T5)
+- **At ss the transistor lane had not settled after 320 bits.** Bench lane now waits for the ring's period over the last 40 periods to come within 200 ppm of 2 ns. At ss it was 225 ppm when the deck's bits ran out, with the detector at +37 mV and vctrl 8.9 mV under the model's hand-off, so nothing was compared (fresh-clone CI run of 8fed58b). The loop's zero at 0.5 MHz takes several hundred ns to move C1 that far. Part of the hand-off error is in the model's ring table: at ss band 3 it gives 500.15 MHz at 0.8137 V, while the same loaded ring held at 0.8137 V on an ideal source runs 503.34 MHz (a run outside CI on that CI run's cells), and a detector switching on 1100 data moved it by less than 1 kHz. The table has four vctrl points a band and a spline between them. A fixed-band point at the chosen vctrl is the next step; not made yet.
