@@ -346,7 +346,10 @@ moved 116 ps between tt and ss_cold), and nfet gate caps in place of the MIM lag
 better at the two crossings, but the density shift rose to 0.019 UI at tt and 0.024 at ff).
 
 Bench model and bench lane have not run at any crossing with the new decode, so `make crossed` has
-not shown the lane locked there, and the T6 row stays open in `signoff/pending`.
+not shown the lane locked there, and the T6 row stays open in `signoff/pending`. `make crossed` was
+not run on the committed lane (547fe9f) either: its detector is this decode, but R1 has since moved
+from 11.8 to 12.4 kohm and the detector's curve is now placed by its closed loop, so the lock points
+above must be found again before it runs.
 
 ## Not in this run
 

@@ -333,6 +333,7 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
 - **Crossover under 8 MHz at ss** (7.88 MHz) once the window decode was rebuilt and the curve placed by its closed loop, because Kpd at ss fell to 0.335 V/rad; R1 went back to 12.4 kohm, which gives 9.91, 8.22 and 10.31 MHz at tt, ss and ff (`rxmodel loop` on the parameters now in tests/cases, outside CI).
 - **Logic bench bring-up at ff took a wrapped code for a miss.** With 64 codes spanning more than a UI, the logic settled at code 4 while the model's best code was 60, one UI away and the same eye position. The bench now also accepts a code within 0.06 UI of an eye centre.
 - **The ring's control node was left out of the loop (design review T2).** A 10 mV vctrl step on an ideal source, with the ring on the lane's loads at the lane's band and vctrl, moves the ring's frequency after a lag that a pole and a delay describe to 0.02 ps rms: 104 MHz and 536 ps at tt, 71 MHz and 694 ps at ss, and about 0.8 ns of delay at ff (step decks outside CI on the cells and headers of the fresh-clone CI run of c1aa3f3). The pole is nb, which carries every tail's gate on one diode, and the delay is mostly pg, the vctrl mirror's gate node. With them the margins on that run's parameters fall from 51.3, 43.5 and 50.5 to 43.7, 35.1 and 48.1 degrees (`rxmodel loop`, outside CI). The ring's characterisation now measures both, and the model's loop and ring carry them.
+- **The pulse generator's replica scaled with the short mirrors broke the characterisation.** Scaling pd_dbias and pd_dcell to the ring's new 0.25 um mirrors at a quarter width put the replica's diode at 0.625 um and its pfets at 0.5 um, where narrow-width effects cut their current. The pulse grew to about 0.7 ns, neighbouring pulses merged, and pdchar stopped on a missing event at tt and ss (bench model outside CI). The replica was left at 0.5 um with the ring reverted.
 - **Short mirrors at nb and pg (loop margin attempt 3, not in the lane).** The ring's tail mirror at 0.25 um (diode 2.5 um, tails 30 um, replica 3.75 um) and the vctrl mirror at 2/0.25 um move the ss pole to 244 MHz with 381 ps of delay. They also raise the ring's current by about 6 % and lower Kvco by 14 %, so the lane's operating points move. In bench model (outside CI) tt reached 54.8 degrees, but its crossover fell to 7.91 MHz against 8. At ss the band search took band 4 at 0.966 V, where the pulse is 228 ps wide and the update pole 13.9 MHz, so the margin fell to 28.3 degrees. The ring was left as it was. A stronger tap follower (twice the width and current) raised the per-pulse update at ss from 0.21 to 0.31, but it also flattened the curve's negative lobe from -74 to -45 mV and its slope from 0.235 to 0.159 V/rad (pd characterisation outside CI), so it was not kept either.
 ## Constant-gm tails (CTLE and limiter)
 - **Beta-multiplier resistor a few hundred ohms.** Its length was chosen for kilohms at the load's 5.73 um width, so each branch ran 130 to 180 uA. Now w 1.41, l 18.8 (about 4.5 kohm, 15 uA).
@@ -505,6 +506,11 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
   MHz. Every other case stays at or below 130.9 MHz. Not mended: no logic can slow a ring that is
   too fast in its slowest band.
 - **Bench lane's transient printed no progress under signoff.** signoff's ngspice start-up file sets `norefvalue`, which silences the reference values that the progress lines follow, so a whole run printed the stage lines and then nothing for the whole transient (a bench lane run at ss outside CI, and the first CI run of this change). `unset norefvalue` in the deck does not bring the values back, so a followed run now gets a copy of the start-up file without that line.
+
+## Sampling point and offsets (design review T3, T4)
+- **Bench lane compared two different instants.** It timed the transistors at the sampler clock's edge and the model at the decision instant (edge plus aperture), 0.03 to 0.06 UI later. Both are now timed at the edge plus `clock_path.t_ap_s`. With the detector's curve placed through its closed-loop lock point, the two agree within 0.004 UI at tt and 0.009 at ff (fresh-clone CI run of 547fe9f).
+- **Three pdoffset mismatch samples give no figure with the rebuilt window decode.** Sample 1's transient operating point does not converge, and samples 2 and 9 move 5 mV between pattern periods at the trough or peak. The deck's phases were taken on the old decode's curve. Finding them again on the new curve is not done; the row is listed.
+- **The first CI run of the change ended SIGNOFF FAIL.** The ss lane rows and the pdoffset row failed without pending rows, because their outcome was not known before the run. They were listed from that run's report, and the next run reproduced every figure.
 
 ## Lane settling at ss (design review T5)
 - **At ss the transistor lane had not settled after 320 bits.** Bench lane now waits for the ring's period over the last 40 periods to come within 200 ppm of 2 ns. At ss it was 225 ppm when the deck's bits ran out, with the detector at +37 mV and vctrl 8.9 mV under the model's hand-off, so nothing was compared (fresh-clone CI run of 8fed58b). The loop's zero at 0.5 MHz takes several hundred ns to move C1 that far. Part of the hand-off error is in the model's ring table: at ss band 3 it gives 500.15 MHz at 0.8137 V, while the same loaded ring held at 0.8137 V on an ideal source runs 503.34 MHz (a run outside CI on that CI run's cells), and a detector switching on 1100 data moved it by less than 1 kHz. The table has four vctrl points a band and a spline between them. A fixed-band point at the chosen vctrl is the next step; not made yet.
