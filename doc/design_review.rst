@@ -370,3 +370,64 @@ rows they feed are still open in ``signoff/pending``.
        counted at the lag held from the blocks before; the phase error is a mean over the compared
        bits. Bench lane prints each stage and the transient's progress.
      - logic bench and its tests, the model's tests (a slip on a block boundary), pytest.
+
+Review of the drawn detector
+----------------------------
+
+The drawn detector, the loop model with the ring's control pole and benches lane and pd_dly were
+read after the clean-clone CI run of 6b9a461, and the lane's waveforms and the detector's extracted
+netlist were measured. Six findings, none fixed yet. Each stays open with its row in
+``signoff/pending`` or with the part named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The drawn detector has no stable zero at tt, ss or ff. Its replica outputs carry 18 to 32 fF
+       of wiring against the 1 to 10 fF it was sized on, so the pulse is 0.60 to 1.32 UI wide and
+       the windows sit 183 to 276 ps from their crossings. The window path is CMOS gates balanced
+       by MIM lag, which does not track.
+     - drawn-detector row and the lane on it
+     - Delays that must match from like stages under one bias or a fixed fraction of the ring
+       period, timing nodes loaded above their wiring, a floor plan with short timing nets, the
+       delay line's output swinging like the limiter's, and the lane on the extraction.
+     - not built yet; bench pd on the extraction (pd_density_shift) and pd_extracted_in_lane in
+       ``signoff/pending``.
+   * - U2
+     - The model's C2 is the 53 fF MIM alone, while the vctrl node also carries the ring's and the
+       detector's inputs and about 22 fF of wire, so each phase margin reads 2 to 2.4 degrees high.
+     - loop margin overstated
+     - C2 measured as the whole vctrl node by AC in the lane's wiring.
+     - not built yet; loop_phase_margin in ``signoff/pending`` (its figures still count the MIM
+       alone).
+   * - U3
+     - Bench pd_dly runs the delay line at code 32, while training found 25, 37 and 4.
+     - row judged off the operating point
+     - Run the trained code and codes 0 and 63, and judge the worst.
+     - not built yet; pd_density_through_dly in ``signoff/pending``.
+   * - U4
+     - At ss the lane compares no bits. The model hands over a vctrl at which the transistor ring
+       runs 0.13 % fast, and "settled" is the period at one instant.
+     - four specification rows unmeasured at ss
+     - The ring's f(band, vctrl) exact at the hand-off point, and settling judged by the phase walk
+       over the compared bits (under 0.02 UI).
+     - not built yet; the ss lane rows in ``signoff/pending``.
+   * - U5
+     - The flow times clk_word at 137.5 MHz on an assumed band step of about 8 %, while the band
+       tables give 9.5 % at ss and 11 to 14 % between bands 0 and 3.
+     - flow rows can be untrue on some dies
+     - The flow's period from the band table's largest step across 500 MHz plus the supply and
+       temperature spread.
+     - not built yet.
+   * - U6
+     - Bench pdoffset's sample 1 sits in a transient operating point for the bench's whole time
+       limit in every CI run.
+     - costs CI time
+     - The deck's phases found again on the current curve.
+     - not built yet; pd_restoring_mismatch in ``signoff/pending``.
