@@ -77,6 +77,10 @@ double crossover(const LoopSetup& loop) {
 
 double phaseMargin(const LoopSetup& loop) { return 180 + openLoopPhaseDeg(loop, crossover(loop)); }
 
+double filterPole(const LoopSetup& loop) {
+  return (loop.c1 + loop.c2) / (2 * M_PI * loop.r * loop.c1 * loop.c2);
+}
+
 double clockJitter(const LoopSetup& loop, double timingRate, double fLow, double fHigh) {
   // random walk: one-sided timing PSD c / (2 pi^2 f^2), integrated on a log grid
   const int points = 4000;

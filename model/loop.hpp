@@ -31,6 +31,8 @@ std::complex<double> openLoop(const LoopSetup& loop, double f);
 double openLoopPhaseDeg(const LoopSetup& loop, double f);
 double crossover(const LoopSetup& loop);
 double phaseMargin(const LoopSetup& loop);
+// the filter's second pole, 1 / (2 pi R (C1 series C2)), in Hz
+double filterPole(const LoopSetup& loop);
 // rms jitter of the recovered clock against the data from a free-running ring's random walk,
 // `timingRate` s^2 of timing variance a second, high-passed by the closed loop from fLow to fHigh
 double clockJitter(const LoopSetup& loop, double timingRate, double fLow, double fHigh);

@@ -171,6 +171,8 @@ int loop(const Arguments& args) {
   print("model.kpd_v_per_rad", setup.kpd);
   print("model.kvco_mhz_per_v", setup.kvco / 1e6);
   print("model.zero_mhz", 1 / (2 * M_PI * setup.r * setup.c1) / 1e6);
+  print("model.c2_total_ff", setup.c2 * 1e15);
+  print("model.c2_pole_mhz", filterPole(setup) / 1e6);
   print("model.update_pole_mhz", setup.updatePole / (2 * M_PI) / 1e6);
   print("model.gm_pole_mhz", setup.gmPole / (2 * M_PI) / 1e6);
   print("model.ring_pole_mhz", setup.ringPole / (2 * M_PI) / 1e6);

@@ -345,6 +345,13 @@ void testLoop() {
   loop.delay = 1e-9;
   near(phaseMargin(loop), std::atan(wanted / fz) * 180 / M_PI - 360 * wanted * 1e-9, 1e-3, "delay takes w t of margin");
 
+  // C2 of the whole node: 120 fF behind 12.4 kohm puts the pole near 107 MHz, C1 in series barely moving it
+  LoopSetup node = loop;
+  node.r = 12.4e3;
+  node.c2 = 120e-15;
+  near(filterPole(node), 1 / (2 * M_PI * 12.4e3 * 120e-15) * (1 + 120e-15 / 20e-12), 1, "filter pole of the whole node");
+  near(filterPole(node) / 1e6, 107.6, 0.1, "about 108 MHz");
+
   // a gm pole at 100 MHz takes atan(fc / 100 MHz) at the crossover, which it barely moves
   loop.gmPole = 2 * M_PI * 100e6;
   double fc = crossover(loop);

@@ -80,10 +80,10 @@ def block_pd(setup, band, vctrl):
     return params, figures
 
 
-def block_gmlf(setup, vctrl, common_mode):
+def block_gmlf(setup, band, vctrl, common_mode):
     figures = {}
     params = gmlfchar.characterise(setup["header"], setup["netlist"], setup["folder"] / "gmlf", setup["vdd"],
-                                   common_mode_v=common_mode, vctrl_v=vctrl, figures=figures)
+                                   common_mode_v=common_mode, vctrl_v=vctrl, figures=figures, band=band)
     return params, figures
 
 
@@ -169,7 +169,8 @@ def run_blocks(setup, workers=2):
                              ("ring_control", block_ring_control, (setup, band, vctrl))]
             # the gm's offset is measured with its inputs at the detector's own common mode
             if name == "pd":
-                queue.insert(0, ("gmlf", block_gmlf, (setup, checks["ring"]["vctrl_v"], check["common_mode_v"])))
+                queue.insert(0, ("gmlf", block_gmlf, (setup, checks["ring"]["band"], checks["ring"]["vctrl_v"],
+                                                      check["common_mode_v"])))
             if name == "common_mode":
                 queue.append(("channel", block_channel, (setup, check)))
     if failure:

@@ -11,6 +11,8 @@ import numpy as np
 
 from rxlane import spice
 
+ROOT = Path(__file__).resolve().parents[1]
+LANE = ROOT / "lane" / "rx_lane.sp"
 FIELDS = (0, 1, 2, 3)
 PUMP_FIELD = 2
 LEVELS = (-0.01, -0.005, 0.0, 0.005, 0.01)
@@ -31,6 +33,10 @@ TEST_FREQUENCY = 1e6
 # The gm's lag counts where the loop crosses over (8 to 12 MHz), so its pole is fitted around there.
 POLE_SWEEP = (1e4, 1e9)
 POLE_FIT = (1e6, 30e6)
+# C2 is read where the loop crosses over, from AC runs of the whole vctrl node as rx_lane wires it
+NODE_FREQUENCIES = (1e6, 10e6, 100e6)
+NODE_FREQUENCY = 10e6
+NODE_DELAY_CODE = 32
 
 
 def control_pwl(changes, vdd, stop):
@@ -329,6 +335,102 @@ def passives_body(resistor, c1, c2):
     ]
 
 
+def lane_wiring(path=LANE, name="rx_lane"):
+    """Ports and instance lines of the lane's top level, so that its nets can be driven as top-level nodes."""
+    ports, lines, inside, header = [], [], False, False
+    for line in Path(path).read_text().splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = header = len(words) > 1 and words[1].lower() == name
+            if inside:
+                ports = [word.lower() for word in words[2:]]
+        elif inside and header and keyword == "+":
+            ports += [word.lower() for word in words[1:]]
+        elif inside and keyword == ".ends":
+            break
+        elif inside:
+            header = False
+            lines.append(" ".join(words))
+    if not lines:
+        raise spice.SimulationError(f"no subckt {name} in {path}")
+    return ports, lines
+
+
+def node_body(ports, wiring, resistor, c1, vdd, vctrl, band, gm=0, rd=3, cs=0, code=NODE_DELAY_CODE):
+    """rx_lane's wiring at its operating point, locked (pd_en high), with vctrl held at the lock level by a
+    source that also carries the AC drive. A copy of R1 and C1 on a source of its own gives the filter's
+    own branch, which is taken off the node."""
+    levels = {"pd_en": 1, "fll_up": 0, "fll_dn": 0, "lf_rst": 0, "rstb": 1}
+    for name, value, width in (("b", band, 4), ("c", code, 6), ("rd", rd, 2), ("cs", cs, 2), ("g", gm, 2)):
+        for bit in range(width):
+            levels[f"{name}{bit}"] = value >> bit & 1
+    missing = {"vdd", "vss", "iref"} - set(ports)
+    if missing:
+        raise spice.SimulationError(f"rx_lane has no port {sorted(missing)[0]}")
+    lines = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "Iref vdd iref 50u"]
+    for name in ports:
+        if name in levels:
+            lines += [f"Vk_{name} k_{name} 0 {vdd if levels[name] else 0}", f"Rk_{name} k_{name} {name} 1k"]
+        elif name.startswith("q") or name == "clk250":
+            lines.append(f"Cload_{name} {name} 0 5f")
+    lines += ["* the lane's own wiring"] + wiring
+
+    def instance(found, nodes):
+        return " ".join([found[0] + "_branch"] + nodes + [found[2]] + found[3])
+
+    lines += [
+        f"Vnode vctrl 0 dc {vctrl} ac 1",
+        f"Vbranch nbr 0 dc {vctrl} ac 1",
+        instance(resistor, ["nbr", "nbz"] + ["0"] * (len(resistor[1]) - 2)),
+        instance(c1, ["nbz", "0"] + ["0"] * (len(c1[1]) - 2)),
+        ".control",
+        "set num_threads=1",
+        f"ac dec 1 {NODE_FREQUENCIES[0]:g} {NODE_FREQUENCIES[-1]:g}",
+        "let node_re = real(i(vnode))",
+        "let node_im = imag(i(vnode))",
+        "let branch_re = real(i(vbranch))",
+        "let branch_im = imag(i(vbranch))",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "wrdata vctrlnode.txt node_re node_im branch_re branch_im",
+        ".endc",
+    ]
+    return lines
+
+
+def node_capacitance(run, frequency=NODE_FREQUENCY):
+    """C2 of the whole node at `frequency`: the imaginary part of its admittance less the filter's R1 and C1
+    branch, over omega. Also the same at every frequency of the run, by frequency."""
+    for name in ("frequency", "node_re", "node_im", "branch_re", "branch_im"):
+        if name not in run:
+            raise spice.SimulationError(f"vctrlnode.txt has no column {name}")
+    frequencies = np.asarray(run["frequency"], dtype=float)
+    node = run["node_re"] + 1j * run["node_im"]
+    branch = run["branch_re"] + 1j * run["branch_im"]
+    # a source's current flows into its positive node, so a capacitive load draws -j omega C
+    capacitance = -np.imag(node - branch) / (2 * np.pi * frequencies)
+    if not np.all(np.isfinite(capacitance)) or np.any(capacitance <= 0):
+        raise spice.SimulationError(f"vctrl node capacitance not positive: {capacitance}")
+    pick = np.flatnonzero(np.isclose(frequencies, frequency, rtol=1e-6))
+    if pick.size != 1:
+        raise spice.SimulationError(f"the vctrl node run has no point at {frequency:g} Hz")
+    return float(capacitance[pick[0]]), dict(zip(frequencies.tolist(), capacitance.tolist()))
+
+
+def vctrl_node(header, netlist, folder, vdd, vctrl, band, lane=LANE):
+    """C2 as the loop sees it: the whole vctrl node of rx_lane (the MIM, the ring's and the detector's vctrl
+    inputs, the gm's output and the wire) by AC at the lock level, in farads, with the figure by frequency."""
+    ports, wiring = lane_wiring(lane)
+    resistor, c1, _ = filter_devices(netlist)
+    deck = spice.write_deck(Path(folder) / "vctrlnode.sp", "* gmlfchar: vctrl node of rx_lane", [header, netlist],
+                            "\n".join(node_body(ports, wiring, resistor, c1, vdd, vctrl, band)))
+    spice.run(deck, folder)
+    return node_capacitance(spice.read_wrdata(Path(folder) / "vctrlnode.txt"))
+
+
 def log_figures(log, prefix="gmlfchar"):
     """Figures echoed as 'PREFIX NAME = VALUE' in an ngspice log."""
     figures = {}
@@ -451,12 +553,13 @@ def hold_droop(time, volts, start=HOLD_START, length=HOLD_TIME):
     return float((np.interp(start + length, time, volts) - np.interp(start, time, volts)) / length)
 
 
-def characterise(header, netlist, folder, vdd, common_mode_v=None, vctrl_v=None, figures=None):
+def characterise(header, netlist, folder, vdd, common_mode_v=None, vctrl_v=None, figures=None, band=8):
     """The gmlf entry of params.json at one corner.
 
     common_mode_v is the detector's output common mode (gmlf's own vcm reference where not given),
-    vctrl_v the lock level (half the supply where not given). figures, where given, receives the
-    pump asymmetry, the DC pump currents and the CPU time."""
+    vctrl_v the lock level (half the supply where not given) and band the ring's band there. c2_f is the
+    whole vctrl node of rx_lane and c2_mim_f the filter's capacitor alone. figures, where given, receives
+    the pump asymmetry, the DC pump currents, the node's C2 by frequency and the CPU time."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for path in (header, netlist):
@@ -474,6 +577,7 @@ def characterise(header, netlist, folder, vdd, common_mode_v=None, vctrl_v=None,
     deck = spice.write_deck(folder / "passives.sp", "* gmlfchar: filter passives", [header],
                             "\n".join(passives_body(resistor, c1, c2)))
     passives = log_figures(spice.run(deck, folder))
+    c2_node, c2_by_frequency = vctrl_node(header, netlist, folder, vdd, vctrl, band)
 
     deck = spice.write_deck(folder / "gmsweep.sp", "* gmlfchar: gm steps and output range", [header, netlist],
                             "\n".join(sweep_body(vdd, common_mode_v, vctrl)))
@@ -528,6 +632,7 @@ def characterise(header, netlist, folder, vdd, common_mode_v=None, vctrl_v=None,
             "ac_gm_a_per_v": ac_gms,
             "common_mode_v": common_mode_v,
             "vctrl_v": vctrl,
+            "c2_node_f_by_hz": {f"{frequency:g}": value for frequency, value in c2_by_frequency.items()},
             "cpu_s": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime,
         })
     return {
@@ -537,7 +642,8 @@ def characterise(header, netlist, folder, vdd, common_mode_v=None, vctrl_v=None,
         "droop_v_per_s": droop,
         "r_ohm": passives["r_ohm"],
         "c1_f": passives["c1_f"],
-        "c2_f": passives["c2_f"],
+        "c2_f": c2_node,
+        "c2_mim_f": passives["c2_f"],
         "reset_v": reset_v,
         "fll_v": 0.5 * (forced_up - forced_down),
         "sign": sign,
@@ -554,10 +660,12 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--common-mode", type=float, default=None, help="the detector's output common mode")
     parser.add_argument("--vctrl", type=float, default=None, help="vctrl at lock")
+    parser.add_argument("--band", type=int, default=8, help="the ring's band at lock")
     args = parser.parse_args(argv)
     figures = {}
     try:
-        result = characterise(args.header, args.netlist, args.folder, args.vdd, args.common_mode, args.vctrl, figures)
+        result = characterise(args.header, args.netlist, args.folder, args.vdd, args.common_mode, args.vctrl, figures,
+                              args.band)
     except (spice.SimulationError, ValueError) as error:
         print(f"gmlfchar: {error}", file=sys.stderr)
         return 1

@@ -192,3 +192,55 @@ def test_pole_body_sets_every_field():
         assert f"xgm{field} inp inn high low low low {g0} {g1} out{field} vbn vdd 0 gmlf" in body
         assert f"Vout{field} out{field} 0 0.86" in body
     assert "ac dec 20 10000 1e+09" in body
+
+
+def test_lane_wiring_keeps_ports_and_instances(tmp_path):
+    lane = tmp_path / "lane.sp"
+    lane.write_text("\n".join([
+        "* lane",
+        ".subckt rx_lane padp iref b0 g0",
+        "+ pd_en vctrl q0 clk250 vdd vss",
+        "* clock recovery",
+        "xgmlf pdp pdn pd_en vctrl vss gmlf",
+        "xring vctrl b0 s1p vdd vss ring   ; the ring",
+        "cwvctrl vctrl vss 22f",
+        ".ends rx_lane",
+        "xafter a b c",
+    ]))
+    ports, wiring = gmlfchar.lane_wiring(lane)
+    assert ports == ["padp", "iref", "b0", "g0", "pd_en", "vctrl", "q0", "clk250", "vdd", "vss"]
+    assert wiring == ["xgmlf pdp pdn pd_en vctrl vss gmlf", "xring vctrl b0 s1p vdd vss ring", "cwvctrl vctrl vss 22f"]
+    with pytest.raises(SimulationError, match="no subckt"):
+        gmlfchar.lane_wiring(lane, name="other")
+
+
+def test_node_body_drives_the_lane_locked(tmp_path):
+    resistor, c1, _ = gmlfchar.filter_devices(filter_netlist(tmp_path))
+    ports, wiring = ["iref", "b0", "b1", "b2", "b3", "g0", "g1", "pd_en", "lf_rst", "q0", "vctrl", "vdd", "vss"], ["x1 a b"]
+    body = "\n".join(gmlfchar.node_body(ports, wiring, resistor, c1, 1.8, 0.91, band=6))
+    for line in ("Vk_b0 k_b0 0 0", "Vk_b1 k_b1 0 1.8", "Vk_b2 k_b2 0 1.8", "Vk_b3 k_b3 0 0", "Vk_pd_en k_pd_en 0 1.8",
+                 "Vk_lf_rst k_lf_rst 0 0", "Cload_q0 q0 0 5f", "x1 a b", "Vnode vctrl 0 dc 0.91 ac 1",
+                 "XR1_branch nbr nbz 0 sky130_fd_pr__res_high_po w=1.41 l=46",
+                 "XC1_branch nbz 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100"):
+        assert line in body.splitlines()
+    with pytest.raises(SimulationError, match="no port iref"):
+        gmlfchar.node_body(["vdd", "vss"], wiring, resistor, c1, 1.8, 0.91, band=6)
+
+
+def test_node_capacitance_takes_the_branch_off():
+    frequency = np.array([1e6, 1e7, 1e8])
+    omega = 2 * np.pi * frequency
+    branch = 1 / (12.4e3 + 1 / (1j * omega * 20e-12))
+    node = branch + 1j * omega * 120e-15 + 1e-7
+    # the sources' currents flow into their positive nodes
+    run = {"frequency": frequency, "node_re": -node.real, "node_im": -node.imag,
+           "branch_re": -branch.real, "branch_im": -branch.imag}
+    value, by_frequency = gmlfchar.node_capacitance(run)
+    assert value == pytest.approx(120e-15, rel=1e-9)
+    assert sorted(by_frequency) == [1e6, 1e7, 1e8]
+    with pytest.raises(SimulationError, match="no point"):
+        gmlfchar.node_capacitance(run, frequency=3e6)
+    with pytest.raises(SimulationError, match="not positive"):
+        gmlfchar.node_capacitance(dict(run, node_im=-branch.imag))
+    with pytest.raises(SimulationError, match="no column"):
+        gmlfchar.node_capacitance({"frequency": frequency})

@@ -59,7 +59,9 @@ an error that names the key. The characterisation also writes `generated_by`, `n
 | `gmlf.pole_hz` | the gm's pole by g field (4): the single pole whose phase lag matches the gm's from 1 to 30 MHz, with its output held at the lock level. The loop's gain and the current into the loop filter both pass through it |
 | `gmlf.offset_v` | gm input offset by g field (4), added to the detector's output at the field in use |
 | `gmlf.droop_v_per_s` | vctrl drift in hold (signed) |
-| `gmlf.r_ohm`, `gmlf.c1_f`, `gmlf.c2_f` | loop filter |
+| `gmlf.r_ohm`, `gmlf.c1_f` | loop filter's resistor and main capacitor |
+| `gmlf.c2_f` | C2: the whole vctrl node as rx_lane wires it (the MIM, the ring's and the detector's vctrl inputs, the gm's output and the wire), from an AC run of the lane's wiring at the lock band and vctrl with the filter's R and C1 branch taken off, read at 10 MHz |
+| `gmlf.c2_mim_f` | the filter's C2 capacitor alone (information) |
 | `gmlf.reset_v` | vctrl with lf_rst high |
 | `gmlf.fll_v` | differential gm input forced by fll_up (fll_dn forces the negative) |
 | `gmlf.sign` | +1 where a positive gm input raises vctrl, else -1 |
