@@ -189,7 +189,7 @@ def loop(params, codes):
     found, _ = run([MODEL, "loop", params] + loop_arguments(codes) + ["--code", codes["delay_code"]], timeout=60)
     found = strip(found)
     found["loop_kpd_v_per_rad"] = found.pop("kpd_v_per_rad")
-    return require(found, ("crossover_mhz", "phase_margin_deg"), "rxmodel loop")
+    return require(found, ("crossover_mhz", "phase_margin_deg", "c2_total_ff", "c2_pole_mhz"), "rxmodel loop")
 
 
 def jtol(params, codes):
