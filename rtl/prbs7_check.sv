@@ -17,7 +17,7 @@ module prbs7_check (
   logic        primed;
   logic [22:0] stream;
   logic [15:0] mismatch;
-  logic [15:0] mismatch_held;
+  logic [11:0] quads_held;
   logic        judged;
 
   // oldest bit in stream[0]
@@ -29,19 +29,23 @@ module prbs7_check (
     end
   end
 
-  // error count as an adder tree, from the mismatches registered a cycle before
-  function automatic logic [4:0] ones(input logic [15:0] bits);
+  // error count as an adder tree, split about the register: the pairs and quads of this cycle's
+  // mismatches are held, and the octets and their sum taken a cycle later. The whole tree in one
+  // cycle missed setup at the band search's fastest clk_word.
+  function automatic logic [11:0] quads(input logic [15:0] bits);
     logic [1:0] pairs [8];
-    logic [2:0] quads [4];
-    logic [3:0] octets [2];
     for (int k = 0; k < 8; k++) begin
       pairs[k] = {1'b0, bits[2*k]} + {1'b0, bits[2*k + 1]};
     end
     for (int k = 0; k < 4; k++) begin
-      quads[k] = {1'b0, pairs[2*k]} + {1'b0, pairs[2*k + 1]};
+      quads[3*k +: 3] = {1'b0, pairs[2*k]} + {1'b0, pairs[2*k + 1]};
     end
+  endfunction
+
+  function automatic logic [4:0] ones(input logic [11:0] held);
+    logic [3:0] octets [2];
     for (int k = 0; k < 2; k++) begin
-      octets[k] = {1'b0, quads[2*k]} + {1'b0, quads[2*k + 1]};
+      octets[k] = {1'b0, held[6*k +: 3]} + {1'b0, held[6*k + 3 +: 3]};
     end
     ones = {1'b0, octets[0]} + {1'b0, octets[1]};
   endfunction
@@ -50,7 +54,7 @@ module prbs7_check (
     if (!rst_n) begin
       history       <= '0;
       primed        <= 1'b0;
-      mismatch_held <= '0;
+      quads_held    <= '0;
       judged        <= 1'b0;
       errors        <= '0;
       errors_valid  <= 1'b0;
@@ -58,9 +62,9 @@ module prbs7_check (
       history       <= word[15:9];
       primed        <= word_valid;
       judged        <= word_valid && primed;
-      mismatch_held <= (word_valid && primed) ? mismatch : 16'd0;
+      quads_held    <= (word_valid && primed) ? quads(mismatch) : 12'd0;
       errors_valid  <= judged;
-      errors        <= ones(mismatch_held);
+      errors        <= ones(quads_held);
     end
   end
 
