@@ -3,15 +3,16 @@
 * Data phases (UI after a ring boundary) from this bench's nominal curve at each corner, and the ring's
 * band and vctrl for 500 MHz from the ring characterisation, keyed by the supply: tt band 6, ss band 3,
 * ff band 14. The curve came from a copy of this deck at the loop fields below that steps the data phase
-* over one UI in 0.05 UI steps, four pattern periods a step, run at each corner on the cells of commit
-* 7754d18. The zero is interpolated between the two steps around it. The trough and peak sit 0.23 UI
-* after and before the curve's steep drop, where a pulse straddles two windows (its falling crossing at
-* 0.99, 0.53 and 0.36 UI at tt, ss and ff). Mismatch moved the tt curve by up to about 0.13 UI in ten
-* samples, and nearer the drop the output of some samples wandered between pattern periods and did not
-* settle (two of the ten at 0.2 UI).
-.param trough_ui = {vdd < 1.75 ? 0.76 : (vdd > 1.85 ? 0.59 : 0.22)}
+* over one UI in 0.05 UI steps, four pattern periods a step. The zero is interpolated between the two
+* steps around it. The tt phases were taken again on the rebuilt window decode (cells of commit
+* 7f21210), nominal and at mismatch seeds 2 and 9; the ss and ff phases are from the old decode (cells
+* of commit 7754d18) and no row runs this bench there. At tt the curve falls steeply through 0.02 UI,
+* and mismatch moved that drop by up to 0.08 UI earlier. The trough and peak sit where the nominal and
+* both mismatched curves are flattest (-104, -83 and -81 mV at 0.20 UI; +120, +110 and +112 mV at
+* 0.80 UI), because a window average there moves least with the pattern's residual phase error.
+.param trough_ui = {vdd < 1.75 ? 0.76 : (vdd > 1.85 ? 0.59 : 0.20)}
 .param zero_ui = {vdd < 1.75 ? 0.874 : (vdd > 1.85 ? 0.911 : 0.479)}
-.param peak_ui = {vdd < 1.75 ? 0.30 : (vdd > 1.85 ? 0.13 : 0.76)}
+.param peak_ui = {vdd < 1.75 ? 0.30 : (vdd > 1.85 ? 0.13 : 0.80)}
 .param ring_vctrl = {vdd < 1.75 ? 0.807 : (vdd > 1.85 ? 0.961 : 0.844)}
 .param band0 = {vdd < 1.75 ? vdd : 0}
 .param band2 = {vdd < 1.75 ? 0 : vdd}
@@ -125,7 +126,10 @@ xgmcopy gmp gmn high low low low g0 g1 gmout vbn vdd 0 gmlf
 
 .control
 set num_threads=1
-option klu
+* KLU fails every gmin and source step of the transient operating point with the ring's initial
+* conditions under some mismatch samples and then hangs in its pseudo-transient; Sparse 1.3 solves it
+* at once and runs the transient no slower.
+option sparse
 set wr_vecnames
 set wr_singlescale
 
@@ -282,7 +286,7 @@ setplot $scheduleplot
 wrdata pdoffset_schedule.txt window_end_s ui_s segment target_ui
 
 * gm copy: output current at zero input from the transient's operating point, then at 20 mV
-* The stops refer to time, so they go before the operating point, which sparse solves sooner than KLU.
+* The stops refer to time, so they go before the operating point.
 setplot $tranplot
 let gm_zero = i(vgmout)[0]
 setplot new
@@ -301,7 +305,6 @@ let pd_cm_v[0] = {$tranplot}.pd_cm_v
 let pd_cm_v[1] = {$tranplot}.pd_cm_v
 setplot $tranplot
 delete all
-option sparse
 alter vgmd dc = 0.02
 op
 let {$gmplot}.gm_current_a[1] = i(vgmout)
