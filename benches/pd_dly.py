@@ -71,8 +71,11 @@ def run_code(setup, title, body, code):
     folder.mkdir(parents=True, exist_ok=True)
     deck = spice.write_deck(folder / "pd_dly.sp", f"{title}, through the delay line at code {code}",
                             [setup.header, setup.netlist], through_delay_line(body, code))
-    spice.run(deck, folder, timeout=3000)
-    return zc.analyse(folder)[0]
+    try:
+        spice.run(deck, folder, timeout=3000)
+        return zc.analyse(folder)[0]
+    except (spice.SimulationError, ValueError) as error:
+        raise type(error)(f"code {code}: {error}") from error
 
 
 def main():
