@@ -50,8 +50,9 @@ Cwdln dln 0 9f
 def trained_code(setup):
     """The delay code that rx_logic finds on the model with the committed parameters of this corner.
 
-    Benches share no results, so the code is not bench model's. The committed parameters come from
-    rxlane.characterise on the same cells and are regenerated whenever the cells change."""
+    Benches share no results, so the code is not bench model's. The committed parameters are an earlier
+    rxlane.characterise run on the lane's cells, so the code can differ from bench model's by a few codes
+    once the cells change; the range's ends bound it either way."""
     params = ROOT / "tests" / "cases" / f"params_{setup.corner}.json"
     if not params.is_file():
         raise FileNotFoundError(f"no committed model parameters for corner {setup.corner} ({params})")
@@ -75,7 +76,7 @@ def run_code(setup, title, body, code):
         spice.run(deck, folder, timeout=3000)
         return zc.analyse(folder)[0]
     except (spice.SimulationError, ValueError) as error:
-        raise type(error)(f"code {code}: {error}") from error
+        return f"code {code}: {error}"
 
 
 def main():
@@ -91,10 +92,15 @@ def main():
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = dict(zip(codes, pool.map(lambda code: run_code(setup, title, body, code), codes)))
 
+    # every code that ran is printed before a failed one stops the bench
     print(f"trained_code = {trained}")
+    failed = [results[code] for code in codes if isinstance(results[code], str)]
     for code in codes:
-        for name, value in results[code].items():
-            print(f"code{code}_{name} = {value:.6g}")
+        if not isinstance(results[code], str):
+            for name, value in results[code].items():
+                print(f"code{code}_{name} = {value:.6g}")
+    if failed:
+        raise ValueError("; ".join(failed))
     worst = max(codes, key=lambda code: results[code]["zc_shift_ui"])
     print(f"worst_code = {worst}")
     print(f"zc_shift_ui = {results[worst]['zc_shift_ui']:.6g}")
