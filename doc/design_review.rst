@@ -404,13 +404,14 @@ netlist were measured. Six findings, none fixed yet. Each stays open with its ro
        detector's inputs and about 22 fF of wire, so each phase margin reads 2 to 2.4 degrees high.
      - loop margin overstated
      - C2 measured as the whole vctrl node by AC in the lane's wiring.
-     - not built yet; loop_phase_margin in ``signoff/pending`` (its figures still count the MIM
-       alone).
+     - built: bench model prints c2_total_ff and c2_pole_mhz, and the phase margin counts the
+       node (loop_phase_margin still listed in ``signoff/pending`` at tt and ss).
    * - U3
      - Bench pd_dly runs the delay line at code 32, while training found 25, 37 and 4.
      - row judged off the operating point
      - Run the trained code and codes 0 and 63, and judge the worst.
-     - not built yet; pd_density_through_dly in ``signoff/pending``.
+     - built: bench pd_dly runs the code trained on the corner's committed parameters and codes 0
+       and 63, judged on the worst; the row is still missed and listed in ``signoff/pending``.
    * - U4
      - At ss the lane compares no bits. The model hands over a vctrl at which the transistor ring
        runs 0.13 % fast, and "settled" is the period at one instant.
@@ -424,10 +425,11 @@ netlist were measured. Six findings, none fixed yet. Each stays open with its ro
      - flow rows can be untrue on some dies
      - The flow's period from the band table's largest step across 500 MHz plus the supply and
        temperature spread.
-     - not built yet.
+     - built: flow/clock_period.py sets clk_word to 144.6 MHz; bench flow.
    * - U6
      - Bench pdoffset's sample 1 sits in a transient operating point for the bench's whole time
        limit in every CI run.
      - costs CI time
      - The deck's phases found again on the current curve.
-     - not built yet; pd_restoring_mismatch in ``signoff/pending``.
+     - built: the transient runs under Sparse and the phases are the current curve's; bench
+       pdoffset gives all ten samples.
