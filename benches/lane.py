@@ -12,19 +12,25 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rxlane import ami, benchenv, characterise, driver, eye, lanedeck, prbs, spice, training  # noqa: E402
+from rxlane import ami, benchenv, characterise, driver, eye, lanedeck, prbs, ringchar, spice, training  # noqa: E402
 
 UI = lanedeck.UI
 SETTLE_BITS = 320
 COMPARE_BITS = 256
 TAIL_BITS = 24
+# bits after SETTLE_BITS in which the compare window may start
+SEARCH_BITS = 320
 VICTIM_SEED = 0x7F
 AGGRESSOR_SEED = 0x1ACE
 DRIVER_JITTER = 3e-12
 RING_PERIOD = 4 * UI
-# The compare waits until the ring's mean period over the last SETTLE_PERIODS is this close to 2 ns.
-SETTLE_PPM = 200
-SETTLE_PERIODS = 40
+# the ring's edges count from here, after its start from the hand-off state
+RING_START = 2e-9
+# The compare window is the first from SETTLE_BITS on over which the ring's phase walks less than this
+# against the data (about 80 ppm over 256 bits).
+SETTLE_WALK_UI = 0.02
+# trainings on the table with points at the trained vctrl, before the bench gives up
+HANDOFF_ROUNDS = 3
 # figures taken on the compared bits, withheld while the loop is still pulling in
 COMPARED = ("errors", "bits", "eye_height_mv", "eye_width_ui", "sample_offset_ui", "phase_error_first_ui",
             "phase_error_ui", "sampler_bits_errors")
@@ -52,27 +58,31 @@ def sampling_instants(data, vdd, start, stop, aperture=0.0):
     return instants[(instants >= start) & (instants < stop)]
 
 
-def ring_period_before(edges, instant, periods=SETTLE_PERIODS):
-    """Mean ring period over the last `periods` whole periods before instant, nan if the ring has fewer."""
-    before = edges[edges < instant]
-    if before.size <= periods:
-        return float("nan")
-    return float(before[-1] - before[-1 - periods]) / periods
+def phase_walk(edges, start, stop):
+    """The ring's phase walk against the data between start and stop in UI, from a line fit through its
+    rising edges; positive when the ring runs slow, so the sampling clocks fall later."""
+    inside = edges[(edges >= start) & (edges < stop)]
+    if inside.size < 3:
+        raise ValueError(f"only {inside.size} ring periods fall in {start:.4g}..{stop:.4g} s")
+    period = np.polyfit(np.arange(inside.size), inside, 1)[0]
+    return float((period / RING_PERIOD - 1) * (stop - start) / UI)
 
 
-def compare_start(edges, arrival, first, last):
-    """The first bit count from first to last after the data's arrival at which the ring has settled.
+def compare_start(edges, arrival, first, last, bits=COMPARE_BITS, limit=SETTLE_WALK_UI):
+    """The first bit count from first to last after the data's arrival whose following `bits` walk less than
+    limit.
 
-    Returns (bits, period), with bits None if the ring never settled, and period the mean over the
-    SETTLE_PERIODS before that point (before the last one if it never settled).
+    Returns (start, walk), with start None if no window qualifies, and walk that of the window found (of
+    the last one if none).
     """
     if last < first:
         raise ValueError(f"the deck holds no compare window after {first} bits")
-    for bits in range(first, last + 1):
-        period = ring_period_before(edges, arrival + bits * UI)
-        if abs(period / RING_PERIOD - 1) <= SETTLE_PPM * 1e-6:
-            return bits, period
-    return None, period
+    for start in range(first, last + 1):
+        begin = arrival + start * UI
+        walk = phase_walk(edges, begin, begin + bits * UI)
+        if abs(walk) < limit:
+            return start, walk
+    return None, walk
 
 
 def loop_drift(data, ring, start, stop):
@@ -93,14 +103,19 @@ def loop_drift(data, ring, start, stop):
     inside = ring[(ring >= start) & (ring < stop)]
     if inside.size < 3:
         raise ValueError(f"only {inside.size} ring periods fall in the compared window")
-    period = np.polyfit(np.arange(inside.size), inside, 1)[0]
     return {"compare_detector_mv": mean_detector * 1e3,
             "compare_vctrl_drift_mv": vctrl_slope * (stop - start) * 1e3,
             "compare_vctrl_from_handoff_mv": (vctrl.mean() - data["v(xlane.vctrl)"][0]) * 1e3,
-            "compare_phase_walk_ui": (period / RING_PERIOD - 1) * (stop - start) / UI}
+            "compare_phase_walk_ui": phase_walk(ring, start, stop)}
 
 
-def measure(folder, data, vdd, corner, plot, sent=SETTLE_BITS + COMPARE_BITS + TAIL_BITS, aperture=0.0):
+def handoff_error_ppm(time_axis, ring, arrival):
+    """The ring's frequency between start-up and the data's arrival against 500 MHz, from S1's crossings both ways."""
+    return (ringchar.frequency(time_axis, ring, RING_START, arrival) * RING_PERIOD - 1) * 1e6
+
+
+def measure(folder, data, vdd, corner, plot, sent=SETTLE_BITS + SEARCH_BITS + COMPARE_BITS + TAIL_BITS,
+            aperture=0.0):
     """Figures of the transistor lane from `sent` bits, with the compared window's start in bits after arrival.
 
     When the loop had not settled before the bits ran out, the start and the figures on the compared bits
@@ -110,31 +125,28 @@ def measure(folder, data, vdd, corner, plot, sent=SETTLE_BITS + COMPARE_BITS + T
     volts = data["v(xlane.dp)"] - data["v(xlane.dn)"]
     arrival = lanedeck.arrival(data)
 
-    # first settled point at or after SETTLE_BITS
-    ring = eye.rising_edges(time_axis, data["v(xlane.s1p)"] - data["v(xlane.s1n)"], 0.0)
-    ring = ring[ring > 2e-9]
-    # The deck sends exactly SETTLE_BITS + COMPARE_BITS + TAIL_BITS, so this is SETTLE_BITS itself, and
-    # each bit added to the deck gives the loop one more UI to settle in.
+    # first window at or after SETTLE_BITS whose phase walk is within SETTLE_WALK_UI
+    s1 = data["v(xlane.s1p)"] - data["v(xlane.s1n)"]
+    ring = eye.rising_edges(time_axis, s1, 0.0)
+    ring = ring[ring > RING_START]
     last = sent - COMPARE_BITS - TAIL_BITS
-    start_bits, period = compare_start(ring, arrival, SETTLE_BITS, last)
+    start_bits, _ = compare_start(ring, arrival, SETTLE_BITS, last)
     settled = start_bits is not None
     start = arrival + (start_bits if settled else last) * UI
     stop = start + COMPARE_BITS * UI
-    figures = {"settled": int(settled), "compare_start_bits": start_bits if settled else float("nan"),
-               "settle_ns": start_bits * UI * 1e9 if settled else float("nan"), "settle_period_ps": period * 1e12}
+    figures = {"handoff_error_ppm": handoff_error_ppm(time_axis, s1, arrival), "settled": int(settled),
+               "compare_start_bits": start_bits if settled else float("nan"),
+               "settle_ns": start_bits * UI * 1e9 if settled else float("nan")}
     figures.update(loop_drift(data, ring, start, stop))
 
-    # supply current and pads over the compared bits, ring frequency before the data arrives
+    # supply current and pads over the compared bits
     window = (time_axis >= start) & (time_axis < stop)
     span = time_axis[window][-1] - time_axis[window][0]
     current = -np.trapezoid(data["i(vdd)"][window], time_axis[window]) / span
-    before = ring[ring < arrival]
     figures.update({
         "energy_pj_per_bit": current * vdd / 2e9 * 1e12,
         "supply_current_ma": current * 1e3,
         "pad_dc_v": 0.5 * (data["v(padp)"] + data["v(padn)"])[window].mean(),
-        "ring_freq_err_pct": ((before.size - 1) / (before[-1] - before[0]) / 500e6 - 1) * 100 if before.size > 2
-        else float("nan"),
     })
     if not settled:
         return figures | dict.fromkeys(COMPARED, float("nan"))
@@ -250,6 +262,54 @@ def error_pct(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
+def settled_ring_error(setup, folder, band, vctrl):
+    """The ring at the handed vctrl on an ideal source, loaded as for its table and given 40 ns to settle,
+    against 500 MHz in ppm.
+
+    The lane's own figure before the data arrives spans only the few ns after the deck's start, in which
+    the ring is still leaving its initial state."""
+    say(f"ring at band {band} fixed at the handed vctrl {vctrl:.4f} V")
+    rows, _ = ringchar.fixed_band(setup.header, setup.netlist, folder / "handoff_check", band, [vctrl / setup.vdd],
+                                  window=ringchar.HANDOFF_WINDOW, first=ringchar.HANDOFF_FIRST)
+    return (rows[0][2] * RING_PERIOD - 1) * 1e6
+
+
+def exact_handoff(setup, folder, params, codes):
+    """The table made exact at the trained point, and rx_logic trained again on it.
+
+    The chosen band runs fixed at the trained vctrl and either side, those points join its curve in
+    params.json, and the logic trains again from reset. Should the new band or vctrl fall outside the
+    points measured so far, they get their own points and another training; after HANDOFF_ROUNDS the bench
+    stops."""
+    figures = {"first_band": codes["band"], "first_vctrl_v": codes["vctrl_v"]}
+    measured = {}
+    for attempt in range(HANDOFF_ROUNDS):
+        band, vctrl = codes["band"], codes["vctrl_v"]
+        say(f"ring at band {band} fixed around the trained vctrl {vctrl:.4f} V")
+        rows = ringchar.handoff_points(setup.header, setup.netlist, folder / f"handoff{attempt}", band, vctrl, setup.vdd)
+        if attempt == 0:
+            centre = min(rows, key=lambda row: abs(row[1] - vctrl))
+            table = [(entry["band"], point, rate) for entry in params["ring"]["bands"]
+                     for point, rate in zip(entry["vctrl_v"], entry["f_hz"])]
+            figures["ring_table_error_ppm"] = (ringchar.frequency_at(table, band, centre[1]) / centre[2] - 1) * 1e6
+        params = params | {"ring": ringchar.with_points(params["ring"], band, rows)}
+        measured.setdefault(band, []).extend(row[1] for row in rows)
+        (folder / "params.json").write_text(json.dumps(params, indent=1))
+        training.check(folder / "params.json")
+        say(f"training rx_logic again with {len(rows)} more points at band {band}")
+        codes = training.codes(training.train(folder / "params.json", folder / f"train{attempt + 1}"))
+        points = measured.get(codes["band"], [])
+        if points and min(points) <= codes["vctrl_v"] <= max(points):
+            break
+        say(f"the training moved to band {codes['band']} at {codes['vctrl_v']:.4f} V, outside the points measured")
+    else:
+        raise ValueError(f"after {HANDOFF_ROUNDS} rounds the training still lands outside the measured points "
+                         f"(band {codes['band']}, vctrl {codes['vctrl_v']:.4f} V)")
+    figures["retrained_vctrl_shift_mv"] = (codes["vctrl_v"] - figures["first_vctrl_v"]) * 1e3
+    figures["handoff_rounds"] = attempt + 1
+    return params, codes, figures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -270,12 +330,18 @@ def main():
     trained = training.train(folder / "params.json", folder / "train")
     codes = training.codes(trained)
     figures["train_s"] = time.time() - started - figures["characterise_s"]
+    refined = time.time()
+    params, codes, handoff_figures = exact_handoff(setup, folder, params, codes)
+    figures.update(handoff_figures)
+    figures["handoff_s"] = time.time() - refined
 
-    total = SETTLE_BITS + COMPARE_BITS + TAIL_BITS
+    total = SETTLE_BITS + SEARCH_BITS + COMPARE_BITS + TAIL_BITS
     bits = prbs.prbs7(total, VICTIM_SEED)
     aggressor = prbs.prbs15(total, AGGRESSOR_SEED)
     say("model on the lane's bits")
     handoff, model, model_wave = model_eye(folder, params, codes, bits, SETTLE_BITS)
+    figures["handoff_vctrl_v"] = handoff["handoff.vctrl_v"]
+    figures["handoff_ring_error_ppm"] = settled_ring_error(setup, folder, codes["band"], handoff["handoff.vctrl_v"])
     stop = lanedeck.DRIVER_START + (total + 24) * UI
 
     # the transistor lane from the model's hand-off: codes, vctrl on C1 and C2, ring phase at full swing
@@ -295,8 +361,8 @@ def main():
 
     # model and AMI on the compared bits, none while the transistor loop still pulls in
     if not figures["settled"]:
-        say(f"the loop had not settled when the deck's bits ran out (ring period {figures['settle_period_ps']:.2f} ps "
-            f"over the last {SETTLE_PERIODS} periods), so no bits were compared")
+        say(f"no window of {COMPARE_BITS} bits from bit {SETTLE_BITS} to the deck's end walked less than "
+            f"{SETTLE_WALK_UI} UI (the last walked {figures['compare_phase_walk_ui']:+.4f} UI), so no bits were compared")
         figures.update(dict.fromkeys(COMPARED_MODEL, float("nan")))
     else:
         start_bits = figures["compare_start_bits"]

@@ -42,6 +42,15 @@ CONTROL_AT = 35e-9
 CONTROL_STOP = 80e-9
 CONTROL_FIT_FROM = 15e-9
 CONTROL_TIME_STEP = 5e-12
+# Points for the hand-off: the chosen band at the trained vctrl and either side, wide enough for the 9 mV
+# the trained vctrl moves at ss. After a 6 mV step the ring's frequency settles with its control pole
+# (2.2 ns at ss), so each window opens 15 ns after its step and the first 40 ns after start-up; with the
+# table's 12 ns steps a point read 100 ppm off.
+HANDOFF_OFFSETS = (-0.012, -0.006, 0.0, 0.006, 0.012)
+HANDOFF_FIRST = 40e-9
+HANDOFF_DWELL = 30e-9
+HANDOFF_WINDOW = 15e-9
+HANDOFF_CLEARANCE = 0.03
 
 
 @dataclass
@@ -266,15 +275,15 @@ def characterise(header, netlist, folder, bands=BANDS, levels=LEVELS, quick=Fals
     return rows
 
 
-def fixed_band(header, netlist, folder, band, levels=LEVELS):
+def fixed_band(header, netlist, folder, band, levels=LEVELS, dwell=FIRST, window=MEASURE, first=START):
     """vctrl stepped at one band held from the start, as in the lane, with the whole detector.
 
     Returns rows (band, vctrl, f) and the slope of S1 at its crossings in each step, in V/s."""
     folder = _inputs(header, netlist, folder)
     steps, time = [], 0.0
     for index, level in enumerate(levels):
-        length = START if index == 0 else FIRST
-        steps.append(Step(band, level, time, time + length))
+        length = first if index == 0 else dwell
+        steps.append(Step(band, level, time, time + length, window))
         time += length
     data = _run(header, netlist, folder, steps, _detector(netlist), f"* ringchar: loaded ring, band {band} fixed")
     rows = measure(data, steps)
@@ -285,6 +294,36 @@ def fixed_band(header, netlist, folder, band, levels=LEVELS):
         except ValueError as error:
             raise spice.SimulationError(f"band {band} fixed: {error}") from error
     return rows, slopes
+
+
+def handoff_points(header, netlist, folder, band, vctrl, vdd, offsets=HANDOFF_OFFSETS):
+    """The chosen band fixed at the trained vctrl and a few mV either side: rows (band, vctrl, f)."""
+    levels = [(vctrl + offset) / vdd for offset in offsets]
+    rows, _ = fixed_band(header, netlist, folder, band, levels, HANDOFF_DWELL, HANDOFF_WINDOW, HANDOFF_FIRST)
+    return rows
+
+
+def with_points(ring, band, rows, clearance=HANDOFF_CLEARANCE):
+    """A copy of params.json's ring entry whose band also holds rows (band, vctrl, f).
+
+    A table point within clearance of an added one is dropped, so that the spline does not swing between
+    two points a few mV apart that came from different runs."""
+    if not rows or any(int(row[0]) != band for row in rows):
+        raise ValueError(f"added points must all be of band {band}")
+    entries = [entry for entry in ring["bands"] if entry["band"] == band]
+    if len(entries) != 1:
+        raise ValueError(f"ring.bands holds {len(entries)} entries for band {band}")
+    added = [(float(vctrl), float(rate)) for _, vctrl, rate in rows]
+    kept = [(vctrl, rate) for vctrl, rate in zip(entries[0]["vctrl_v"], entries[0]["f_hz"])
+            if min(abs(vctrl - point) for point, _ in added) > clearance]
+    table = [(band, vctrl, rate) for vctrl, rate in kept + added]
+    points, rates = band_curves(table)[band]
+    updated = {name: value for name, value in ring.items() if name != "bands"}
+    updated["bands"] = [dict(entry) for entry in ring["bands"]]
+    for entry in updated["bands"]:
+        if entry["band"] == band:
+            entry["vctrl_v"], entry["f_hz"] = [float(item) for item in points], [float(item) for item in rates]
+    return updated
 
 
 def noise_body(band, vctrl, detector=()):

@@ -88,32 +88,60 @@ def ring_edges(periods, start=2.5e-9):
     return start + np.concatenate(([0.0], np.cumsum(periods)))
 
 
-def test_compare_waits_for_the_ring():
-    # 120 periods 500 ppm slow, then exactly 2 ns: the mean over 40 periods is within 200 ppm
-    # once 16 or fewer slow periods remain in it
-    edges = ring_edges(np.r_[np.full(120, 2001e-12), np.full(200, 2000e-12)])
+def test_phase_walk_of_a_slow_ring():
+    # 100 ppm slow over 64 periods of a 256-bit window: 0.0256 UI, positive
+    edges = ring_edges(np.full(100, 2000.2e-12))
+    assert lane.phase_walk(edges, 3e-9, 3e-9 + 256 * lane.UI) == pytest.approx(0.0256, abs=1e-4)
+    edges = ring_edges(np.full(100, 1999.8e-12))
+    assert lane.phase_walk(edges, 3e-9, 3e-9 + 256 * lane.UI) == pytest.approx(-0.0256, abs=1e-4)
+
+
+def test_phase_walk_needs_periods():
+    with pytest.raises(ValueError):
+        lane.phase_walk(ring_edges(np.full(10, 2e-9)), 100e-9, 228e-9)
+
+
+def test_compare_waits_for_the_walk():
+    # 120 periods 500 ppm slow, then exactly 2 ns: the window qualifies once few enough slow periods remain in it
+    edges = ring_edges(np.r_[np.full(120, 2001e-12), np.full(300, 2000e-12)])
     arrival = 8e-9
-    bits, period = lane.compare_start(edges, arrival, 100, 1000)
-    assert abs(period / 2e-9 - 1) <= 200e-6
-    assert abs(lane.ring_period_before(edges, arrival + (bits - 1) * lane.UI) / 2e-9 - 1) > 200e-6
-    assert edges[120 + 24] < arrival + bits * lane.UI <= edges[120 + 24] + lane.UI
+    bits, walk = lane.compare_start(edges, arrival, 100, 1000)
+    assert abs(walk) < lane.SETTLE_WALK_UI
+    begin = arrival + bits * lane.UI
+    assert walk == pytest.approx(lane.phase_walk(edges, begin, begin + 256 * lane.UI))
+    before = begin - lane.UI
+    assert abs(lane.phase_walk(edges, before, before + 256 * lane.UI)) >= lane.SETTLE_WALK_UI
+    # it qualifies before the window has left the slow periods altogether
+    assert begin < edges[120]
 
 
 def test_compare_starts_no_earlier_than_asked():
-    edges = ring_edges(np.full(300, 2000e-12))
-    assert lane.compare_start(edges, 8e-9, 320, 330) == (320, pytest.approx(2e-9))
+    edges = ring_edges(np.full(600, 2000e-12))
+    bits, walk = lane.compare_start(edges, 8e-9, 320, 330)
+    assert bits == 320
+    assert walk == pytest.approx(0, abs=1e-6)
 
 
-def test_compare_never_settles():
-    edges = ring_edges(np.full(300, 2000.48e-12))
-    bits, period = lane.compare_start(edges, 8e-9, 320, 400)
+def test_compare_takes_a_ring_within_the_walk():
+    # 60 ppm slow walks 0.0154 UI over 256 bits
+    edges = ring_edges(np.full(600, 2000.12e-12))
+    bits, walk = lane.compare_start(edges, 8e-9, 320, 400)
+    assert bits == 320
+    assert walk == pytest.approx(0.01536, abs=1e-4)
+
+
+@pytest.mark.parametrize("period", [2000.48e-12, 1999.52e-12])
+def test_compare_never_settles(period):
+    # 240 ppm either way walks 0.061 UI
+    edges = ring_edges(np.full(600, period))
+    bits, walk = lane.compare_start(edges, 8e-9, 320, 400)
     assert bits is None
-    assert period == pytest.approx(2000.48e-12)
+    assert abs(walk) == pytest.approx(0.0614, abs=1e-4)
 
 
 def test_compare_needs_room_in_the_deck():
     with pytest.raises(ValueError):
-        lane.compare_start(ring_edges(np.full(300, 2e-9)), 8e-9, 320, 319)
+        lane.compare_start(ring_edges(np.full(600, 2e-9)), 8e-9, 320, 319)
 
 
 def lane_waveforms(ring_period, stop=320e-9, step=10e-12, arrival=8e-9):
@@ -148,7 +176,8 @@ def test_loop_drift_over_the_window():
 def test_unsettled_lane_compares_no_bits(tmp_path):
     figures = lane.measure(tmp_path, lane_waveforms(2000.48e-12), 1.8, "ss", False, 600)
     assert figures["settled"] == 0
-    assert figures["settle_period_ps"] == pytest.approx(2000.48, abs=0.01)
+    assert figures["compare_phase_walk_ui"] == pytest.approx(0.0614, abs=1e-4)
+    assert figures["handoff_error_ppm"] == pytest.approx(-240, abs=5)
     for name in ("compare_start_bits", "settle_ns") + lane.COMPARED:
         assert np.isnan(figures[name]), name
 

@@ -358,3 +358,61 @@ def test_control_params():
 def test_control_params_refuses_an_unmeasured_pole(tau, delay):
     with pytest.raises(spice.SimulationError):
         ringchar.control_params(tau, delay)
+
+
+def ring_entry():
+    return ringchar.to_params(result(full_table()))
+
+
+def test_handoff_points_run_the_band_around_vctrl(monkeypatch):
+    calls = []
+
+    def fake(header, netlist, folder, band, levels, dwell, window, first):
+        calls.append((band, levels, dwell, window))
+        return [(band, level * 1.71, 500e6 + 1e9 * (level * 1.71 - 0.81)) for level in levels], []
+
+    monkeypatch.setattr(ringchar, "fixed_band", fake)
+    rows = ringchar.handoff_points("header", "netlist", "folder", 3, 0.8137, 1.71)
+    band, levels, dwell, window = calls[0]
+    assert band == 3
+    assert np.array(levels) * 1.71 == pytest.approx(0.8137 + np.array(ringchar.HANDOFF_OFFSETS))
+    assert window > ringchar.MEASURE and dwell > window
+    assert [row[1] for row in rows] == pytest.approx(0.8137 + np.array(ringchar.HANDOFF_OFFSETS))
+
+
+def test_with_points_puts_the_curve_through_them():
+    ring = ring_entry()
+    # the band runs 0.6 % faster near 0.8 V than its four points say
+    rows = [(13, vctrl, 1.006 * (900e6 - 390e6 + 200e6 * (vctrl - 0.9))) for vctrl in (0.800, 0.806, 0.812)]
+    updated = ringchar.with_points(ring, 13, rows)
+    entry = updated["bands"][13]
+    # 0.78 V lies within the clearance of 0.800 V and goes
+    assert entry["vctrl_v"] == pytest.approx([0.54, 0.800, 0.806, 0.812, 1.02, 1.26])
+    function = ringchar.curve(np.array(entry["vctrl_v"]), np.array(entry["f_hz"]))
+    for _, vctrl, rate in rows:
+        assert function(vctrl) == pytest.approx(rate, rel=1e-9)
+    dense = [function(point) for point in np.linspace(0.54, 1.26, 400)]
+    assert np.all(np.diff(dense) > 0)
+
+
+def test_with_points_leaves_the_rest_alone():
+    ring = ring_entry()
+    before = [dict(entry) for entry in ring["bands"]]
+    updated = ringchar.with_points(ring, 13, [(13, 0.9, 510e6)])
+    assert [dict(entry) for entry in ring["bands"]] == before
+    assert updated["stage_jitter_s"] == ring["stage_jitter_s"]
+    assert [entry for entry in updated["bands"] if entry["band"] != 13] == [
+        entry for entry in before if entry["band"] != 13]
+    assert updated["bands"][13]["vctrl_v"] == [0.54, 0.78, 0.9, 1.02, 1.26]
+
+
+def test_with_points_refuses_another_band():
+    with pytest.raises(ValueError):
+        ringchar.with_points(ring_entry(), 13, [(13, 0.9, 510e6), (12, 0.9, 540e6)])
+    with pytest.raises(ValueError):
+        ringchar.with_points(ring_entry(), 13, [])
+
+
+def test_with_points_refuses_a_falling_curve():
+    with pytest.raises(ValueError):
+        ringchar.with_points(ring_entry(), 13, [(13, 0.85, 515e6), (13, 0.86, 505e6)])
