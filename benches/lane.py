@@ -263,14 +263,10 @@ def error_pct(model, transistors):
 
 
 def settled_ring_error(setup, folder, band, vctrl):
-    """The ring at the handed vctrl on an ideal source, loaded as for its table and given 40 ns to settle,
-    against 500 MHz in ppm.
-
-    The lane's own figure before the data arrives spans only the few ns after the deck's start, in which
-    the ring is still leaving its initial state."""
-    say(f"ring at band {band} fixed at the handed vctrl {vctrl:.4f} V")
-    rows, _ = ringchar.fixed_band(setup.header, setup.netlist, folder / "handoff_check", band, [vctrl / setup.vdd],
-                                  window=ringchar.HANDOFF_WINDOW, first=ringchar.HANDOFF_FIRST)
+    """The ring at vctrl on an ideal source, loaded as for its table and given 40 ns to settle, against
+    500 MHz in ppm."""
+    say(f"ring at band {band} fixed at the handed C1 voltage {vctrl:.4f} V")
+    rows, _ = ringchar.fixed_band(setup.header, setup.netlist, folder / "handoff_check", band, [vctrl / setup.vdd])
     return (rows[0][2] * RING_PERIOD - 1) * 1e6
 
 
@@ -340,8 +336,11 @@ def main():
     aggressor = prbs.prbs15(total, AGGRESSOR_SEED)
     say("model on the lane's bits")
     handoff, model, model_wave = model_eye(folder, params, codes, bits, SETTLE_BITS)
+    # The handed vctrl carries the detector's ripple through R (0.7 mV, 150 ppm, at ss); C1's voltage is
+    # the mean the locked ring runs at, and vctrl falls to it through R and C2 within a ns of the deck's start.
     figures["handoff_vctrl_v"] = handoff["handoff.vctrl_v"]
-    figures["handoff_ring_error_ppm"] = settled_ring_error(setup, folder, codes["band"], handoff["handoff.vctrl_v"])
+    figures["handoff_vz_v"] = handoff["handoff.vz_v"]
+    figures["handoff_ring_error_ppm"] = settled_ring_error(setup, folder, codes["band"], handoff["handoff.vz_v"])
     stop = lanedeck.DRIVER_START + (total + 24) * UI
 
     # the transistor lane from the model's hand-off: codes, vctrl on C1 and C2, ring phase at full swing

@@ -42,14 +42,15 @@ CONTROL_AT = 35e-9
 CONTROL_STOP = 80e-9
 CONTROL_FIT_FROM = 15e-9
 CONTROL_TIME_STEP = 5e-12
-# Points for the hand-off: the chosen band at the trained vctrl and either side, wide enough for the 9 mV
-# the trained vctrl moves at ss. After a 6 mV step the ring's frequency settles with its control pole
-# (2.2 ns at ss), so each window opens 15 ns after its step and the first 40 ns after start-up; with the
-# table's 12 ns steps a point read 100 ppm off.
+# The chosen band's fixed run: after each vctrl step the ring settles through its control pole (2.2 ns at
+# ss) and its bias, so each window opens 15 ns after its step and the first 40 ns after start-up. Windows
+# opened 7.5 ns after the table's 228 mV steps read 0.14 to 0.26 % low at ss.
+FIXED_FIRST = 40e-9
+FIXED_DWELL = 30e-9
+FIXED_WINDOW = 15e-9
+# Points for the hand-off: the chosen band at the trained vctrl and either side, wide enough for the 7 to 9 mV
+# the trained vctrl moves at ss. Even a settled table's spline reads 0.06 % off there.
 HANDOFF_OFFSETS = (-0.012, -0.006, 0.0, 0.006, 0.012)
-HANDOFF_FIRST = 40e-9
-HANDOFF_DWELL = 30e-9
-HANDOFF_WINDOW = 15e-9
 HANDOFF_CLEARANCE = 0.03
 
 
@@ -275,7 +276,8 @@ def characterise(header, netlist, folder, bands=BANDS, levels=LEVELS, quick=Fals
     return rows
 
 
-def fixed_band(header, netlist, folder, band, levels=LEVELS, dwell=FIRST, window=MEASURE, first=START):
+def fixed_band(header, netlist, folder, band, levels=LEVELS, dwell=FIXED_DWELL, window=FIXED_WINDOW,
+               first=FIXED_FIRST):
     """vctrl stepped at one band held from the start, as in the lane, with the whole detector.
 
     Returns rows (band, vctrl, f) and the slope of S1 at its crossings in each step, in V/s."""
@@ -299,7 +301,7 @@ def fixed_band(header, netlist, folder, band, levels=LEVELS, dwell=FIRST, window
 def handoff_points(header, netlist, folder, band, vctrl, vdd, offsets=HANDOFF_OFFSETS):
     """The chosen band fixed at the trained vctrl and a few mV either side: rows (band, vctrl, f)."""
     levels = [(vctrl + offset) / vdd for offset in offsets]
-    rows, _ = fixed_band(header, netlist, folder, band, levels, HANDOFF_DWELL, HANDOFF_WINDOW, HANDOFF_FIRST)
+    rows, _ = fixed_band(header, netlist, folder, band, levels)
     return rows
 
 
@@ -318,6 +320,12 @@ def with_points(ring, band, rows, clearance=HANDOFF_CLEARANCE):
             if min(abs(vctrl - point) for point, _ in added) > clearance]
     table = [(band, vctrl, rate) for vctrl, rate in kept + added]
     points, rates = band_curves(table)[band]
+
+    # the model reads the band as a not-a-knot spline and carries its end slopes on past the points
+    spline = CubicSpline(points, rates)
+    dense = spline(np.linspace(points[0], points[-1], 50 * points.size))
+    if np.any(np.diff(dense) <= 0) or spline(points[0], 1) <= 0 or spline(points[-1], 1) <= 0:
+        raise ValueError(f"band {band}: the spline through the added points does not rise throughout")
     updated = {name: value for name, value in ring.items() if name != "bands"}
     updated["bands"] = [dict(entry) for entry in ring["bands"]]
     for entry in updated["bands"]:

@@ -367,16 +367,15 @@ def ring_entry():
 def test_handoff_points_run_the_band_around_vctrl(monkeypatch):
     calls = []
 
-    def fake(header, netlist, folder, band, levels, dwell, window, first):
-        calls.append((band, levels, dwell, window))
+    def fake(header, netlist, folder, band, levels):
+        calls.append((band, levels))
         return [(band, level * 1.71, 500e6 + 1e9 * (level * 1.71 - 0.81)) for level in levels], []
 
     monkeypatch.setattr(ringchar, "fixed_band", fake)
     rows = ringchar.handoff_points("header", "netlist", "folder", 3, 0.8137, 1.71)
-    band, levels, dwell, window = calls[0]
+    band, levels = calls[0]
     assert band == 3
     assert np.array(levels) * 1.71 == pytest.approx(0.8137 + np.array(ringchar.HANDOFF_OFFSETS))
-    assert window > ringchar.MEASURE and dwell > window
     assert [row[1] for row in rows] == pytest.approx(0.8137 + np.array(ringchar.HANDOFF_OFFSETS))
 
 
@@ -416,3 +415,16 @@ def test_with_points_refuses_another_band():
 def test_with_points_refuses_a_falling_curve():
     with pytest.raises(ValueError):
         ringchar.with_points(ring_entry(), 13, [(13, 0.85, 515e6), (13, 0.86, 505e6)])
+
+
+def test_with_points_refuses_a_spline_that_dips():
+    # points 2 % under the band's line near its low end, still above the first point, bend the spline
+    # down from it
+    rows = [(13, vctrl, 0.98 * (900e6 - 390e6 + 200e6 * (vctrl - 0.9))) for vctrl in (0.60, 0.606, 0.612)]
+    with pytest.raises(ValueError):
+        ringchar.with_points(ring_entry(), 13, rows)
+
+
+def test_fixed_band_windows_open_after_the_ring_settles():
+    assert ringchar.FIXED_FIRST - ringchar.FIXED_WINDOW >= 20e-9
+    assert ringchar.FIXED_DWELL - ringchar.FIXED_WINDOW >= 15e-9
