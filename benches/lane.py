@@ -26,6 +26,11 @@ DRIVER_JITTER = 3e-12
 RING_PERIOD = 4 * UI
 # the ring's edges count from here, after its start from the hand-off state
 RING_START = 2e-9
+# The ring leaves the deck's initial state with a time constant of about 2 ns at ss (494 MHz in its
+# first period), so its hand-off frequency is read from 10 ns until the data first moves vctrl by
+# HANDOFF_STEP from its level there.
+HANDOFF_FROM = 10e-9
+HANDOFF_STEP = 1e-3
 # The compare window is the first from SETTLE_BITS on over which the ring's phase walks less than this
 # against the data (about 80 ppm over 256 bits).
 SETTLE_WALK_UI = 0.02
@@ -109,9 +114,21 @@ def loop_drift(data, ring, start, stop):
             "compare_phase_walk_ui": phase_walk(ring, start, stop)}
 
 
-def handoff_error_ppm(time_axis, ring, arrival):
-    """The ring's frequency between start-up and the data's arrival against 500 MHz, from S1's crossings both ways."""
-    return (ringchar.frequency(time_axis, ring, RING_START, arrival) * RING_PERIOD - 1) * 1e6
+def handoff_error(time_axis, ring, vctrl, arrival, start=HANDOFF_FROM, step=HANDOFF_STEP):
+    """The ring's frequency against 500 MHz in ppm, from S1's crossings both ways, between start and the
+    first time after the data's arrival that vctrl's mean over a ring period has moved step from its level
+    at start; and that time."""
+    grid = np.arange(start, time_axis[-1], UI / 8)
+    mean = np.convolve(np.interp(grid, time_axis, vctrl), np.full(32, 1 / 32), mode="valid")
+    moved = np.flatnonzero((grid[31:] > arrival) & (np.abs(mean - mean[0]) > step))
+    if moved.size == 0:
+        raise ValueError("vctrl never moved after the data arrived")
+    stop = float(grid[31 + moved[0]])
+    try:
+        rate = ringchar.frequency(time_axis, ring, start, stop)
+    except ValueError as error:
+        raise ValueError(f"hand-off window {start * 1e9:.1f} to {stop * 1e9:.1f} ns: {error}") from None
+    return (rate * RING_PERIOD - 1) * 1e6, stop
 
 
 def measure(folder, data, vdd, corner, plot, sent=SETTLE_BITS + SEARCH_BITS + COMPARE_BITS + TAIL_BITS,
@@ -134,7 +151,8 @@ def measure(folder, data, vdd, corner, plot, sent=SETTLE_BITS + SEARCH_BITS + CO
     settled = start_bits is not None
     start = arrival + (start_bits if settled else last) * UI
     stop = start + COMPARE_BITS * UI
-    figures = {"handoff_error_ppm": handoff_error_ppm(time_axis, s1, arrival), "settled": int(settled),
+    error, moved = handoff_error(time_axis, s1, data["v(xlane.vctrl)"], arrival)
+    figures = {"handoff_error_ppm": error, "handoff_window_ns": (moved - HANDOFF_FROM) * 1e9, "settled": int(settled),
                "compare_start_bits": start_bits if settled else float("nan"),
                "settle_ns": start_bits * UI * 1e9 if settled else float("nan")}
     figures.update(loop_drift(data, ring, start, stop))

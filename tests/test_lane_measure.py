@@ -174,12 +174,34 @@ def test_loop_drift_over_the_window():
 
 
 def test_unsettled_lane_compares_no_bits(tmp_path):
-    figures = lane.measure(tmp_path, lane_waveforms(2000.48e-12), 1.8, "ss", False, 600)
+    data = lane_waveforms(2000.48e-12)
+    # the data's first correction reaches vctrl at 16 ns
+    data["v(xlane.vctrl)"] = data["v(xlane.vctrl)"] + 2e-3 * (data["time"] > 16e-9)
+    figures = lane.measure(tmp_path, data, 1.8, "ss", False, 600)
     assert figures["settled"] == 0
     assert figures["compare_phase_walk_ui"] == pytest.approx(0.0614, abs=1e-4)
     assert figures["handoff_error_ppm"] == pytest.approx(-240, abs=5)
     for name in ("compare_start_bits", "settle_ns") + lane.COMPARED:
         assert np.isnan(figures[name]), name
+
+
+def test_handoff_error_until_vctrl_moves():
+    # 250 ppm fast until vctrl steps 5 mV at 16 ns, much faster after
+    time = np.arange(0, 40e-9, 5e-12)
+    fast = 500e6 * (1 + 250e-6)
+    phase = np.where(time < 16e-9, fast * time, fast * 16e-9 + 520e6 * (time - 16e-9))
+    ring = np.sin(2 * np.pi * phase)
+    vctrl = 0.8 + np.where(time < 16e-9, 0.3e-3 * np.sin(2 * np.pi * time / 2e-9), 5e-3)
+    error, moved = lane.handoff_error(time, ring, vctrl, 8.5e-9)
+    assert error == pytest.approx(250, abs=10)
+    # the mean over a ring period has moved 1 mV a fifth of a period after the step
+    assert 16e-9 < moved < 16.5e-9
+
+
+def test_handoff_error_needs_the_loop_to_move():
+    time = np.arange(0, 40e-9, 5e-12)
+    with pytest.raises(ValueError):
+        lane.handoff_error(time, np.sin(2 * np.pi * 500e6 * time), np.full(time.size, 0.8), 8.5e-9)
 
 
 def nrz_wave(bits, shift):
