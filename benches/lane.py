@@ -18,8 +18,9 @@ UI = lanedeck.UI
 SETTLE_BITS = 320
 COMPARE_BITS = 256
 TAIL_BITS = 24
-# Bits after SETTLE_BITS in which the compare window may start. With the hand-off exact, ss took the first
-# window (0.014 UI); each bit costs about 4 s of CI's wall time, against the bench's 70 minutes.
+# Bits after SETTLE_BITS in which the compare window may start. With the hand-off exact, every corner took
+# the first window. A bit of transient costs 1.6 to 2.2 s of wall time with three lanes and other benches
+# sharing the machine, so we keep the margin short of the bench's 70 minutes under CI's load.
 SEARCH_BITS = 128
 VICTIM_SEED = 0x7F
 AGGRESSOR_SEED = 0x1ACE
