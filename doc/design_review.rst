@@ -418,7 +418,8 @@ netlist were measured. Six findings, none fixed yet. Each stays open with its ro
      - four specification rows unmeasured at ss
      - The ring's f(band, vctrl) exact at the hand-off point, and settling judged by the phase walk
        over the compared bits (under 0.02 UI).
-     - not built yet; the ss lane rows in ``signoff/pending``.
+     - built: bench lane prints handoff_error_ppm, handoff_ring_error_ppm and the compared
+       window's phase walk; ss compares 256 bits again.
    * - U5
      - The flow times clk_word at 137.5 MHz on an assumed band step of about 8 %, while the band
        tables give 9.5 % at ss and 11 to 14 % between bands 0 and 3.

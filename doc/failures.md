@@ -529,7 +529,28 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
 - **The first CI run of the change ended SIGNOFF FAIL.** The ss lane rows and the pdoffset row failed without pending rows, because their outcome was not known before the run. They were listed from that run's report, and the next run reproduced every figure.
 
 ## Lane settling at ss (design review T5)
-- **At ss the transistor lane had not settled after 320 bits.** Bench lane now waits for the ring's period over the last 40 periods to come within 200 ppm of 2 ns. At ss it was 225 ppm when the deck's bits ran out, with the detector at +37 mV and vctrl 8.9 mV under the model's hand-off, so nothing was compared (fresh-clone CI run of 8fed58b). The loop's zero at 0.5 MHz takes several hundred ns to move C1 that far. Part of the hand-off error is in the model's ring table: at ss band 3 it gives 500.15 MHz at 0.8137 V, while the same loaded ring held at 0.8137 V on an ideal source runs 503.34 MHz (a run outside CI on that CI run's cells), and a detector switching on 1100 data moved it by less than 1 kHz. The table has four vctrl points a band and a spline between them. A fixed-band point at the chosen vctrl is the next step; not made yet.
+- **At ss the transistor lane had not settled after 320 bits.** Bench lane now waits for the ring's period over the last 40 periods to come within 200 ppm of 2 ns. At ss it was 225 ppm when the deck's bits ran out, with the detector at +37 mV and vctrl 8.9 mV under the model's hand-off, so nothing was compared (fresh-clone CI run of 8fed58b). The loop's zero at 0.5 MHz takes several hundred ns to move C1 that far. Part of the hand-off error is in the model's ring table: at ss band 3 it gives 500.15 MHz at 0.8137 V, while the same loaded ring held at 0.8137 V on an ideal source runs 503.34 MHz (a run outside CI on that CI run's cells), and a detector switching on 1100 data moved it by less than 1 kHz. The table has four vctrl points a band and a spline between them. The fix is below.
+- **Unsettled table points.** The fixed-band runs read each point 7.5 ns after a vctrl step of
+  228 mV, while the ring settles through its control pole in about 2.2 ns at ss, so the points
+  read 0.14 to 0.26 % low at ss band 3 and the table was 0.3 % low at the trained vctrl. Every
+  fixed-band point is now read 15 ns after its step (40 ns for the first), and bench lane adds
+  points at the trained vctrl and 6 and 12 mV either side, then trains again. A settled spline
+  alone was still 0.06 % off at the trained point.
+- **Spline bent at the low end.** Settled points added to an unsettled table gave band 3's spline
+  a falling end below its first point. The table is settled throughout now, and a band whose
+  spline does not rise throughout stops the bench.
+- **Hand-off checked at the wrong node.** The handed vctrl carries the detector's ripple through R,
+  so the ring held there read +287 ppm at ss. The check holds the ring at C1's voltage, the mean
+  the locked ring runs at, and reads -13, +89 and -76 ppm at ss, tt and ff.
+- **The lane's own hand-off figure caught the start-up.** Read from 2 ns, the ring's start at 494
+  MHz gave -2714 ppm at ss. It is read from 10 ns to the data's arrival now. At ff vctrl swings
+  6 mV from 3 ns, before the data arrives, as the detector starts from unset internal states, so
+  the lane's figure there reads -1034 ppm while the ring held at C1's voltage reads -76 ppm. Not
+  mended.
+- **Settling by phase.** The compare now starts at the first window from 320 bits whose ring phase
+  walks less than 0.02 UI over its 256 bits. With the exact hand-off every corner took the first
+  window (walk 0.016, 0.004 and 0.009 UI at ss, tt and ff), and ss made 0 errors in 256 bits. The
+  deck holds 128 more bits for the search, about 4 minutes a corner (bench lane outside CI).
 
 ## Detector through the delay line at the trained code (design review U3)
 - **The row was judged 28 codes from the lane.** Bench pd_dly ran code 32 while training found 25,
