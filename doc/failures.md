@@ -450,6 +450,21 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
   buffer with a 2.5 µm pair, or a quarter-scale buffer in front of it, drops a pulse at ss. The
   lane therefore still runs the earlier detector on its schematic, and the resized detector waits
   for a faster update (design review T2) and a characterisation through the delay line (T4).
+- **Detector drawn for its timing (attempt 4, met on its own, not in the lane).** A floor plan alone
+  did not shorten the timing nets: a replica cell's output spans its own row, so a2 stayed at 19 to
+  21 fF with its loads beside it. The replica cells went to 2.5 times a quarter of the ring's
+  current with the input pair kept, so the wire is about a quarter of each output's load, and the
+  pulse buffer became one of the same cells after a quarter-scale buffer left a0 unsettled within a
+  bit (pulse centres spread 268 ps, 0.11 UI at tt). The inverter ahead of the last pulse buffer had
+  to go to w=2 after pulses merged across one-bit runs, and the converter tails were split in two
+  fingers for the latch-up rules. With wire loads estimated from the extraction, the zero moves
+  0.0034, 0.0012 and 0.0102 UI at tt, ss and ff on the extraction, W is 0.571, 0.527 and 0.567 UI
+  and the windows sit -38 to +49 ps from their crossings except -70 ps at ff (signoff sim
+  signoff/pd.toml pd, outside CI, on a branch not committed). It is not kept: it draws 4.19 mA
+  against 2.75, the larger tap lag cuts Kpd at tt from 0.204 to 0.133 V/rad so the loop would move,
+  window 0 is 12 to 16 ps from the schematic because s4z and s4z_b carry 16.3 and 10.9 fF, and the
+  ss figure rests on the tail split alone (0.057 UI without it). The window path is still CMOS
+  gates balanced by a lag pole, not like stages, and bench model and bench lane have not run on it.
 
 ## Logic flow
 
