@@ -101,8 +101,10 @@ RESET holds band 15, the slowest, and counts clk_word cycles of the ring there a
 reset value of CMWAIT then lasts 8.6 ms at ff (clk_word at 121 MHz), 14.0 ms at tt and 18.6 ms at
 ss (model, ring tables of the committed parameters), at least ten time constants of the coupling
 capacitors. The band search also runs from the slow end, because the fast bands at 0.5·VDD run the
-ring at up to 1.38 GHz, and the logic is timed for clk_word at 137.5 MHz (125 MHz and 10 %). It
-stops at the first band above 1280, so clk_word exceeds 125 MHz by one band step at most. Each
+ring at up to 1.38 GHz. It stops at the first band above 1280, so clk_word exceeds 125 MHz by one
+band step at most. The largest step in the band tables is 14.0 % (ss, band 1 to 0), and it grows
+1.4 % at -40 °C, where a cold ss die crosses 500 MHz there, so the logic is timed for clk_word at
+144.6 MHz (`flow/clock_period.py` writes the period into `flow/config.mk`). Each
 window's distance from 1280 is registered a cycle after the window ends, before the sequencer
 uses it.
 
