@@ -62,9 +62,9 @@ reg_rdata, one clk_word cycle of read latency):
 | 9 | CMWAIT | RESET length in units of 16 clk_word cycles, counted in band 15 (reset 0xFFFF, 8.6 to 18.6 ms) |
 | 10 | BANDTOL | largest distance from 1280 that the band search accepts (reset 128) |
 
-Training from reset takes 14.3 ms at tt, 19.0 ms at ss and 8.8 ms at ff, most of it the RESET wait
+Training from reset takes 14.3 ms at tt, 18.9 ms at ss and 8.8 ms at ff, most of it the RESET wait
 for the coupling capacitors (model with the logic, bench model in the fresh-clone CI run of
-547fe9f).
+09af52d).
 
 ## Operating conditions
 
@@ -139,7 +139,7 @@ rows on met3 tracks in the channel above each row, joined by met4 risers (`make 
 differential pair are kept off neighbouring tracks. The block is 108.0 × 282.0 µm with 317
 devices, the window decode's converters and NAND gates in a row of their own. It has no DRC error
 in the kit's KLayout deck or in Magic's full rules, and its LVS matches `lane/pd.sp` less its
-estimated wire loads (`signoff/pd.toml` in the fresh-clone CI run of 547fe9f).
+estimated wire loads (`signoff/pd.toml` in the fresh-clone CI run of 09af52d).
 
 The extracted detector does not work yet. Its replica cells' outputs carry 18 to 33 fF against the
 2 to 4 fF the detector was tuned on, so its pulse is 0.60 to 1.32 UI wide and moves 143 to 173 ps
@@ -149,8 +149,11 @@ converters, window gates, window taps and followers) meets the density row on it
 (0.004, 0.022 and 0.009 UI at tt, ss and ff, extracted layout, runs outside CI described in the
 failure notes), but in the lane's characterisation its update is
 slower and, driven through the delay line at ss, its curve is five times flatter, which would put
-the loop's crossover at ss at 1.5 to 2.5 MHz. It is recorded in the failure notes and is not in
-the lane. The lane's figures in this sheet therefore come from the detector's schematic with its
+the loop's crossover at ss at 1.5 to 2.5 MHz. A fourth detector, floor-planned for short timing
+nets with replica cells at 2.5 times a quarter of the ring's current, meets the row on its own
+extraction (0.0034, 0.0012 and 0.0102 UI) but draws 4.19 mA and has a third less gain at tt, and
+has not run in the lane's benches. Both are recorded in the failure notes and neither is in the
+lane. The lane's figures in this sheet therefore come from the detector's schematic with its
 estimated wire loads.
 
 ![Layout of the detector](pd_layout.png)
@@ -160,65 +163,65 @@ estimated wire loads.
 `rx_logic` goes through the stock OpenROAD flow on sky130hd (`flow/`, `make flow`), at the slow
 (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty corners with a 5 % derate. No hd library
 sits at 125 °C, 1.71 V or 1.89 V, so these two bound the lane's range from outside. The clock is
-the fastest the logic sees, clk_word at 137.5 MHz (125 MHz and 10 %), because the band search runs
-from the slowest band and stops one band step above 500 MHz at most. The routed block has 2454
-cells, no routing DRC or antenna violation, and +0.062 ns of worst setup slack and +0.094 ns of
-worst hold slack, from bench flow in the fresh-clone CI run of 547fe9f.
+the fastest the logic sees, clk_word at 144.6 MHz, because the band search runs from the slowest
+band and stops one band step above 500 MHz at most. The largest step in the band tables is 14.0 %
+(ss, band 1 to 0) and grows 1.4 % at -40 °C. The routed block has 2484 cells, no routing DRC or
+antenna violation, and +0.088 ns of worst setup slack and +0.179 ns of worst hold slack, from bench
+flow in the fresh-clone CI run of 09af52d.
 
 ## Results per corner
 
-The figures come from a fresh-clone run of the project's CI on commit 547fe9f (`signoff run` on
+The figures come from a fresh-clone run of the project's CI on commit 09af52d (`signoff run` on
 `signoff/lane.toml` and `signoff/pd.toml`). Transistor figures are schematic (the detector's
 schematic with estimated wire loads, see Drawn detector). Model and AMI figures are estimates from
 parameters characterised in the same run at the same corner, with 3 ps rms random jitter at the
-driver and on the recovered clock. Lane runs compare 256 bits once the loop has settled (the ring's
-period over the last 40 periods within 200 ppm of 2 ns) after at least 320 bits, so an error rate
-below about 1e-2 is shown only by the model's 1e6-bit runs. At ss the loop had not settled when the
-deck's bits ran out, so no bits were compared there.
+driver and on the recovered clock. Lane runs start from a hand-off within 200 ppm on the
+transistor ring and compare the first 256 bits after at least 320 over which the ring's phase walks
+less than 0.02 UI, so an error rate below about 1e-2 is shown only by the model's 1e6-bit runs.
 
 | figure | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| PRBS7 errors, aggressor on | 0 | 0 in 256 bits | not compared (loop not settled) | 0 in 256 bits | schematic |
-| eye height at the sampler inputs | ≥ 100 mVppd at ss | 1331 mVppd | not compared | 1165 mVppd | schematic |
-| eye width at the sampler inputs | ≥ 0.45 UI at ss | 0.813 UI | not compared | 0.843 UI | schematic |
+| PRBS7 errors, aggressor on | 0 | 0 in 256 bits | 0 in 256 bits | 0 in 256 bits | schematic |
+| eye height at the sampler inputs | ≥ 100 mVppd at ss | 1334 mVppd | 1636 mVppd | 1167 mVppd | schematic |
+| eye width at the sampler inputs | ≥ 0.45 UI at ss | 0.820 UI | 0.769 UI | 0.844 UI | schematic |
 | energy per bit | ≤ 36 pJ/bit at tt (stretch 18) | 15.6 pJ/bit (17.3 mA) | 14.1 pJ/bit | 17.8 pJ/bit (18.9 mA) | schematic |
-| model eye against transistors, height and width | within 20 % at tt and ss | 5.8 %, 1.7 % | not compared | 9.1 %, 3.5 % | model against schematic |
-| AMI eye through pyibis-ami against transistors | within 20 % at tt and ss | 5.9 %, 1.6 % | not compared | 9.2 %, 3.7 % | AMI library against schematic |
-| sampling points, transistors against model | within 0.03 UI | 0.004 UI | not compared | 0.009 UI | schematic and model |
+| model eye against transistors, height and width | within 20 % at tt and ss | 5.9 %, 1.1 % | 0.3 %, 0.6 % | 9.1 %, 3.5 % | model against schematic |
+| AMI eye through pyibis-ami against transistors | within 20 % at tt and ss | 6.0 %, 1.4 % | 0.5 %, 1.2 % | 9.2 %, 3.6 % | AMI library against schematic |
+| sampling points, transistors against model | within 0.03 UI | 0.011 UI | 0.038 UI | 0.008 UI | schematic and model |
 | long PRBS7 run with the logic | 0 errors in ≥ 1e6 bits | 0 in 1000190 | 0 in 1000190 | 0 in 1000190 | model |
-| jitter tolerance at 4 MHz, BER 1e-12 | ≥ 0.25 UIpp at ss | 0.77 UIpp | 0.66 UIpp | 0.84 UIpp | model estimate |
-| recovered-clock jitter (stretch) | ≤ 5 ps rms | 2.3 ps | 3.6 ps | 1.9 ps | model estimate |
+| jitter tolerance at 4 MHz, BER 1e-12 | ≥ 0.25 UIpp at ss | 0.77 UIpp | 0.70 UIpp | 0.83 UIpp | model estimate |
+| recovered-clock jitter (stretch) | ≤ 5 ps rms | 2.4 ps | 4.4 ps | 2.0 ps | model estimate |
 | detector zero shift, density 0.25 to 0.75 | ≤ 0.03 UI | 0.007 UI | 0.001 UI | 0.005 UI | schematic |
-| the same, through the delay line at code 32 | ≤ 0.03 UI | 0.036 UI | 0.014 UI | 0.064 UI | schematic |
+| the same, through the delay line, worst of the trained code and codes 0 and 63 | ≤ 0.03 UI | 0.062 UI (code 63) | no stable zero at code 63 (0.048 UI at code 37) | 0.046 UI (code 0) | schematic |
 | the same, extracted layout | ≤ 0.03 UI | no stable zero | no stable zero | no stable zero | extracted layout |
 | delay range | ≥ 0.6 UI | 1.32 UI | 1.56 UI | 1.10 UI | schematic |
 | delay step | ≤ 25 ps | 15.0 ps | 18.9 ps | 11.5 ps | schematic |
 | differential return loss, 10 MHz to 1 GHz | ≥ 15 dB | 30.0 dB | 20.9 dB | 21.0 dB | schematic |
 | sampler offset, 10 mismatch samples | ≤ 25 mV | 8.9 mV worst | | | schematic |
-| loop crossover at the trained codes | 8 to 12 MHz | 9.94 MHz | 8.22 MHz | 10.4 MHz | model |
-| loop phase margin at the trained codes, with the ring's control pole and delay | ≥ 50 degrees | 45.7 | 38.9 | 55.2 | model |
-| training from reset | | 14.3 ms | 19.0 ms | 8.8 ms | model with the logic |
+| loop crossover at the trained codes | 8 to 12 MHz | 8.94 MHz | 3.29 MHz | 9.49 MHz | model |
+| loop phase margin at the trained codes, with the ring's control pole and delay and the whole vctrl node as C2 | ≥ 50 degrees | 47.1 | 60.7 | 55.0 | model |
+| training from reset | | 14.3 ms | 18.9 ms | 8.8 ms | model with the logic |
 | highest clk_word in any logic bench case | ≤ 137.5 MHz | 187.2 MHz (no_band, ring 2.5 times fast) | | | model with the logic |
 
 ## Not met
 
 These are listed in the project's pending list with their figures and reasons:
 
-- At ss the transistor lane had not settled after its 320 settling bits: its vctrl sat 8.9 mV under
-  the model's hand-off and the ring's period was 225 ppm off, so the lane bench compared no bits
-  there. The ss rows of errors, eye and model and AMI agreement are therefore open.
-- The loop's phase margin is 45.7 degrees at tt and 38.9 at ss against 50, now that the ring's
-  control pole and delay are counted. The detector's update through its sampling switch and tap
+- At ss the transistors and the model sample 0.038 UI apart against 0.03. The model's delay table
+  steps too little per code at ss.
+- The loop crosses over at 3.29 MHz at ss against 8 to 12, because the detector's curve through the
+  delay line at the trained code is three times flatter there than at tt.
+- The loop's phase margin is 47.1 degrees at tt against 50, counting the ring's control pole and
+  delay and the whole vctrl node as C2. The detector's update through its sampling switch and tap
   follower, and the loop's delay, cost most of it. Shorter mirrors in the ring's bias moved the
   pole but also the lane's operating points, and were not kept.
 - The drawn detector's extracted netlist has no stable zero (three recorded attempts), so the
   lane's figures are schematic.
-- Driven through the delay line as in the lane, the detector's zero moves 0.036 UI at tt and
-  0.064 UI at ff between densities 0.25 and 0.75, against 0.03.
-- Three of the ten mismatch samples of the detector's restoring-range bench give no figure with
-  the rebuilt window decode; the other seven give 66 mV worst against 20.
+- Driven through the delay line as in the lane, the detector's zero moves 0.062 UI at tt and
+  0.046 UI at ff between densities 0.25 and 0.75, against 0.03, and at ss with code 63 it has no
+  stable zero. The delay line's output swings about 38 % of the limiter's, with slower edges.
 - In the logic bench's no_band case, which runs the model ring 2.5 times fast, clk_word reaches
-  187 MHz against the 137.5 MHz the flow times.
+  187 MHz against the row's 137.5 MHz (the flow times 144.6 MHz).
 - After training, the samplers move 0.45 to 0.49 UI in the eye over temperature and supply at
   fixed codes, against 0.1 UI (model, three recorded attempts). A lane trained cold and run hot at
   ss made 53 errors in 256 bits. Live traffic carries no PRBS7 to retrain on, so the host must

@@ -579,3 +579,12 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
 - **The model's C2 was the MIM alone.** The whole vctrl node, measured by AC in the lane's wiring
   at the lock band and vctrl, is 120, 129 and 111 fF at tt, ss and ff against the 53 fF MIM, which
   costs 2.3 to 2.7 degrees of phase margin. The model now takes the node's C2.
+
+## Fresh-clone CI run of 09af52d (the drawn-detector issue's first landing)
+- **The loop crossed over at 3.29 MHz at ss, unlisted.** With the ring table read settled and exact
+  at the trained vctrl, training at ss chose code 36 and 0.809 V where it chose 37 and 0.814 V, and
+  the detector's curve through the delay line there has 0.126 V/rad against 0.368 at tt (bench
+  model). The run ended SIGNOFF FAIL for the lane. The row was listed from that run's report; the
+  delay line's weak output at ss is its cause, as for the detector's density row through the line.
+- **Two pending rows did not cover their rows.** Their keys are 32 characters long and were written
+  into a 31-character column, so key and reason ran together. The keys are followed by a space now.
