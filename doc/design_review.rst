@@ -397,8 +397,9 @@ netlist were measured. Six findings, none fixed yet. Each stays open with its ro
      - Delays that must match from like stages under one bias or a fixed fraction of the ring
        period, timing nodes loaded above their wiring, a floor plan with short timing nets, the
        delay line's output swinging like the limiter's, and the lane on the extraction.
-     - not built yet; bench pd on the extraction (pd_density_shift) and pd_extracted_in_lane in
-       ``signoff/pending``.
+     - open: a fourth detector, floor-planned for short timing nets, met pd_density_shift on its own
+       extraction outside CI but has not run in the lane and is not kept; pd_density_shift and
+       pd_extracted_in_lane stay in ``signoff/pending``.
    * - U2
      - The model's C2 is the 53 fF MIM alone, while the vctrl node also carries the ring's and the
        detector's inputs and about 22 fF of wire, so each phase margin reads 2 to 2.4 degrees high.
