@@ -52,7 +52,8 @@ model at that corner.
 The figures come from a whole run of `bash .ci/run` on a fresh clone of commit 09af52d, which ran
 `signoff run` on `signoff/lane.toml` and `signoff/pd.toml` side by side on 8 cores. It ended SIGNOFF
 OPEN for `signoff/pd.toml` and SIGNOFF FAIL for `signoff/lane.toml`, because the loop's crossover at
-ss (3.29 MHz) was not listed; the row was listed from that run's report in the next commit. Every row that failed is listed in `signoff/pending` with its figure. The lane's
+ss (3.29 MHz) was not listed. The row was listed from that run's report, and a second fresh-clone
+run, of cbbf55d, reproduced every figure and ended SIGNOFF OPEN for both (57 minutes). Every row that failed is listed in `signoff/pending` with its figure. The lane's
 transistor figures are schematic (transistors with estimated wire loads): the detector is drawn, DRC
 and LVS clean, but its extracted netlist has no stable zero, so the lane still simulates its
 schematic. Each lane run started from the codes that rx_logic found on the model at that corner,
