@@ -553,7 +553,7 @@ def hold_droop(time, volts, start=HOLD_START, length=HOLD_TIME):
     return float((np.interp(start + length, time, volts) - np.interp(start, time, volts)) / length)
 
 
-def characterise(header, netlist, folder, vdd, common_mode_v=None, vctrl_v=None, figures=None, band=8):
+def characterise(header, netlist, folder, vdd, common_mode_v=None, vctrl_v=None, figures=None, *, band):
     """The gmlf entry of params.json at one corner.
 
     common_mode_v is the detector's output common mode (gmlf's own vcm reference where not given),
@@ -660,12 +660,12 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--common-mode", type=float, default=None, help="the detector's output common mode")
     parser.add_argument("--vctrl", type=float, default=None, help="vctrl at lock")
-    parser.add_argument("--band", type=int, default=8, help="the ring's band at lock")
+    parser.add_argument("--band", type=int, required=True, help="the ring's band at lock")
     args = parser.parse_args(argv)
     figures = {}
     try:
         result = characterise(args.header, args.netlist, args.folder, args.vdd, args.common_mode, args.vctrl, figures,
-                              args.band)
+                              band=args.band)
     except (spice.SimulationError, ValueError) as error:
         print(f"gmlfchar: {error}", file=sys.stderr)
         return 1
