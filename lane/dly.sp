@@ -1,4 +1,4 @@
-* dly: 6-bit data delay, 16 CML stages with switched MOS-cap loads and a CML output driver
+* dly: 6-bit data delay, 16 CML stages with switched MOS-cap loads and a three-stage CML output driver
 .subckt dly inp inn c0 c1 c2 c3 c4 c5 outp outn vbn vdd vss
 
 * code line drivers, sized to their lines so a new code settles within 0.3 ns at ss
@@ -49,7 +49,11 @@ XMc16p0 a16p g0 a16p vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.95 nf=1 ad=0.145 as=0
 XMc16n0 a16n g0 a16n vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.95 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
 
 * output driver, no switched load
-Xout a16p a16n outp outn vbn vdd vss dly_out
+* The detector must see the limiter's swing and edges. The last stage's 0.44 Vppd edge is 190 ps
+* long at code 63, so two gain stages steepen it before the output stage switches.
+X17 a16p a16n a17p a17n vbn vdd vss dly_gain
+X18 a17p a17n a18p a18n vbn vdd vss dly_predrv
+Xout a18p a18n outp outn vbn vdd vss dly_out
 
 * wire loads, stages on a 10 um pitch
 Cwa1p a1p vss 4f
@@ -84,6 +88,10 @@ Cwa15p a15p vss 4f
 Cwa15n a15n vss 4f
 Cwa16p a16p vss 5f
 Cwa16n a16n vss 5f
+Cwa17p a17p vss 3f
+Cwa17n a17n vss 3f
+Cwa18p a18p vss 3f
+Cwa18n a18n vss 3f
 Cwg0 g0 vss 5f
 Cwg1 g1 vss 5f
 Cwg2 g2 vss 7f
@@ -114,16 +122,42 @@ XM3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 
 Cwtail tail vss 2.4f
 .ends dly_cell
 
-* output driver, 100 uA into 3 kOhm loads, about 560 mVppd at tt
-.subckt dly_out inp inn outp outn vbn vdd vss
-* 1.3 kOhm shared head drops the common mode to about 1.5 V for the detector's XOR
-XR0 vdd top vss sky130_fd_pr__res_high_po w=1 l=2.83
-XR1 top outn vss sky130_fd_pr__res_high_po w=0.5 l=3.43
-XR2 top outp vss sky130_fd_pr__res_high_po w=0.5 l=3.43
-XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* first gain stage, 100 uA, about 0.6 Vppd
+.subckt dly_gain inp inn outp outn vbn vdd vss
+* 3 kOhm loads
+XR1 vdd outn vss sky130_fd_pr__res_high_po w=0.5 l=3.44
+XR2 vdd outp vss sky130_fd_pr__res_high_po w=0.5 l=3.44
+* w=8 for a low overdrive, so the last stage's 0.44 Vppd switches it fully at ss
+XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 100 uA tail
 XM3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Cwtail tail vss 2.4f
-Cwtop top vss 2.6f
+.ends dly_gain
+
+* pre-driver, 200 uA, about 1.2 Vppd
+.subckt dly_predrv inp inn outp outn vbn vdd vss
+* 3 kOhm loads, twice the output pair's switching range, so it switches in the steep middle of the edge
+XR1 vdd outn vss sky130_fd_pr__res_high_po w=0.5 l=3.44
+XR2 vdd outp vss sky130_fd_pr__res_high_po w=0.5 l=3.44
+XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 200 uA tail
+XM3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Cwtail tail vss 2.4f
+.ends dly_predrv
+
+* output driver, 300 uA into 2.33 kOhm, 1.4 Vppd at 1.45 V common mode like the limiter's output
+.subckt dly_out inp inn outp outn vbn vdd vss
+* 2.33 kOhm loads, 0.7 V drop when fully switched
+XR1 vdd outn vss sky130_fd_pr__res_high_po w=1 l=6
+XR2 vdd outp vss sky130_fd_pr__res_high_po w=1 l=6
+* A wider pair slows the output with its own drain and overlap caps (69 ps against 48 ps at w=16
+* and w=8 from an ideal input). Keep one finger, because 3 um fingers at l=0.15 fail the ff model's
+* parameter check.
+XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 300 uA tail
+XM3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
+Cwtail tail vss 3f
 .ends dly_out

@@ -16,6 +16,7 @@ from rxlane import eye, prbs, ringchar, training  # noqa: E402
 
 UI = 500e-12
 CROSSOVER_HZ = (8e6, 12e6)
+MARGIN_DEG = 50
 # LOOP's reset fields in rx_pkg
 RD, CS = 3, 0
 SETTLE_BITS = 400
@@ -27,18 +28,21 @@ def ring_table(params):
 
 
 def gm_field(path, band, vctrl):
-    """The gm field with the largest phase margin of those whose crossover lies in 8 to 12 MHz, else the
-    field whose crossover lies nearest 10 MHz, with every field's crossover."""
+    """The gm field of the highest crossover up to 12 MHz whose phase margin is at least 50 degrees, else the
+    field of the largest margin, with every field's crossover."""
     crossovers, margins = [], []
     for gm in range(4):
         codes = {"band": band, "vctrl_v": vctrl, "gm": gm, "rd": RD, "cs": CS, "delay_code": 32}
         found = training.loop(path, codes)
         crossovers.append(found["crossover_mhz"] * 1e6)
         margins.append(found["phase_margin_deg"])
-    inside = [gm for gm, value in enumerate(crossovers) if CROSSOVER_HZ[0] <= value <= CROSSOVER_HZ[1]]
-    if not inside:
-        return min(range(4), key=lambda gm: abs(crossovers[gm] - 10e6)), crossovers
-    return max(inside, key=lambda gm: margins[gm]), crossovers
+
+    # Margin comes first. Each gm step adds about 2.5 MHz and costs 9 to 15 degrees, so where no field
+    # gives both, a slower loop that settles beats one that rings (jitter tolerance holds either way).
+    stable = [gm for gm in range(4) if margins[gm] >= MARGIN_DEG and crossovers[gm] <= CROSSOVER_HZ[1]]
+    if not stable:
+        return max(range(4), key=lambda gm: margins[gm]), crossovers
+    return max(stable, key=lambda gm: crossovers[gm]), crossovers
 
 
 def eye_codes(path, params, band, vctrl, gm, folder):

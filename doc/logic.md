@@ -75,12 +75,13 @@ Fields not listed read as 0. Addresses 11 to 15 read as 0.
 Without CTRL.manual, EYEW and gm come from one constant table in `band_table_pkg`, indexed by the
 band in use. The table is the same at every corner. `tools/make_band_table.py` writes it from the
 model at each corner whose parameters are committed: the band that corner lands in, the gm field
-with the largest phase margin of those whose crossover lies in 8 to 12 MHz (at LOOP's reset fields),
-and the model's eye width in delay codes. LOOP resets to the detector's fastest update (R_D 0.5 kΩ,
-C_S 60 fF), because the C_S update pole is the largest loss of phase margin at crossover. Every
-other band takes the entry of the corner whose band lies nearest. The committed table comes from
-ss (band 3: gm field 0, 30 codes), tt (band 6: gm field 0, 37 codes) and ff (band 14: gm field 0, 47
-codes).
+of the highest crossover up to 12 MHz whose phase margin is at least 50° (at LOOP's reset fields, else
+the field of the largest margin), and the model's eye width in delay codes. Margin is taken before
+crossover because each gm step adds about 2.5 MHz and costs 9 to 15° of margin, and no field gives
+both at tt and ss. LOOP resets to the detector's fastest update (R_D 0.5 kΩ, C_S 60 fF), because the
+C_S update pole is the largest loss of phase margin at crossover. Every other band takes the entry of
+the corner whose band lies nearest. The committed table comes from ss (band 3: gm field 1, 29 codes),
+tt (band 6: gm field 0, 37 codes) and ff (band 14: gm field 1, 47 codes).
 
 ## Sequencer
 
