@@ -10,9 +10,12 @@
 * and mismatch moved that drop by up to 0.08 UI earlier. The trough and peak sit where the nominal and
 * both mismatched curves are flattest (-104, -83 and -81 mV at 0.20 UI; +120, +110 and +112 mV at
 * 0.80 UI), because a window average there moves least with the pattern's residual phase error.
-.param trough_ui = {vdd < 1.75 ? 0.76 : (vdd > 1.85 ? 0.59 : 0.20)}
-.param zero_ui = {vdd < 1.75 ? 0.874 : (vdd > 1.85 ? 0.911 : 0.479)}
-.param peak_ui = {vdd < 1.75 ? 0.30 : (vdd > 1.85 ? 0.13 : 0.80)}
+* The delay line's output stage that swings like the limiter's adds about 80 ps at tt, so the tt
+* phases are those above moved 0.16 UI earlier. At the old phases half the samples sat on the curve's
+* slope and never settled.
+.param trough_ui = {vdd < 1.75 ? 0.76 : (vdd > 1.85 ? 0.59 : 0.04)}
+.param zero_ui = {vdd < 1.75 ? 0.874 : (vdd > 1.85 ? 0.911 : 0.318)}
+.param peak_ui = {vdd < 1.75 ? 0.30 : (vdd > 1.85 ? 0.13 : 0.64)}
 .param ring_vctrl = {vdd < 1.75 ? 0.807 : (vdd > 1.85 ? 0.961 : 0.844)}
 .param band0 = {vdd < 1.75 ? vdd : 0}
 .param band2 = {vdd < 1.75 ? 0 : vdd}

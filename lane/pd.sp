@@ -38,7 +38,7 @@ XW3 win3_b s2z s4c vdd vss pd_nand2
 
 * pulse generator: din against din delayed by two ring-cell replicas on vctrl and band
 XDB vctrl nb vbp vdd vss pd_dbias
-XD0 dinp dinn a0p a0n nb vbp b0 b1 b2 b3 vdd vss pd_dcell   ; buffer: the delay line's 0.55 Vppd does not switch a converter
+XD0 dinp dinn a0p a0n nb vbp b0 b1 b2 b3 vdd vss pd_dcell   ; buffer, so both XNOR inputs come through like cells
 XD1 a0p a0n a1p a1n nb vbp b0 b1 b2 b3 vdd vss pd_dcell
 XD2 a1p a1n a2p a2n nb vbp b0 b1 b2 b3 vdd vss pd_dcell
 
