@@ -397,9 +397,12 @@ netlist were measured. Six findings, none fixed yet. Each stays open with its ro
      - Delays that must match from like stages under one bias or a fixed fraction of the ring
        period, timing nodes loaded above their wiring, a floor plan with short timing nets, the
        delay line's output swinging like the limiter's, and the lane on the extraction.
-     - open: a fourth detector, floor-planned for short timing nets, met pd_density_shift on its own
-       extraction outside CI but has not run in the lane and is not kept; pd_density_shift and
-       pd_extracted_in_lane stay in ``signoff/pending``.
+     - open. The delay line's output now swings and sits like the limiter's (bench delay and bench
+       pd_dly), which brought the lane's sampling points at ss within 0.003 UI of the model's. A
+       fifth detector, with coupling written into its wire loads, met pd_density_shift on its own
+       extraction at every corner with the schematic within 10 ps, but through the delay line at
+       ss its curve kept 4.4 mV of restoring range on one side in bench model, so it is not kept
+       (both outside CI). pd_density_shift and pd_extracted_in_lane stay in ``signoff/pending``.
    * - U2
      - The model's C2 is the 53 fF MIM alone, while the vctrl node also carries the ring's and the
        detector's inputs and about 22 fF of wire, so each phase margin reads 2 to 2.4 degrees high.

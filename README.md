@@ -26,7 +26,7 @@ sampling clocks to the eye centre. The circuits are hand-written SPICE, one bloc
 | bias | lane/bias.sp | NMOS diode taking the host's 50 uA, mirrored by the tails of dly, pd, gmlf and ckbuf |
 | ctle | lane/ctle.sp | two source-degenerated stages, 12 dB of peaking at 1 GHz, tails from its own constant-gm reference |
 | lim | lane/lim.sp | two CML stages with tails from its own constant-gm reference, loads the samplers and the delay line |
-| dly | lane/dly.sp | 16 CML stages with binary-weighted switched MOS-cap loads |
+| dly | lane/dly.sp | 16 CML stages with binary-weighted switched MOS-cap loads, then a gain stage, a pre-driver and an output stage that swing like the limiter |
 | pd | lane/pd.sp | pulse generator on ring-tracking delay cells, window decode, four gated paths, R_D and C_S fields; drawn by layout/pd.py |
 | gmlf | lane/gmlf.sp | transconductor with hold steering and a 2-bit gm field, R + C1 with C2 |
 | ring | lane/ring.sp | four differential delay cells with symmetric loads and 4-bit band caps |
@@ -49,13 +49,15 @@ model at that corner.
 
 ## Results
 
-The figures come from a whole run of `bash .ci/run` on a fresh clone of commit 09af52d, which ran
-`signoff run` on `signoff/lane.toml` and `signoff/pd.toml` side by side on 8 cores. It ended SIGNOFF
-OPEN for `signoff/pd.toml` and SIGNOFF FAIL for `signoff/lane.toml`, because the loop's crossover at
-ss (3.29 MHz) was not listed. The row was listed from that run's report, and a second fresh-clone
-run, of cbbf55d, reproduced every figure and ended SIGNOFF OPEN for both (57 minutes). Every row that failed is listed in `signoff/pending` with its figure. The lane's
-transistor figures are schematic (transistors with estimated wire loads): the detector is drawn, DRC
-and LVS clean, but its extracted netlist has no stable zero, so the lane still simulates its
+The figures come from a whole run of `bash .ci/run` on a fresh clone of commit b6306ff, which ran
+`signoff run` on `signoff/lane.toml` and `signoff/pd.toml` side by side on 8 cores and ended SIGNOFF
+OPEN for both. An earlier run, of d5b3491, gave the same figures but ended SIGNOFF FAIL for
+`signoff/lane.toml`, because half of bench pdoffset's samples did not settle at phases taken before
+the delay line's new output stage; b6306ff moved those phases. Every row that failed is listed in
+`signoff/pending` with its figure. The lane's transistor figures are schematic (transistors with
+estimated wire loads): the detector is drawn, DRC and LVS clean, but its committed extraction has
+no stable zero, and the fifth drawn detector, which meets the density row on its own extraction,
+loses its restoring range through the delay line at ss, so the lane still simulates the detector's
 schematic. Each lane run started from the codes that rx_logic found on the model at that corner,
 settled at least 320 bits and compared the first 256 over which the ring's phase walked less than
 0.02 UI against the data, with the aggressor switching and 3 ps rms of random edge jitter at each
@@ -65,31 +67,31 @@ same corner.
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
 | PRBS7 errors, aggressor on | 0 errors, at least 127 bits | 0 errors in 256 bits at tt, ss and ff | tt, ss, ff | schematic, bench lane |
-| eye at the sampler inputs | at least 100 mVppd and 0.45 UI at ss | 1636 mVppd and 0.769 UI at ss (1334 mVppd and 0.820 UI at tt, 1167 mVppd and 0.844 UI at ff) | ss | schematic, bench lane |
-| energy (stretch 18 pJ/bit) | at most 36 pJ/bit | 15.6 pJ/bit (17.3 mA) | tt | schematic, bench lane |
-| model eye against transistors, height and width | within 20 % | 5.9 % and 1.1 % at tt, 0.3 % and 0.6 % at ss (9.1 % and 3.5 % at ff) | tt, ss | model against schematic, bench lane |
-| AMI eye through pyibis-ami against transistors, height and width | within 20 % | 6.0 % and 1.4 % at tt, 0.5 % and 1.2 % at ss (9.2 % and 3.6 % at ff) | tt, ss | AMI library against schematic, bench lane |
-| sampling points of transistors and model on the same bits (project row) | within 0.03 UI | 0.011 UI at tt, 0.038 UI at ss (listed), 0.008 UI at ff | tt, ss, ff | schematic and model, bench lane |
+| eye at the sampler inputs | at least 100 mVppd and 0.45 UI at ss | 1637 mVppd and 0.764 UI at ss (1333 mVppd and 0.821 UI at tt, 1162 mVppd and 0.842 UI at ff) | ss | schematic, bench lane |
+| energy (stretch 18 pJ/bit) | at most 36 pJ/bit | 16.1 pJ/bit (17.8 mA) | tt | schematic, bench lane |
+| model eye against transistors, height and width | within 20 % | 6.2 % and 1.0 % at tt, 0.1 % and 1.5 % at ss (9.2 % and 3.4 % at ff) | tt, ss | model against schematic, bench lane |
+| AMI eye through pyibis-ami against transistors, height and width | within 20 % | 6.3 % and 1.4 % at tt, 0.3 % and 2.1 % at ss (9.3 % and 3.6 % at ff) | tt, ss | AMI library against schematic, bench lane |
+| sampling points of transistors and model on the same bits (project row) | within 0.03 UI | 0.009 UI at tt, 0.003 UI at ss, 0.032 UI at ff (listed) | tt, ss, ff | schematic and model, bench lane |
 | long PRBS7 run on the model with the logic | 0 errors, at least 1e6 bits | 0 errors in 1000190 bits at each corner | tt, ss, ff | model, bench model |
-| jitter tolerance at 4 MHz | at least 0.25 UIpp at ss | 0.70 UIpp at ss (0.77 at tt, 0.83 at ff) | ss | model, bench model |
-| recovered-clock jitter (stretch) | at most 5 ps rms | 2.4, 4.4, 2.0 ps rms | tt, ss, ff | model, bench model |
+| jitter tolerance at 4 MHz | at least 0.25 UIpp at ss | 0.66 UIpp at ss (0.76 at tt, 0.74 at ff) | ss | model, bench model |
+| recovered-clock jitter (stretch) | at most 5 ps rms | 2.6, 3.8, 2.1 ps rms | tt, ss, ff | model, bench model |
 | logic bench | 0 failures, at least 5 cases | 0 failures in 11 cases | | Verilator bench on committed tt and ff parameters |
 | logic reset test | 0 unknown output bits | 0 | | Icarus |
 | highest clk_word frequency in any logic bench case (project row) | at most 137.5 MHz | 187.2 MHz in no_band (ring 2.5 times fast); listed | | Verilator bench on the model |
 | logic flow: routing DRC and antenna violations | 0 | 0 (2484 cells) | slow and fast Liberty | stock ORFS on sky130hd, bench flow |
-| logic flow: worst setup and hold slack, 5 % derate, clk_word at 144.6 MHz | at least 0 ns | +0.088 ns setup, +0.179 ns hold | slow and fast Liberty | stock ORFS on sky130hd, bench flow |
-| detector zero-crossing shift, density 0.25 to 0.75, extracted layout | at most 0.03 UI | no stable zero at any corner; listed, within reach (attempt 4 met it on its own extraction, not kept) | tt, ss, ff | extracted layout, `signoff/pd.toml` |
+| logic flow: worst setup and hold slack, 5 % derate, clk_word at 144.6 MHz | at least 0 ns | +0.115 ns setup, +0.071 ns hold | slow and fast Liberty | stock ORFS on sky130hd, bench flow |
+| detector zero-crossing shift, density 0.25 to 0.75, extracted layout | at most 0.03 UI | no stable zero at any corner; listed, within reach (attempt 5 met it on its own extraction, 0.0012, 0.0258 and 0.0009 UI, outside CI, not kept) | tt, ss, ff | extracted layout, `signoff/pd.toml` |
 | the same on the schematic | at most 0.03 UI | 0.007, 0.001, 0.005 UI | tt, ss, ff | schematic, bench pd (detector driven from the limiter) |
-| the same with the delay line in front, as in the lane, worst of the trained code and codes 0 and 63 (project row) | at most 0.03 UI | 0.062 UI at tt (code 63), no figure at ss, where code 63 leaves no stable zero (0.048 UI at code 37, 0.020 at code 0), 0.046 UI at ff (code 0); listed | tt, ss, ff | schematic, bench pd_dly |
+| the same with the delay line in front, as in the lane, worst of the trained code and codes 0 and 63 (project row) | at most 0.03 UI | 0.028 UI at tt (code 63), 0.067 UI at ss (code 63; 0.040 at the trained code 31, 0.015 at code 0), 0.033 UI at ff (code 63); listed | tt, ss, ff | schematic, bench pd_dly |
 | detector DRC and LVS | zero errors, a match | no error (KLayout deck and Magic), LVS match, 317 devices | | `signoff/pd.toml` |
-| delay range | at least 0.6 UI | 1.32, 1.56, 1.10 UI | tt, ss, ff | schematic, bench delay |
-| delay step | at most 25 ps | 15.0, 18.9, 11.5 ps | tt, ss, ff | schematic, bench delay |
+| delay range | at least 0.6 UI | 1.32, 1.57, 1.10 UI | tt, ss, ff | schematic, bench delay |
+| delay step | at most 25 ps | 13.4, 16.3, 11.4 ps | tt, ss, ff | schematic, bench delay |
 | differential return loss, 10 MHz to 1 GHz | at least 15 dB | 30.0, 20.9, 21.0 dB | tt, ss, ff | schematic, bench term |
 | sampler offset, 10 mismatch samples | at most 25 mV | 8.9 mV worst | tt | schematic, bench sampler |
 | gmlf hold droop (the plan's budget, a project row) | at most 1 mV per 10 us | 0.003 mV worst | tt, ss, ff | schematic, bench gmlf |
-| loop phase margin at the codes found, counting the ring's control pole and delay and C2 as the whole vctrl node (the plan's budget, a project row) | at least 50 degrees | 47.1, 60.7, 55.0 degrees | tt, ss, ff | model, bench model; missed at tt, listed |
-| loop crossover at the codes found (project row) | 8 to 12 MHz | 8.94, 3.29, 9.49 MHz; missed at ss, listed | tt, ss, ff | model, bench model |
-| restoring range on the detector curve's weaker side with the detector's and gm's offsets, 10 mismatch samples at gm 0, R_D 3, C_S 0 (project row) | at least 20 mV | 58.6 mV worst, every sample with a figure | tt | schematic, bench pdoffset |
+| loop phase margin at the codes found, counting the ring's control pole and delay and C2 as the whole vctrl node (the plan's budget, a project row) | at least 50 degrees | 55.7, 50.8, 56.1 degrees | tt, ss, ff | model, bench model |
+| loop crossover at the codes found (project row) | 8 to 12 MHz | 6.33, 5.68, 8.10 MHz; missed at tt and ss, listed | tt, ss, ff | model, bench model |
+| restoring range on the detector curve's weaker side with the detector's and gm's offsets, 10 mismatch samples at gm 0, R_D 3, C_S 0 (project row) | at least 20 mV | 68.4 mV worst, every sample with a figure | tt | schematic, bench pdoffset |
 | 500 MHz inside the band range with vctrl at 30 to 70 % of VDD, margin to the nearer end (project row) | at least 10 % | 11.8 % worst | tt, ss, ff | schematic, bench ringband |
 | planted termination fault (legs drawn with width and length swapped) | caught | return_loss fails | tt, ss, ff | signoff faults |
 | planted loop-filter fault (C2 drawn at C1's size) | caught | jtol_4mhz fails at ss | ss | signoff faults, bench model |
@@ -105,14 +107,17 @@ step and C2 as the whole vctrl node, measured by AC in the lane's wiring:
 
 | corner | band, vctrl, delay code, gm field | training from reset | crossover, phase margin | detector gain, update pole, ring's control pole, loop delay | C2 and its pole | detector zero, weaker restoring side |
 |---|---|---|---|---|---|---|
-| tt | 6, 0.860 V, 25, 0 | 14.3 ms | 8.94 MHz, 47.1 degrees | 0.368 V/rad, 38.0 MHz, 105 MHz, 3.97 ns | 120 fF, 108 MHz | 0.49 UI, 106 mV |
-| ss | 3, 0.809 V, 36, 0 | 18.9 ms | 3.29 MHz, 60.7 degrees | 0.126 V/rad, 20.8 MHz, 71 MHz, 4.55 ns | 129 fF, 84 MHz | 0.90 UI, 62 mV |
-| ff | 14, 0.912 V, 5, 0 | 8.8 ms | 9.49 MHz, 55.0 degrees | 0.553 V/rad, 49.0 MHz, none below 1 GHz, 3.80 ns | 111 fF, 139 MHz | 0.96 UI, 130 mV |
+| tt | 6, 0.860 V, 19, 0 | 14.3 ms | 6.33 MHz, 55.7 degrees | 0.256 V/rad, 34.3 MHz, 105 MHz, 3.97 ns | 120 fF, 108 MHz | 0.36 UI, 101 mV |
+| ss | 3, 0.808 V, 32, 1 | 18.9 ms | 5.68 MHz, 50.8 degrees | 0.146 V/rad, 26.1 MHz, 71 MHz, 4.57 ns | 129 fF, 84 MHz | 0.76 UI, 46 mV |
+| ff | 14, 0.910 V, 53, 1 | 8.9 ms | 8.10 MHz, 56.1 degrees | 0.301 V/rad, 52.0 MHz, none below 1 GHz, 4.28 ns | 111 fF, 139 MHz | 0.84 UI, 125 mV |
 
-At ss the detector's curve through the delay line at code 36 is three times flatter than at tt,
-so the loop crosses over at 3.29 MHz. The lane at ss still settles and makes no error, but the
-crossover row is missed there. The eyes at tt and ss and the training trace at tt below come from
-the same run.
+The delay line's output now swings and sits like the limiter's, so the detector's gain through it
+is nearer its gain from the limiter at every corner (0.15 to 0.30 V/rad, against 0.13 to 0.55
+before). No gm field then gives both rows at tt and ss, because each step adds about 2.5 MHz and
+costs 9 to 15 degrees to the loop's delay and update pole. The band table takes the highest
+crossover with at least 50 degrees, so the margin row holds at every corner and the crossover row
+is missed at tt and ss. The eyes at tt and ss and the training trace at tt below come from the run
+of d5b3491, whose lane and model figures are the same.
 
 ![Eye at the sampler inputs at tt](doc/eye_tt.png) ![Eye at the sampler inputs at ss](doc/eye_ss.png) ![Training on the model at tt](doc/training_tt.png)
 
@@ -126,36 +131,38 @@ the ring held at the handed C1 voltage on an ideal source; the lane's own figure
 
 | corner | hand-off error, ring held at C1's voltage and in the lane | compare start, phase walk over the compare | sampling offset from eye centre, transistors and model | mean phase error over the compared bits, transistors and model | detector output, vctrl from the hand-off |
 |---|---|---|---|---|---|
-| tt | +137 and +129 ppm | 320 bits, 0.005 UI | -0.009 and -0.021 UI | -0.008 and -0.012 UI | +0.3 mV, -0.4 mV |
-| ss | +108 and +164 ppm | 320 bits, 0.017 UI | -0.061 and -0.023 UI | -0.061 and -0.017 UI | +3.7 mV, -1.9 mV |
-| ff | -4 and -1189 ppm | 320 bits, 0.009 UI | +0.006 and +0.014 UI | +0.011 and +0.021 UI | +4.8 mV, -0.3 mV |
+| tt | +54 and -4350 ppm | 320 bits, 0.005 UI | -0.018 and -0.008 UI | -0.016 and -0.004 UI | +0.1 mV, -0.7 mV |
+| ss | +136 and +3314 ppm | 320 bits, 0.014 UI | -0.028 and -0.025 UI | -0.026 and -0.019 UI | +1.8 mV, -1.8 mV |
+| ff | +153 and -3803 ppm | 320 bits, 0.007 UI | -0.053 and -0.021 UI | -0.045 and -0.014 UI | +3.7 mV, -0.9 mV |
 
-At ff vctrl swings about 6 mV from 3 ns, before the data arrives, while the detector starts from
-unset internal states, so the lane's own figure there measures that start-up rather than the
-hand-off.
+vctrl swings a few mV from about 3 ns, before the data arrives, while the detector starts from
+unset internal states, so the lane's own figure measures that start-up rather than the hand-off.
+With the delay line's new output this start-up reads 3300 to 4400 ppm at every corner (it read
+-1189 ppm at ff alone before); the ring held at C1's voltage stays within 200 ppm, and the loop
+settles within the 320 bits at every corner.
 
 The release's IBIS model, link budget and datasheet are in `doc/datasheet.md`. The drawn detector
 is shown there too.
 
 Not met, with its figure, and listed in `signoff/pending`: the transistors and the model sample
-0.038 UI apart at ss; the loop's phase margin at tt (47.1 degrees) and its crossover at ss (3.29
-MHz); the detector's density shift on its extracted layout (a fourth attempt met it on its own
-extraction but has not run in the lane, so it is not kept); the detector driven through the delay
-line moves its zero 0.062 UI at tt and 0.046 at ff and has no stable zero at ss with code 63; the
-highest clk_word in the logic bench, 187 MHz in the no_band case, whose ring runs 2.5
-times fast; the samplers' position in the eye moves 0.45 to 0.49 UI over temperature and supply at
-fixed codes against a 0.1 UI budget after three recorded attempts (`doc/drift.md`, model on
-schematic parameters, outside CI); and at the crossed corners (`doc/crossed_corners.md`) the
-detector now has a stable zero everywhere, but bench model and bench lane have not run there since.
+0.032 UI apart at ff; the loop's crossover at tt and ss (6.33 and 5.68 MHz); the detector's density
+shift on its extracted layout (a fifth attempt met it on its own extraction but fails bench model's
+restoring-range check at ss through the delay line, so it is not kept); the detector driven through
+the delay line moves its zero 0.067 UI at ss and 0.033 at ff, from the line's own memory at code 63;
+the highest clk_word in the logic bench, 187 MHz in the no_band case, whose ring runs 2.5 times
+fast; the samplers' position in the eye moves 0.45 to 0.49 UI over temperature and supply at fixed
+codes against a 0.1 UI budget after three recorded attempts (`doc/drift.md`, model on schematic
+parameters, outside CI); and at the crossed corners (`doc/crossed_corners.md`) bench model and
+bench lane have not run since the window decode and the delay line changed.
 
 A transient lane run proves no low error rate: ngspice's devices are silent in transient, so the
 count of bits compared is given beside every error count. In CI, bench lane costs 44 to 50 minutes
-a corner, of which 14 to 19 minutes are characterisation on two workers, 3 to 4 minutes the
+a corner, of which 13 to 19 minutes are characterisation on two workers, 3 to 4 minutes the
 hand-off points and the second training, and the rest the 728-bit transient (128 bits of it are a
 search margin for the compare window, about 4 minutes). The three corners run side by side with
-bench model (13 to 16 minutes a corner), bench pd_dly (three codes side by side, 9 to 14 minutes),
-the flow (15 minutes) and the detector's configuration (bench pd on the extraction, 9 to 18
-minutes a corner). The whole run took 57 minutes, about twice the 30-minute aim.
+bench model (13 to 17 minutes a corner), bench pd_dly (three codes side by side, 8 to 14 minutes),
+the flow (19 minutes) and the detector's configuration (bench pd on the extraction, 8 to 18
+minutes a corner). The whole run of d5b3491 took 57 minutes, about twice the 30-minute aim.
 
 ## Sign-off
 

@@ -359,3 +359,9 @@ next to its own, and the pd_andc trials ran at ss_cold alone, on the characteris
 ring ran only as bench ringband and inside the model's characterisation, and nothing was run on an
 extracted layout. The sampler's offset row took 10 seeds at every corner. The rest are single
 nominal runs.
+
+## Delay line's new output stage (not run at the crossings)
+
+The delay line's output stage changed in c18418f, and the band table's gm fields changed in d5b3491
+(ss and ff take field 1). `make crossed` has not run on either, so no figure above covers the lane
+or the model at the crossings with them. The crossed rows stay in `signoff/pending`.

@@ -62,9 +62,9 @@ reg_rdata, one clk_word cycle of read latency):
 | 9 | CMWAIT | RESET length in units of 16 clk_word cycles, counted in band 15 (reset 0xFFFF, 8.6 to 18.6 ms) |
 | 10 | BANDTOL | largest distance from 1280 that the band search accepts (reset 128) |
 
-Training from reset takes 14.3 ms at tt, 18.9 ms at ss and 8.8 ms at ff, most of it the RESET wait
+Training from reset takes 14.3 ms at tt, 18.9 ms at ss and 8.9 ms at ff, most of it the RESET wait
 for the coupling capacitors (model with the logic, bench model in the fresh-clone CI run of
-09af52d).
+b6306ff).
 
 ## Operating conditions
 
@@ -139,7 +139,7 @@ rows on met3 tracks in the channel above each row, joined by met4 risers (`make 
 differential pair are kept off neighbouring tracks. The block is 108.0 × 282.0 µm with 317
 devices, the window decode's converters and NAND gates in a row of their own. It has no DRC error
 in the kit's KLayout deck or in Magic's full rules, and its LVS matches `lane/pd.sp` less its
-estimated wire loads (`signoff/pd.toml` in the fresh-clone CI run of 09af52d).
+estimated wire loads (`signoff/pd.toml` in the fresh-clone CI run of b6306ff).
 
 The extracted detector does not work yet. Its replica cells' outputs carry 18 to 33 fF against the
 2 to 4 fF the detector was tuned on, so its pulse is 0.60 to 1.32 UI wide and moves 143 to 173 ps
@@ -152,8 +152,12 @@ slower and, driven through the delay line at ss, its curve is five times flatter
 the loop's crossover at ss at 1.5 to 2.5 MHz. A fourth detector, floor-planned for short timing
 nets with replica cells at 2.5 times a quarter of the ring's current, meets the row on its own
 extraction (0.0034, 0.0012 and 0.0102 UI) but draws 4.19 mA and has a third less gain at tt, and
-has not run in the lane's benches. Both are recorded in the failure notes and neither is in the
-lane. The lane's figures in this sheet therefore come from the detector's schematic with its
+has not run in the lane's benches. A fifth, with the coupling between converter outputs written
+into its wire loads and like loads on the lighter window edges, meets the row on its own extraction
+(0.0012, 0.0258 and 0.0009 UI, windows within 51 ps of their crossings, schematic within 10 ps of
+the extraction), but driven through the delay line at ss its curve keeps only 4.4 mV of restoring
+range on its early side, because its windows sit about 45 ps late there and its pulse moves with
+the pattern. All are recorded in the failure notes and none is in the lane. The lane's figures in this sheet therefore come from the detector's schematic with its
 estimated wire loads.
 
 ![Layout of the detector](pd_layout.png)
@@ -166,12 +170,12 @@ sits at 125 °C, 1.71 V or 1.89 V, so these two bound the lane's range from outs
 the fastest the logic sees, clk_word at 144.6 MHz, because the band search runs from the slowest
 band and stops one band step above 500 MHz at most. The largest step in the band tables is 14.0 %
 (ss, band 1 to 0) and grows 1.4 % at -40 °C. The routed block has 2484 cells, no routing DRC or
-antenna violation, and +0.088 ns of worst setup slack and +0.179 ns of worst hold slack, from bench
-flow in the fresh-clone CI run of 09af52d.
+antenna violation, and +0.115 ns of worst setup slack and +0.071 ns of worst hold slack, from bench
+flow in the fresh-clone CI run of b6306ff.
 
 ## Results per corner
 
-The figures come from a fresh-clone run of the project's CI on commit 09af52d (`signoff run` on
+The figures come from a fresh-clone run of the project's CI on commit b6306ff (`signoff run` on
 `signoff/lane.toml` and `signoff/pd.toml`). Transistor figures are schematic (the detector's
 schematic with estimated wire loads, see Drawn detector). Model and AMI figures are estimates from
 parameters characterised in the same run at the same corner, with 3 ps rms random jitter at the
@@ -182,44 +186,43 @@ less than 0.02 UI, so an error rate below about 1e-2 is shown only by the model'
 | figure | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
 | PRBS7 errors, aggressor on | 0 | 0 in 256 bits | 0 in 256 bits | 0 in 256 bits | schematic |
-| eye height at the sampler inputs | ≥ 100 mVppd at ss | 1334 mVppd | 1636 mVppd | 1167 mVppd | schematic |
-| eye width at the sampler inputs | ≥ 0.45 UI at ss | 0.820 UI | 0.769 UI | 0.844 UI | schematic |
-| energy per bit | ≤ 36 pJ/bit at tt (stretch 18) | 15.6 pJ/bit (17.3 mA) | 14.1 pJ/bit | 17.8 pJ/bit (18.9 mA) | schematic |
-| model eye against transistors, height and width | within 20 % at tt and ss | 5.9 %, 1.1 % | 0.3 %, 0.6 % | 9.1 %, 3.5 % | model against schematic |
-| AMI eye through pyibis-ami against transistors | within 20 % at tt and ss | 6.0 %, 1.4 % | 0.5 %, 1.2 % | 9.2 %, 3.6 % | AMI library against schematic |
-| sampling points, transistors against model | within 0.03 UI | 0.011 UI | 0.038 UI | 0.008 UI | schematic and model |
+| eye height at the sampler inputs | ≥ 100 mVppd at ss | 1333 mVppd | 1637 mVppd | 1162 mVppd | schematic |
+| eye width at the sampler inputs | ≥ 0.45 UI at ss | 0.821 UI | 0.764 UI | 0.842 UI | schematic |
+| energy per bit | ≤ 36 pJ/bit at tt (stretch 18) | 16.1 pJ/bit (17.8 mA) | 14.5 pJ/bit | 18.3 pJ/bit (19.4 mA) | schematic |
+| model eye against transistors, height and width | within 20 % at tt and ss | 6.2 %, 1.0 % | 0.1 %, 1.5 % | 9.2 %, 3.4 % | model against schematic |
+| AMI eye through pyibis-ami against transistors | within 20 % at tt and ss | 6.3 %, 1.4 % | 0.3 %, 2.1 % | 9.3 %, 3.6 % | AMI library against schematic |
+| sampling points, transistors against model | within 0.03 UI | 0.009 UI | 0.003 UI | 0.032 UI | schematic and model |
 | long PRBS7 run with the logic | 0 errors in ≥ 1e6 bits | 0 in 1000190 | 0 in 1000190 | 0 in 1000190 | model |
-| jitter tolerance at 4 MHz, BER 1e-12 | ≥ 0.25 UIpp at ss | 0.77 UIpp | 0.70 UIpp | 0.83 UIpp | model estimate |
-| recovered-clock jitter (stretch) | ≤ 5 ps rms | 2.4 ps | 4.4 ps | 2.0 ps | model estimate |
+| jitter tolerance at 4 MHz, BER 1e-12 | ≥ 0.25 UIpp at ss | 0.76 UIpp | 0.66 UIpp | 0.74 UIpp | model estimate |
+| recovered-clock jitter (stretch) | ≤ 5 ps rms | 2.6 ps | 3.8 ps | 2.1 ps | model estimate |
 | detector zero shift, density 0.25 to 0.75 | ≤ 0.03 UI | 0.007 UI | 0.001 UI | 0.005 UI | schematic |
-| the same, through the delay line, worst of the trained code and codes 0 and 63 | ≤ 0.03 UI | 0.062 UI (code 63) | no stable zero at code 63 (0.048 UI at code 37) | 0.046 UI (code 0) | schematic |
+| the same, through the delay line, worst of the trained code and codes 0 and 63 | ≤ 0.03 UI | 0.028 UI (code 63) | 0.067 UI (code 63; 0.040 at code 31) | 0.033 UI (code 63) | schematic |
 | the same, extracted layout | ≤ 0.03 UI | no stable zero | no stable zero | no stable zero | extracted layout |
-| delay range | ≥ 0.6 UI | 1.32 UI | 1.56 UI | 1.10 UI | schematic |
-| delay step | ≤ 25 ps | 15.0 ps | 18.9 ps | 11.5 ps | schematic |
+| delay range | ≥ 0.6 UI | 1.32 UI | 1.57 UI | 1.10 UI | schematic |
+| delay step | ≤ 25 ps | 13.4 ps | 16.3 ps | 11.4 ps | schematic |
 | differential return loss, 10 MHz to 1 GHz | ≥ 15 dB | 30.0 dB | 20.9 dB | 21.0 dB | schematic |
 | sampler offset, 10 mismatch samples | ≤ 25 mV | 8.9 mV worst | | | schematic |
-| loop crossover at the trained codes | 8 to 12 MHz | 8.94 MHz | 3.29 MHz | 9.49 MHz | model |
-| loop phase margin at the trained codes, with the ring's control pole and delay and the whole vctrl node as C2 | ≥ 50 degrees | 47.1 | 60.7 | 55.0 | model |
-| training from reset | | 14.3 ms | 18.9 ms | 8.8 ms | model with the logic |
+| loop crossover at the trained codes | 8 to 12 MHz | 6.33 MHz | 5.68 MHz | 8.10 MHz | model |
+| loop phase margin at the trained codes, with the ring's control pole and delay and the whole vctrl node as C2 | ≥ 50 degrees | 55.7 | 50.8 | 56.1 | model |
+| training from reset | | 14.3 ms | 18.9 ms | 8.9 ms | model with the logic |
 | highest clk_word in any logic bench case | ≤ 137.5 MHz | 187.2 MHz (no_band, ring 2.5 times fast) | | | model with the logic |
 
 ## Not met
 
 These are listed in the project's pending list with their figures and reasons:
 
-- At ss the transistors and the model sample 0.038 UI apart against 0.03. The model's delay table
-  steps too little per code at ss.
-- The loop crosses over at 3.29 MHz at ss against 8 to 12, because the detector's curve through the
-  delay line at the trained code is three times flatter there than at tt.
-- The loop's phase margin is 47.1 degrees at tt against 50, counting the ring's control pole and
-  delay and the whole vctrl node as C2. The detector's update through its sampling switch and tap
-  follower, and the loop's delay, cost most of it. Shorter mirrors in the ring's bias moved the
-  pole but also the lane's operating points, and were not kept.
-- The drawn detector's extracted netlist has no stable zero (three recorded attempts), so the
-  lane's figures are schematic.
-- Driven through the delay line as in the lane, the detector's zero moves 0.062 UI at tt and
-  0.046 UI at ff between densities 0.25 and 0.75, against 0.03, and at ss with code 63 it has no
-  stable zero. The delay line's output swings about 38 % of the limiter's, with slower edges.
+- At ff the transistors and the model sample 0.032 UI apart against 0.03 (0.009 at tt, 0.003 at ss).
+- The loop crosses over at 6.33 MHz at tt and 5.68 at ss against 8 to 12, at gm fields chosen for
+  at least 50 degrees of margin. Each gm step adds about 2.5 MHz and costs 9 to 15 degrees, because
+  the loop's delay (about 4 ns) and the detector's update pole dominate the phase at crossover, so
+  no field gives both rows at tt and ss.
+- The drawn detector's committed extraction has no stable zero, and the fifth attempt, which meets
+  the row on its own extraction, fails bench model's restoring-range check at ss through the delay
+  line, so the lane's figures are schematic.
+- Driven through the delay line as in the lane, the detector's zero moves 0.067 UI at ss and 0.033
+  UI at ff at code 63 between densities 0.25 and 0.75, against 0.03. The line's output now swings
+  like the limiter's; the rest is the memory of its sixteen stages, which shift a one-bit edge by
+  62.5 ps at ss code 63.
 - In the logic bench's no_band case, which runs the model ring 2.5 times fast, clk_word reaches
   187 MHz against the row's 137.5 MHz (the flow times 144.6 MHz).
 - After training, the samplers move 0.45 to 0.49 UI in the eye over temperature and supply at
@@ -231,5 +234,5 @@ These are listed in the project's pending list with their figures and reasons:
   low-R and high-R passives sit 75 and 78 ps from their crossings against 60.
 - The crossover stays in 8 to 12 MHz only near the trained vctrl.
 - Block budgets that the lane's rows absorb: the detector draws 2.5 to 3.0 mA against 0.9 mA, the
-  delay line 1.3 to 1.4 mA against 1 mA, the CTLE and limiter slightly over 4 and 3 mA, and the
+  delay line 1.9 mA against 1 mA, the CTLE and limiter slightly over 4 and 3 mA, and the
   sampler resolves 10 mV in 285 ps at ss against 250 ps.

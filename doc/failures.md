@@ -54,6 +54,35 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
 - **Edge pairing.** An early measurement paired each output edge with the last input edge before
   it, which fails once the delay exceeds the edge spacing. Output edges are now paired in order
   after each window's first input edge.
+- **Output too small and slow for the detector.** The old output stage (100 uA into 3 kOhm under a
+  1.3 kOhm head) gave 555 mVppd against the limiter's 1.4 Vppd, with 20-80 % edges of 94 ps at tt
+  code 0 against 58 ps. The stage is now 300 uA into 2.33 kOhm, which sets the limiter's 1.4 Vppd
+  and 1.45 V common mode without a head resistor.
+- **One pre-driver was not enough.** With a single 100 uA pre-driver the new output stage still
+  had 134 ps edges at tt code 63, because the last delay stage's 0.44 Vppd edge is 190 ps long
+  there and neither stage switched fully. More current in the pre-driver or the output stage
+  changed little. A 100 uA gain stage with a wide pair (w=8) and a 200 uA pre-driver with 1.2 Vppd
+  now steepen the edge before the output stage.
+- **Wide output pair slower.** From an ideal input the output stage's edges were 39, 48 and 69 ps
+  at pair widths 4, 8 and 16 um, so its own drain and overlap caps dominate. The pair is w=6.
+- **BSIM4 fatal error at ff, again.** An output pair of w=6, nf=2, l=0.15 stopped at ff with
+  "Pclm is not positive". The pair is one finger.
+- **Edges still slow at code 63.** Into the detector as wired in the lane the output now swings
+  within 6 % and sits within 0.02 V of the limiter's common mode at tt, ss and ff, codes 0, 32
+  and 63. Its edges are 1.14 to 1.23 times the limiter's at codes 0 and 32 and 1.32 to 1.44 times
+  at code 63 (schematic, c18418f, a deck in build/ with the limiter, the line and the detector as
+  the lane wires them and ideal ring phases). A cross-coupled pair on the gain stage gained about
+  7 ps and was left out, because its loop gain is near one at tt. Not mended. The line draws 1.85
+  to 1.95 mA.
+- **Density shift at ss code 63 comes from the stages.** With the new output the detector's zero
+  moves at most 0.028 UI at tt and 0.033 UI at ff, against 0.062 and 0.046 before. At ss code 63 it
+  has a stable zero again, but the zero still moves 0.067 UI there, 0.038 UI at the trained code 37
+  and 0.015 UI at code 0 (schematic, `signoff sim signoff/lane.toml pd_dly --corner tt`, ss and ff
+  on c18418f). The line itself shifts a one-bit edge by 62.5 ps against a long run
+  at ss code 63 (bench delay, pulse_shift63_ps), because sixteen slow stages in a row lose
+  bandwidth. In a trial with 100 uA, 2.2 kOhm cells that shift fell to 13.8 ps at ss, but the
+  range at ff fell to 0.85 UI and the line drew 2.27 to 2.38 mA, so the stages need more units
+  or stages to keep 1 UI at ff. Not mended.
 
 ## Sampler and deserialiser
 
@@ -335,6 +364,7 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
 - **The ring's control node was left out of the loop (design review T2).** A 10 mV vctrl step on an ideal source, with the ring on the lane's loads at the lane's band and vctrl, moves the ring's frequency after a lag that a pole and a delay describe to 0.02 ps rms: 104 MHz and 536 ps at tt, 71 MHz and 694 ps at ss, and about 0.8 ns of delay at ff (step decks outside CI on the cells and headers of the fresh-clone CI run of c1aa3f3). The pole is nb, which carries every tail's gate on one diode, and the delay is mostly pg, the vctrl mirror's gate node. With them the margins on that run's parameters fall from 51.3, 43.5 and 50.5 to 43.7, 35.1 and 48.1 degrees (`rxmodel loop`, outside CI). The ring's characterisation now measures both, and the model's loop and ring carry them.
 - **The pulse generator's replica scaled with the short mirrors broke the characterisation.** Scaling pd_dbias and pd_dcell to the ring's new 0.25 um mirrors at a quarter width put the replica's diode at 0.625 um and its pfets at 0.5 um, where narrow-width effects cut their current. The pulse grew to about 0.7 ns, neighbouring pulses merged, and pdchar stopped on a missing event at tt and ss (bench model outside CI). The replica was left at 0.5 um with the ring reverted.
 - **Short mirrors at nb and pg (loop margin attempt 3, not in the lane).** The ring's tail mirror at 0.25 um (diode 2.5 um, tails 30 um, replica 3.75 um) and the vctrl mirror at 2/0.25 um move the ss pole to 244 MHz with 381 ps of delay. They also raise the ring's current by about 6 % and lower Kvco by 14 %, so the lane's operating points move. In bench model (outside CI) tt reached 54.8 degrees, but its crossover fell to 7.91 MHz against 8. At ss the band search took band 4 at 0.966 V, where the pulse is 228 ps wide and the update pole 13.9 MHz, so the margin fell to 28.3 degrees. The ring was left as it was. A stronger tap follower (twice the width and current) raised the per-pulse update at ss from 0.21 to 0.31, but it also flattened the curve's negative lobe from -74 to -45 mV and its slope from 0.235 to 0.159 V/rad (pd characterisation outside CI), so it was not kept either.
+- **Crossover low at every corner once the delay line swings like the limiter.** With the new output stage the detector's curve through the delay line is nearer its curve from the limiter, and Kpd at the trained codes fell at tt from 0.368 to 0.256 V/rad and rose at ss from 0.126 to 0.146, so at gm field 0 the loop crossed over at 6.33, 3.80 and 5.29 MHz with 55.7, 60.6 and 63.5 degrees at tt, ss and ff (bench model, schematic, on the delay line of c18418f, outside CI). The band table's rule then took gm fields 1, 3 and 1, which gave 9.53, 10.18 and 8.11 MHz but 41.5, 25.5 and 56.0 degrees (`rxmodel loop` on that run's parameters). Each gm step adds about 2.5 MHz and costs 9 to 15 degrees, because the loop delay (about 4 ns) and the update pole (26 to 52 MHz) dominate the phase at crossover. The table now takes the gm field of the highest crossover whose margin is at least 50 degrees (tt 0, ss 1, ff 1), and the crossover at tt and ss stays listed.
 ## Constant-gm tails (CTLE and limiter)
 - **Beta-multiplier resistor a few hundred ohms.** Its length was chosen for kilohms at the load's 5.73 um width, so each branch ran 130 to 180 uA. Now w 1.41, l 18.8 (about 4.5 kohm, 15 uA).
 - **A 1:1 mirror of the reference moved the tails too little** (-33 to +50 % across the crossings); the limiter needs about twice its current at ff_hot_low because its short pair's gm grows more slowly than the square root of the current. The tail mirror takes 1.6 times the branch current less a fixed 0.6 from vbn, and the limiter's loads are 460 ohm.
@@ -466,6 +496,102 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
   ss figure rests on the tail split alone (0.057 UI without it). The window path is still CMOS
   gates balanced by a lag pole, not like stages, and bench model and bench lane have not run on it.
 
+- **Windows moved by coupling the estimates did not carry (attempt 5, met on its own extraction, not in the tree).** Attempt 4's estimated wire
+  loads equalled the extracted totals, yet window 0 came 16 ps later on the extraction than on the
+  schematic at tt and 12 ps at ss, and window 2 opened about 38 ps ahead of window 0 at every corner
+  (-70 ps at ff, signoff sim of both configurations on commit 2ebeaab). A copy of the extraction with every coupling capacitor on a window converter's
+  output moved to ground put window 0 within 2 ps of the schematic. s4z and s4c, the z and the output
+  of one converter, shared 4.0 fF on neighbouring tracks and switch in opposite directions, and
+  s2z_b and s2c_b shared 2.8 fF. In attempt 5 the channel packer keeps the outputs of one tap's converters off
+  neighbouring tracks, the estimates carry the coupling between those outputs as capacitors between
+  the nets, and gate caps on s4z_b (2 µm), s2z (1 µm) and s2z_b (0.6 µm) bring windows 2, 3 and 1
+  toward window 0. The schematic's pulse was also 9 to 11 ps narrower than the extraction's because
+  every pulse converter had the same estimates while those after a2 carry up to 1 fF more on y and
+  z, and the window converters counted their z wire twice. Each converter has its own estimates there.
+  Loading every light edge up to the heaviest put the windows 41 to 59 ps late at ss, where the zero
+  moved 0.13 UI, and taps with rs 12 and 9.3 µm lag caps lost the stable zero at ss, so neither is
+  kept. Kpd and current are as in attempt 4, and the window path is still CMOS gates balanced by a
+  lag pole. The schematic's zero moves 0.040 UI at ss, against 0.026 on the extraction, so the
+  lane's row holds only once lane.toml simulates the extracted detector.
+
+  | net | extracted, attempt 4 (fF) | extracted, attempt 5 (fF) | estimate, attempt 5 (fF) |
+  |---|---|---|---|
+  | s4z | 16.3, 5.0 to its family | 15.9, 4.4 | 16.5 |
+  | s4z_b | 10.9, 2.6 | 12.1, 2.4 | 12.0 |
+  | s2z | 11.0, 2.5 | 11.5, 2.4 | 11.5 |
+  | s2z_b | 13.5, 4.7 | 13.2, 3.5 | 13.0 |
+  | s4c | 12.8, 6.2 | 12.8, 6.1 | 12.5 |
+  | s4c_b | 10.3, 3.1 | 9.9, 3.3 | 10.0 |
+  | s2c | 16.3, 4.8 | 17.1, 4.7 | 17.5 |
+  | s2c_b | 14.2, 4.9 | 14.7, 4.3 | 14.5 |
+  | pulse_b | 37.2 | 38.3 | 38.5 |
+  | da_z, da_bz | 4.7 | 4.7 | 1 before, now 4.5 |
+  | db_z, db_bz | 5.1, 5.6 | 5.1, 5.6 | 1 before, now 5, 5.5 |
+
+  The family is the four outputs of one tap's converters, and the estimate includes its coupling
+  capacitors. On the extraction (signoff run signoff/pd.toml on commit 390a3a3, outside CI) the zero
+  moves 0.0012, 0.0258 and 0.0009 UI at tt, ss and ff with one stable zero, and DRC, LVS and the
+  planted fault pass. Attempt 5 is not in the tree, because its curve through the delay line at ss loses its early side
+  in bench model (next note).
+
+  | corner | W, extraction (UI) | W, schematic (UI) | windows, extraction (ps) | windows, schematic (ps) | Kpd, extraction (V/rad) | current (mA) |
+  |---|---|---|---|---|---|---|
+  | tt | 0.573 | 0.564 | +3.0, -10.4, -15.7, -13.1 | -4.0, -15.8, -17.0, -13.8 | 0.131 | 4.20 |
+  | ss | 0.531 | 0.521 | +50.9, +39.4, +39.0, +38.4 | +42.6, +32.1, +35.0, +34.3 | 0.091 | 3.69 |
+  | ff | 0.570 | 0.558 | -29.5, -43.5, -49.3, -43.9 | -34.0, -49.0, -50.4, -43.6 | 0.183 | 4.69 |
+
+  Extraction figures come from signoff sim signoff/pd.toml pd and schematic figures from signoff sim
+  signoff/lane.toml pd, at each corner on commit 390a3a3, outside CI.
+- **Early side of the curve lost at ss through the delay line (attempt 6, not mended).** On attempt 5's
+  extraction, bench model at ss left 4.4 mV of restoring range on the curve's early side, against 20 mV
+  wanted (`signoff sim signoff/lane.toml model --corner ss` on 3afc405). The delay line is not the whole cause. Through it at the trained code 37 bench pd_dly gives
+  the limiter's figures (zero shift 0.025 UI, Kpd 0.094 V/rad, windows +40 to +50 ps, W 0.53 UI), and
+  only code 63 loses the stable zero (`signoff sim signoff/lane.toml pd_dly --corner ss` on 3afc405).
+  At ss the windows sit about 45 ps late, so a 0.53 UI pulse has only about 70 ps of early side before
+  it spills into the previous window, where that path's phase is well past its crossing and samples
+  high. That narrow side is then smeared by the pulse generator's own pattern dependence at ss (pulse
+  start spread 47 ps and width spread 61 ps at code 0, against 17 and 34 ps at tt) and by the line's
+  edge spread (6 ps at code 0, 34 ps at code 32). The sweeps of bench model place each phase with only
+  a few pulses, so the early side also moves with the latency ahead of the detector, as the table shows.
+  The figures come from pdchar's two slip sweeps and their fit (rxlane.pdchar run_sweep and combine,
+  code 32, band 3 at 0.813 V, no gm offset) on attempt 5's extraction at ss, on 3afc405, run from a
+  script outside the tree. The ideal delays were a diagnostic between the line and the detector only.
+
+  | ss, detector through the delay line | line edge spread (ps) | early side (mV) |
+  |---|---|---|
+  | code 0 | 6 | 42.8 |
+  | code 0, 368 ps ideal delay after the line | 5 | 22.0 |
+  | code 32 | 34 | 11.4 |
+  | code 32, 132 ps ideal delay after the line | 32 | 27.7 |
+  | code 32, gain stage after a16 degenerated by 2 kOhm and 100 fF | 19 | 13.3 |
+  | code 32, schematic detector | 31 | 33.6 |
+  | code 32, schematic detector, delay cells at kb=1 | 31 | 46.0 |
+  | code 32, extraction, delay cells at kb=1.125 | 33 | 17.6 |
+  | code 32, extraction, tap lag plates 9.5 um (edited netlist) | 34 | 11.1 |
+  | code 32, extraction, tap lag plates 10.5 um (edited netlist) | 34 | 8.3 |
+
+  The peaking gain stage cut the line's spread but hardly moved the early side, so it was not kept.
+  Larger lag plates on the sampled taps move the windows earlier against their crossings, but they
+  also filter the sampled phase, so the late side fell from 80 to 52 mV and the early side did not grow.
+  A narrower pulse gives the early side more room, but not enough, as the table below shows. With the
+  pulse delay cells XD1 and XD2 at kb=1, bench model at ss reached 15.9 mV, while bench pd from the
+  limiter moved its zero 0.043 UI at ss, over the 0.03 limit. At kb=1.125 the zero holds at every
+  corner, but bench model at ss fell back to 11.9 mV. Neither is kept. The lane and signoff/pd.toml still carry the committed detector, because attempt 5
+  fails bench model at ss. The pulse generator's memory at ss (its start and width spread with the pattern) is the
+  next thing to mend.
+
+  | delay cells | corner | zero shift (UI) | W (UI) | Kpd, limiter (V/rad) | windows (ps) | early side, bench model (mV) | Kpd, bench model (V/rad) |
+  |---|---|---|---|---|---|---|---|
+  | kb=1 | tt | 0.0039 | 0.544 | 0.131 | +2.6, -10.6, -16.2, -13.4 | | |
+  | kb=1 | ss | 0.0428 | 0.494 | 0.091 | +51.0, +38.8, +38.5, +38.0 | 15.9 | 0.139 |
+  | kb=1.125 | tt | 0.0011 | 0.558 | 0.132 | +3.1, -10.9, -16.0, -13.4 | | |
+  | kb=1.125 | ss | 0.0248 | 0.512 | 0.092 | +50.5, +38.9, +38.6, +37.9 | 11.9 | 0.137 |
+  | kb=1.125 | ff | 0.0020 | 0.551 | 0.169 | -29.6, -44.4, -49.6, -44.0 | | |
+
+  All of these are on the extraction, from `signoff sim signoff/pd.toml pd --corner C` and `signoff sim
+  signoff/lane.toml model --corner ss`, for kb=1 on commit 139d635 and for kb=1.125 on its working copy,
+  outside CI. DRC and LVS were clean at kb=1 (`signoff run signoff/pd.toml --only drc,lvs`).
+
 ## Logic flow
 
 - **No clock tree on clk_word.** CTS skipped it (CTS-0105, "already has clock buffer") and left
@@ -516,6 +642,7 @@ the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says
   about 300 mV per UI, so a pattern phase error of 0.01 UI moved the window averages 2 to 5 mV. The
   trough and peak now sit at the curve's flattest points, 0.20 and 0.80 UI, and all ten samples
   give a figure, 58.6 mV worst (signoff sim, tt, 10 samples, outside CI).
+- **Half the samples unsettled after the delay line's new output.** The first fresh-clone CI run of d5b3491 gave no figure for samples 1, 2, 3, 5 and 9: its output stage adds about 80 ps at tt, so the deck's phases, taken on the old line, sat on the curve's slope. The tt phases moved 0.16 UI earlier give every sample a figure, 68.4 mV worst (`signoff sim signoff/lane.toml pdoffset --corner tt`, outside CI).
 
 ## Logic bench after the slow-first band search
 
