@@ -4,6 +4,13 @@ Each entry is a failure met while designing, its cause and the fix now in the de
 come from the block's own benches run on the schematic (transistors with estimated wire loads) at
 the corner named, through `tools/simdeck` or `signoff sim`, unless an entry says otherwise.
 
+Some entries name commits that are not in the repository. A session's machine was shut down
+before its work landed: its commits c18418f (the delay line's output stage), d5b3491 and b6306ff
+(parameters, band table and the pdoffset phases) came back as uncommitted changes, which landed as
+6fc5fc4 and dc69ec1. Its detector attempts 4 to 6 stood on branches only
+(2ebeaab, 390a3a3, 3afc405, 139d635), and those were lost with the machine: their figures stand as
+recorded below, but their layout scripts and netlists are not in the repository.
+
 ## Channel
 
 - **Swapped link ports.** The cascade put the free port in the wrong place because
