@@ -7,7 +7,8 @@ set ref_period 40.0
 
 create_clock -name clk250 -period $clk250_period [get_ports clk250]
 
-# clk_word is clk250 / 2 from the divider register. The tree builder crashes on a generated
+# clk_word is clk250 / 4 until a band is found and clk250 / 2 from then on, from the divider
+# register, and is timed at the faster ratio. The tree builder crashes on a generated
 # clock at the divider's own output, so flow/word_clock.tcl puts a buffer (clk_word_gate)
 # between the divider and the registers it clocks, and the clock is created on that gate. Before
 # the gate exists (the first read after synthesis) it sits on the divider's output.
@@ -18,12 +19,13 @@ if {![llength $word_source]} {
 create_generated_clock -name clk_word -source [get_ports clk250] -divide_by 2 $word_source
 
 # clk250 registers that clk_word registers read (gearbox pair, reset release) change only on the
-# clk250 edges where clk_word falls or stays low, never on one where it rises. The hold check moves
+# clk250 edges where clk_word falls or holds, never on one where it rises. The hold check moves
 # one clk250 period on, to avoid a same-edge check that never happens and that the divider's
 # latency would fail.
 set_multicycle_path -hold 1 -start -from [get_clocks clk250] -to [get_clocks clk_word]
 
-# ref_clk only feeds fcount's two-flop synchroniser, so it is asynchronous to both lane clocks
+# ref_clk clocks only fcount's reference divider, whose output reaches clk_word through a two-flop
+# synchroniser, so it is asynchronous to both lane clocks
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 set_clock_groups -name ref_async -asynchronous -group {ref_clk} -group {clk250 clk_word}
 

@@ -1,6 +1,6 @@
 // Training and data logic of the receive lane.
-// clk250 from the deserialiser is divided by two into clk_word, on which every register
-// sits. The reset is applied at once and released on clk250, one clk250 period before the
+// clk250 from the deserialiser is divided into clk_word, on which every register sits, by four
+// until the sequencer has found a band and by two from then on. The reset is applied at once and released on clk250, one clk250 period before the
 // first clk_word edge. The sequencer trains band, vctrl and the delay code from frequency
 // windows against ref_clk and the PRBS7 error count, then runs with both going on.
 `timescale 1ns / 1ps
@@ -36,6 +36,9 @@ module rx_logic
 
   logic [1:0]  rst_sync;
   logic        rst_core_n;
+  logic        slow_mode;
+  logic        divide_slow;
+  logic        skipped;
 
   logic        restart;
   logic        manual;
@@ -84,11 +87,23 @@ module rx_logic
   assign rst_core_n = rst_sync[1];
 
   // word clock
+  // In slow mode every second clk250 edge is skipped. The sequencer's mode is taken only on the
+  // clk250 edge where clk_word rises, so every clk_word period runs at one ratio and no phase is
+  // shorter than a clk250 period. That edge samples slow_mode from the clk_word edge before it,
+  // one clock period back, on a plain timed path from the sequencer's register.
   always_ff @(posedge clk250 or negedge rst_core_n) begin
     if (!rst_core_n) begin
-      clk_word <= 1'b0;
-    end else begin
+      clk_word    <= 1'b0;
+      divide_slow <= 1'b1;
+      skipped     <= 1'b1;
+    end else if (!divide_slow || skipped) begin
       clk_word <= !clk_word;
+      skipped  <= 1'b0;
+      if (!clk_word) begin
+        divide_slow <= slow_mode;
+      end
+    end else begin
+      skipped <= 1'b1;
     end
   end
 
@@ -118,6 +133,7 @@ module rx_logic
     .rst_n   (rst_core_n),
     .ref_clk (ref_clk),
     .start   (window_start),
+    .slow    (slow_mode),
     .done    (window_done),
     .count   (window_count)
   );
@@ -160,6 +176,7 @@ module rx_logic
     .fll_dn       (fll_dn),
     .lf_rst       (lf_rst),
     .rstb         (rstb),
+    .slow_mode    (slow_mode),
     .locked       (locked),
     .fail         (fail),
     .run_start    (run_start),

@@ -5,6 +5,7 @@ package rx_pkg;
 
   // frequency windows
   localparam int REF_CYCLES = 256;
+  localparam int REF_DIVIDE = 4;
   localparam logic [15:0] FCOUNT_TARGET = 16'd1280;
   localparam int WINDOW_LIMIT = 4095;
   localparam logic [15:0] FCOUNT_NONE = 16'hffff;

@@ -29,6 +29,7 @@ module seq
   output logic        fll_dn,
   output logic        lf_rst,
   output logic        rstb,
+  output logic        slow_mode,
   output logic        locked,
   output logic        fail,
   output logic        run_start,
@@ -142,10 +143,11 @@ module seq
         lol          <= 1'b0;
       end else begin
         case (state)
-          // held in the slowest band, so clk_word never runs fast
+          // Held in the slowest band. clk_word runs at clk250 / 4 here, so CMWAIT x 8 cycles
+          // last as long as CMWAIT x 16 at the lock ratio.
           S_RESET: begin
             band <= 4'd15;
-            if (state_cycles >= {1'b0, cmwait, 4'd0}) begin
+            if (state_cycles >= {2'b0, cmwait, 3'd0}) begin
               state         <= S_BAND;
               state_cycles  <= '0;
               band          <= 4'd15;
@@ -333,19 +335,23 @@ module seq
   // lane controls
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      lf_rst <= 1'b1;
-      pd_en  <= 1'b0;
-      fll_up <= 1'b0;
-      fll_dn <= 1'b0;
-      rstb   <= 1'b0;
-      fail   <= 1'b0;
+      lf_rst    <= 1'b1;
+      pd_en     <= 1'b0;
+      fll_up    <= 1'b0;
+      fll_dn    <= 1'b0;
+      rstb      <= 1'b0;
+      fail      <= 1'b0;
+      slow_mode <= 1'b1;
     end else begin
-      lf_rst <= (state == S_RESET) || (state == S_BAND) || (state == S_FAIL);
-      pd_en  <= (state == S_LOCK) || (state == S_ALIGN) || (state == S_RUN);
-      fll_up <= (state == S_FLL) && pumping && pump_up;
-      fll_dn <= (state == S_FLL) && pumping && !pump_up;
-      rstb   <= (state != S_RESET) && (state != S_FAIL);
-      fail   <= (state == S_FAIL);
+      lf_rst    <= (state == S_RESET) || (state == S_BAND) || (state == S_FAIL);
+      pd_en     <= (state == S_LOCK) || (state == S_ALIGN) || (state == S_RUN);
+      fll_up    <= (state == S_FLL) && pumping && pump_up;
+      fll_dn    <= (state == S_FLL) && pumping && !pump_up;
+      rstb      <= (state != S_RESET) && (state != S_FAIL);
+      fail      <= (state == S_FAIL);
+
+      // clk_word slow until a band is found
+      slow_mode <= (state == S_RESET) || (state == S_BAND) || (state == S_FAIL && no_band);
     end
   end
 

@@ -32,7 +32,6 @@ module bench_tb;
   localparam int M_VCTRL = 1;
   localparam int M_BITS = 4;
   localparam int M_ERRORS = 5;
-  localparam int M_RING = 6;
   localparam int M_OFFSET = 8;
   localparam int M_BEST_CODE = 9;
   localparam int M_VZ = 10;
@@ -101,12 +100,21 @@ module bench_tb;
   bit    clock_on;
   bit    locked_seen;
   bit    ended;
-  real   ring_max_hz;
+  real   word_edge_ns;
+  real   word_period_ns;
 
   always @(posedge clk_word) begin
     if (locked) begin
       locked_seen <= 1'b1;
     end
+  end
+
+  // clk_word's shortest full period, rising edge to rising edge
+  always @(posedge clk_word) begin
+    if (word_edge_ns > 0.0 && (word_period_ns == 0.0 || $realtime - word_edge_ns < word_period_ns)) begin
+      word_period_ns <= $realtime - word_edge_ns;
+    end
+    word_edge_ns <= $realtime;
   end
 
   // reference, 25 MHz
@@ -121,7 +129,6 @@ module bench_tb;
     forever begin
       wait (clock_on);
       rxm_step({11'd0, rstb, lf_rst, fll_dn, fll_up, pd_en, gm, cs, rd, dly, band}, result);
-      note_ring();
       if (result[55:8] == 48'd0 || result[63:56] != 8'd0) begin
         abandon($sformatf("model gave a garbled result 0x%016h", result));
       end
@@ -141,21 +148,6 @@ module bench_tb;
       /* verilator lint_on ZERODLY */
     end
   end
-
-  // The ring is read at the end of every clk250 period and after each option that moves it. Within a
-  // period the band is held and vctrl moves far less than a band step.
-  function automatic void note_ring();
-    real frequency;
-    frequency = rxm_read(M_RING);
-    if (frequency > ring_max_hz) begin
-      ring_max_hz = frequency;
-    end
-  endfunction
-
-  function automatic void model_set(input string key, input real value);
-    rxm_set(key, value);
-    note_ring();
-  endfunction
 
   // register port
   task automatic reg_write(input logic [3:0] address, input logic [15:0] data);
@@ -178,8 +170,7 @@ module bench_tb;
   task automatic verdict(input bit pass, input string reason);
     if (!ended) begin
       ended = 1'b1;
-      // clk250 is the ring halved and clk_word is clk250 halved
-      $display("max_clk_word_mhz = %0.3f", ring_max_hz / 4.0e6);
+      $display("max_clk_word_mhz = %0.3f", (word_period_ns > 0.0) ? 1.0e3 / word_period_ns : 0.0);
       if (check.failures == 0 && pass) begin
         $display("case %s: PASS", case_name);
         $finish;
@@ -315,10 +306,10 @@ module bench_tb;
     endcase
 
     // codes a UI, probed on both sides
-    model_set("sample_shift_ui", PROBE_SHIFT_UI);
+    rxm_set("sample_shift_ui", PROBE_SHIFT_UI);
     #1us;
     late = rxm_read(M_BEST_CODE);
-    model_set("sample_shift_ui", -PROBE_SHIFT_UI);
+    rxm_set("sample_shift_ui", -PROBE_SHIFT_UI);
     #1us;
     early = rxm_read(M_BEST_CODE);
     per_ui = (late - early) / (2.0 * PROBE_SHIFT_UI);
@@ -342,7 +333,7 @@ module bench_tb;
     end
     $display("%s: %0.1f codes a UI, eye %0d codes about %0.1f, sample_shift_ui %0.4f", case_name,
              per_ui, width, centre, shift);
-    model_set("sample_shift_ui", shift);
+    rxm_set("sample_shift_ui", shift);
     reg_write(A_CTRL, 1);
     wait_state(ST_RUN, BRINGUP_US, status);
     if (state_of(status) != ST_RUN) begin
@@ -411,7 +402,7 @@ module bench_tb;
     end
     scale = 2.0 * 1280.0 / real'(above + below);
     $display("%s: bands count %0d and %0d, ring_scale %0.4f", case_name, above, below, scale);
-    model_set("ring_scale", scale);
+    rxm_set("ring_scale", scale);
     reg_write(A_CTRL, 1);
   endtask
 
@@ -579,8 +570,8 @@ module bench_tb;
         bring_up(1'b1, BRINGUP_US);
         // The ring stops following vctrl and steps 3 %, so the count leaves 1280. A data rate
         // step alone can leave the ring where it was once the loop no longer pulls in.
-        model_set("kvco_scale", 0.0);
-        model_set("ring_scale", 1.03);
+        rxm_set("kvco_scale", 0.0);
+        rxm_set("ring_scale", 1.03);
         wait_state(ST_FAIL, 100.0, status);
         reg_read(A_STATUS, status);
         if ((status & LOL) == 0) begin
