@@ -15,7 +15,9 @@ TABLES = [ROOT / "tests" / "cases" / f"params_{corner}.json" for corner in ("tt"
 CONFIG = ROOT / "flow" / "config.mk"
 RING_TARGET_HZ = 500e6
 WORD_DIVIDE = 4
-# the band search passes a band counting 1280, which a ring up to one count fast also gives
+# The band handed to the frequency loop either counts 1280 or less, up to two counts fast in the
+# search's counts of two at clk250 / 4, or is the next one and nearer to 1280 than that. A count
+# of slack on a whole band step bounds both.
 COUNT_SLACK = 1281 / 1280
 
 # Bands 0 and 1 held at 0.5 VDD on bench ringband's loads, ss with high R and C at 1.71 V (schematic,
@@ -37,7 +39,7 @@ def steps(path):
 
 
 def highest_word_clock(tables=TABLES):
-    """clk_word's highest frequency in the band search, with the corner and band step that set it.
+    """clk_word's highest frequency at clk250 / 2 from the band found, with the corner and band step that set it.
 
     Over the supply and temperature range every band can be the first above 500 MHz (ss at -40 C and 1.71 V
     crosses at band 1), so every step of every table counts."""

@@ -24,6 +24,13 @@ create_generated_clock -name clk_word -source [get_ports clk250] -divide_by 2 $w
 # latency would fail.
 set_multicycle_path -hold 1 -start -from [get_clocks clk250] -to [get_clocks clk_word]
 
+# The only clk250 register that reads a clk_word one is the divider's ratio (from the sequencer's
+# slow_mode), and it loads only on the clk250 edge where clk_word rises, a whole clk_word period
+# after the launch. Setup is checked there and hold on the launching edge, because clk_word's own
+# latency is about a clk250 period and a one-period check could never close.
+set_multicycle_path -setup 2 -end -from [get_clocks clk_word] -to [get_clocks clk250]
+set_multicycle_path -hold 1 -end -from [get_clocks clk_word] -to [get_clocks clk250]
+
 # ref_clk clocks only fcount's reference divider, whose output reaches clk_word through a two-flop
 # synchroniser, so it is asynchronous to both lane clocks
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]

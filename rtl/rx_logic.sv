@@ -89,8 +89,8 @@ module rx_logic
   // word clock
   // In slow mode every second clk250 edge is skipped. The sequencer's mode is taken only on the
   // clk250 edge where clk_word rises, so every clk_word period runs at one ratio and no phase is
-  // shorter than a clk250 period. That edge samples slow_mode from the clk_word edge before it,
-  // one clock period back, on a plain timed path from the sequencer's register.
+  // shorter than a clk250 period. That edge samples slow_mode a whole clk_word period after the
+  // sequencer launched it, and the SDC times the path over that period.
   always_ff @(posedge clk250 or negedge rst_core_n) begin
     if (!rst_core_n) begin
       clk_word    <= 1'b0;

@@ -132,9 +132,11 @@ the model ring 2.5 times fast, 749 MHz in band 15), and at clk250 / 2 clk_word w
 
 The sequencer decodes the ratio into a register on clk_word (slow_mode), like its other lane
 controls. The divider takes it only on the clk250 edge where clk_word rises, so every clk_word period
-runs at one ratio and no high or low phase is ever shorter than a clk250 period. This is a plain
-single-cycle path from a clk_word register to a clk250 register, and the flow times it with
-clk_word at its fast ratio. A change takes effect one clk_word cycle after the state changes, well
+runs at one ratio and no high or low phase is ever shorter than a clk250 period. It is the only path
+from a clk_word register to a clk250 register. The flow times it over one clk_word period at the
+fast ratio (two clk250 periods), the time it really has, because clk_word's own latency through the
+divider and its tree is about one clk250 period (3.4 ns at the slow corner) and a one-period check
+could never close. Hold is checked on the launching edge. A change takes effect one clk_word cycle after the state changes, well
 inside the 64 settling cycles before the next window.
 
 RESET counts CMWAIT × 8 cycles at the slow ratio, which lasts as long as CMWAIT × 16 at the fast one.
