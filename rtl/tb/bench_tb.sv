@@ -41,8 +41,8 @@ module bench_tb;
   // three delay codes at tt
   localparam real OFFSET_LIMIT_UI = 0.06;
   localparam real BRINGUP_US = 1500.0;
-  // RESET runs in band 15 at 0.5 VDD, where clk_word is as slow as 56 MHz (ss)
-  localparam real CMWAIT_US = 16.0 * 65535.0 * 18.0e-3;
+  // RESET lasts CMWAIT x 32 clk250 cycles in band 15 at 0.5 VDD, where clk250 is as slow as 112 MHz (ss)
+  localparam real CMWAIT_US = 32.0 * 65535.0 * 9.0e-3;
   localparam real RUN_CHECK_US = 20.0;
   localparam real LONG_BITS = 1.0e6;
 
