@@ -44,7 +44,9 @@ The receive model is the lane's C++ model, built as an IBIS-AMI library. The rel
 
 ## Logic ports and registers
 
-`rx_logic` runs on clk_word (clk250 / 2). Its ports and its sequencer are described in the lane
+`rx_logic` runs on clk_word: clk250 / 4 from reset until the band search has found a band (and in
+FAIL with no_band), clk250 / 2 (125 MHz at lock) from then on, so a ring that is too fast in every
+band cannot run the logic above its timed clock. Its ports and its sequencer are described in the lane
 logic document. The host sees these registers on a synchronous port (reg_addr, reg_wdata, reg_we,
 reg_rdata, one clk_word cycle of read latency):
 
@@ -58,8 +60,8 @@ reg_rdata, one clk_word cycle of read latency):
 | 5 | EYEW | expected eye width in delay codes (reset 40) |
 | 6 | EYE | both ends of the widest error-free run and which end the range cut |
 | 7 | ERRCNT | PRBS7 errors in RUN, saturating |
-| 8 | FCOUNT | clk_word count of the last 10.24 µs window (1280 at lock) |
-| 9 | CMWAIT | RESET length in units of 16 clk_word cycles, counted in band 15 (reset 0xFFFF, 8.6 to 18.6 ms) |
+| 8 | FCOUNT | clk_word count of the last 10.24 µs window at the fast ratio (1280 at lock; a window at the slow ratio counts two a cycle) |
+| 9 | CMWAIT | RESET length in units of 32 clk250 cycles (8 clk_word cycles at the slow ratio), counted in band 15 (reset 0xFFFF, 8.6 to 18.6 ms) |
 | 10 | BANDTOL | largest distance from 1280 that the band search accepts (reset 128) |
 
 Training from reset takes 14.3 ms at tt, 18.9 ms at ss and 8.9 ms at ff, most of it the RESET wait
