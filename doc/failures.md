@@ -90,6 +90,23 @@ recorded below, but their layout scripts and netlists are not in the repository.
   bandwidth. In a trial with 100 uA, 2.2 kOhm cells that shift fell to 13.8 ps at ss, but the
   range at ff fell to 0.85 UI and the line drew 2.27 to 2.38 mA, so the stages need more units
   or stages to keep 1 UI at ff. Not mended.
+- **Less memory in the line does not meet the detector's row (attempt 3, not kept).** A line of
+  nineteen 100 µA stages on 2.2 kΩ (pair w=4, 63 pfet units of w=0.5 l=1.1 in stages of three or four)
+  cut the one-bit shift at code 63 from 62.5 to 16.3 ps at ss (5.2 at tt, 1.5 at ff), with range
+  1.456, 1.236 and 1.030 UI and steps of at most 14.1 ps at ss, tt and ff, and drew 2.59 to 2.70 mA
+  (bench delay, schematic, on branch commit 91022d1, not landed). Through it the detector's zero
+  moved 0.034, 0.045 and 0.033 UI at ss, tt and ff (worst of codes 0, trained and 63; bench pd_dly,
+  schematic, trained codes from the committed parameters), against 0.067, 0.028 and 0.033 with the
+  committed line. At tt code 0 the new line shifts a one-bit edge by only 0.25 ps, yet the zero
+  moves 0.045 UI there against 0.0006 with the old line, because the zero landed at 0.225 UI of the
+  ring's phase instead of 0.167: the detector's own density shift changes steeply with where its
+  zero falls against the ring's phases, and each code lands wherever the line's fixed delay puts
+  it. Other variants: re-squaring gain stages inside the line restore swing but not timing (the
+  shift builds up at about 2.3 ps a stage at ss code 63, so 34.7 and 32.7 ps with one or two); a
+  peaking stage after the line brought ss code 63 to 2.7 ps but put the step at code 32 at 28.75
+  ps against 25, and with 18 stages in front it over-corrected code 0 (pd_dly 0.052 at tt). The line
+  was not changed: the row needs the detector's density shift to hold at every phase of its zero
+  against the ring, which bench pd, at one phase, does not test.
 
 ## Sampler and deserialiser
 
