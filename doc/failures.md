@@ -99,7 +99,7 @@ recorded below, but their layout scripts and netlists are not in the repository.
   schematic, trained codes from the committed parameters), against 0.067, 0.028 and 0.033 with the
   committed line. At tt code 0 the new line shifts a one-bit edge by only 0.25 ps, yet the zero
   moves 0.045 UI there against 0.0006 with the old line, because the zero landed at 0.225 UI of the
-  ring's phase instead of 0.167: the detector's own density shift changes steeply with where its
+  ring's phase instead of 0.167. That points at the detector: its own density shift seems to change steeply with where its
   zero falls against the ring's phases, and each code lands wherever the line's fixed delay puts
   it. Other variants: re-squaring gain stages inside the line restore swing but not timing (the
   shift builds up at about 2.3 ps a stage at ss code 63, so 34.7 and 32.7 ps with one or two); a
