@@ -99,14 +99,29 @@ recorded below, but their layout scripts and netlists are not in the repository.
   schematic, trained codes from the committed parameters), against 0.067, 0.028 and 0.033 with the
   committed line. At tt code 0 the new line shifts a one-bit edge by only 0.25 ps, yet the zero
   moves 0.045 UI there against 0.0006 with the old line, because the zero landed at 0.225 UI of the
-  ring's phase instead of 0.167. That points at the detector: its own density shift seems to change steeply with where its
-  zero falls against the ring's phases, and each code lands wherever the line's fixed delay puts
-  it. Other variants: re-squaring gain stages inside the line restore swing but not timing (the
-  shift builds up at about 2.3 ps a stage at ss code 63, so 34.7 and 32.7 ps with one or two); a
-  peaking stage after the line brought ss code 63 to 2.7 ps but put the step at code 32 at 28.75
-  ps against 25, and with 18 stages in front it over-corrected code 0 (pd_dly 0.052 at tt). The line
-  was not changed: the row needs the detector's density shift to hold at every phase of its zero
-  against the ring, which bench pd, at one phase, does not test.
+  ring's phase instead of 0.167. A diagnostic (next note) showed that difference to be the bench's
+  sweep, not the line or the detector. Other variants: re-squaring gain stages inside the line
+  restore swing but not timing (the shift builds up at about 2.3 ps a stage at ss code 63, so 34.7
+  and 32.7 ps with one or two); a peaking stage after the line brought ss code 63 to 2.7 ps but put
+  the step at code 32 at 28.75 ps against 25, and with 18 stages in front it over-corrected code 0.
+  The line was not changed, because its figures through bench pd_dly could not be told from the
+  bench's own error.
+- **The density sweep leaves gaps round the zero (bench pd and bench pd_dly, not mended).** The
+  benches place each of their six phase segments at a programmed delay, taking the ring's period as
+  measured once over two periods. The ring runs free on a fixed control voltage, and the detector on
+  its taps pulls its period by -0.54 to +0.38 % from segment to segment, so the data drifts against
+  the ring by up to 0.1 UI a segment. Equal steps of 1/6 UI land 0.06 to 0.28 UI apart, and where the
+  largest gap falls depends on the delay ahead of the detector. When it straddles a zero, the linear
+  interpolation crosses up to 0.39 UI of a curve with a knee, and the zero moves by up to about 0.03
+  UI. At tt with ideal delays ahead of bench pd's detector (schematic, copies of the bench on 175bc05,
+  outside CI) the reported shift ran from 0.0024 to 0.0379 UI as the delay went from 0 to 3 UI, while
+  the pooled points of all runs, fitted within 0.06 UI of each zero, give 0.012 UI with 0.9 mV rms
+  residual. The committed line's 0.0006 at tt code 0 and the trial line's 0.045 are both the sweep:
+  an ideal delay of 1.456 UI (the committed line's delay at code 0) gives 0.0066 and one of 1.398 UI
+  (the trial's) 0.0379. Twelve segments narrow the spread (0.013 to 0.016 UI at tt over the same
+  delays) but still skip the zero at some delays. A sweep that places its points by the phase it
+  measures in each segment and brackets each zero closely is not built, so every figure of bench pd
+  and bench pd_dly carries up to about 0.03 UI of the sweep's error.
 
 ## Sampler and deserialiser
 
