@@ -79,8 +79,9 @@ XKP2 rp2 rd1 pdp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=
 XRDN2 xn rn2 vss sky130_fd_pr__res_high_po w=2.85 l=8.6
 XKN2 rn2 rd1 pdn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* C_S by cs1 cs0: 60, 90, 120, 150 fF, the switched parts as two caps in series around their switch
-XCS0 pdp pdn sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5   ; 60 fF
+* C_S by cs1 cs0: about 25, 60, 95 and 130 fF, the switched parts as two caps in series around their switch
+* There is no fixed MIM. At cs 0, LOOP's reset field, C_S is the transconductor's inputs and the wiring,
+* which keeps the update pole near 4x the crossover (per-pulse update 0.68 at ss against 0.28 with 60 fF).
 XCS1A pdp c1a sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 XK1 c1a cs0 c1b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCS1B c1b pdn sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
@@ -161,10 +162,12 @@ Cwsa sa vss 1f
 Cwsb sb vss 1f
 .ends pd_tap
 
-* source follower, 80 uA
+* source follower, 160 uA
+* Its output resistance, not R_D or the switch, sets how far C_S moves in one pulse. At 80 uA the
+* update at ss stayed at 0.57 with C_S at 25 fF.
 .subckt pd_follower in out vbn vdd vss
-XM1 vdd in out vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XT out vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1 vdd in out vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87   ; twice the width at twice the current, same 0.5 V drop
+XT out vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87   ; two fingers keep the diffusion within reach of the row's tap
 .ends pd_follower
 
 

@@ -27,7 +27,7 @@ BIASES = ("vbn", "nb", "vbp", "b0", "b1", "b2", "b3", "vctrl", "rd0", "rd1", "cs
 # helper's devices follow ORDER, in islands of one type. The switches sit between the followers that drive them,
 # so f1 and f3 stay on the band, and the window and gate rows are placed alike.
 ROWS = [
-    ("c", ["xl1p", "xl1n", "xcs1a", "xcs2a", "xcs0", "xcs2b", "xcs1b", "xl3p", "xl3n"]),
+    ("c", ["xl1p", "xl1n", "xcs1a", "xcs2a", "xcs2b", "xcs1b", "xl3p", "xl3n"]),
     ("m", ["xrdp0", "xrdp1", "xrdp2", "xkp1", "xkp2", "xk1", "xk2", "xkn2", "xkn1", "xrdn2", "xrdn1", "xrdn0"]),
     ("m", ["xt1", "xf1p", "xf1n", "xsp0", "xsn2", "xsn0", "xsp2", "xsp1", "xsn3", "xsn1", "xsp3", "xf3n", "xf3p", "xt3"]),
     ("m", ["~xg0", "~xw0", "xw1", "xg1"]),
