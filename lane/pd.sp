@@ -79,9 +79,10 @@ XKP2 rp2 rd1 pdp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=
 XRDN2 xn rn2 vss sky130_fd_pr__res_high_po w=2.85 l=8.6
 XKN2 rn2 rd1 pdn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* C_S by cs1 cs0: about 25, 60, 95 and 130 fF, the switched parts as two caps in series around their switch
+* C_S by cs1 cs0: about 22, 53, 83 and 114 fF at tt, the switched parts as two caps in series around their switch
 * There is no fixed MIM. At cs 0, LOOP's reset field, C_S is the transconductor's inputs and the wiring,
-* which keeps the update pole near 4x the crossover (per-pulse update 0.68 at ss against 0.28 with 60 fF).
+* which puts the update pole well above 4x the crossover (per-pulse update 0.69 at ss against 0.28 with
+* a 60 fF MIM).
 XCS1A pdp c1a sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 XK1 c1a cs0 c1b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCS1B c1b pdn sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5

@@ -34,8 +34,8 @@ The receive model is the lane's C++ model, built as an IBIS-AMI library. The rel
 | b0 … b3 | in | ring band, LSB first |
 | c0 … c5 | in | data delay code, LSB first |
 | rd0, rd1 | in | detector R_D field (2, 1, 0.67, 0.5 kΩ) |
-| cs0, cs1 | in | detector C_S field (60, 90, 120, 150 fF) |
-| g0, g1 | in | transconductor field (10, 15, 20, 30 µA/V) |
+| cs0, cs1 | in | detector C_S field (about 22, 53, 83, 114 fF) |
+| g0, g1 | in | transconductor field (10, 13, 17, 28 µA/V) |
 | pd_en, fll_up, fll_dn, lf_rst | in | loop filter control: detector on, frequency pumps, reset to 0.5·VDD |
 | rstb | in | deserialiser reset, active low |
 | q0 … q7 | out | deserialised bits, q0 earliest, launched on clk250 falling |
