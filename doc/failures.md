@@ -404,6 +404,28 @@ recorded below, but their layout scripts and netlists are not in the repository.
 - **The pulse generator's replica scaled with the short mirrors broke the characterisation.** Scaling pd_dbias and pd_dcell to the ring's new 0.25 um mirrors at a quarter width put the replica's diode at 0.625 um and its pfets at 0.5 um, where narrow-width effects cut their current. The pulse grew to about 0.7 ns, neighbouring pulses merged, and pdchar stopped on a missing event at tt and ss (bench model outside CI). The replica was left at 0.5 um with the ring reverted.
 - **Short mirrors at nb and pg (loop margin attempt 3, not in the lane).** The ring's tail mirror at 0.25 um (diode 2.5 um, tails 30 um, replica 3.75 um) and the vctrl mirror at 2/0.25 um move the ss pole to 244 MHz with 381 ps of delay. They also raise the ring's current by about 6 % and lower Kvco by 14 %, so the lane's operating points move. In bench model (outside CI) tt reached 54.8 degrees, but its crossover fell to 7.91 MHz against 8. At ss the band search took band 4 at 0.966 V, where the pulse is 228 ps wide and the update pole 13.9 MHz, so the margin fell to 28.3 degrees. The ring was left as it was. A stronger tap follower (twice the width and current) raised the per-pulse update at ss from 0.21 to 0.31, but it also flattened the curve's negative lobe from -74 to -45 mV and its slope from 0.235 to 0.159 V/rad (pd characterisation outside CI), so it was not kept either.
 - **Crossover low at every corner once the delay line swings like the limiter.** With the new output stage the detector's curve through the delay line is nearer its curve from the limiter, and Kpd at the trained codes fell at tt from 0.368 to 0.256 V/rad and rose at ss from 0.126 to 0.146, so at gm field 0 the loop crossed over at 6.33, 3.80 and 5.29 MHz with 55.7, 60.6 and 63.5 degrees at tt, ss and ff (bench model, schematic, on the delay line of c18418f, outside CI). The band table's rule then took gm fields 1, 3 and 1, which gave 9.53, 10.18 and 8.11 MHz but 41.5, 25.5 and 56.0 degrees (`rxmodel loop` on that run's parameters). Each gm step adds about 2.5 MHz and costs 9 to 15 degrees, because the loop delay (about 4 ns) and the update pole (26 to 52 MHz) dominate the phase at crossover. The table now takes the gm field of the highest crossover whose margin is at least 50 degrees (tt 0, ss 1, ff 1), and the crossover at tt and ss stays listed.
+- **C_S or R_D alone updates too slowly (loop crossover attempt 4).** Without the fixed 60 fF C_S,
+  or with a wider R_D branch at field 3, the detector moved C_S by at most 0.57 of the way in one
+  pulse at ss (0.28 before), about 48 degrees at 8 MHz in the model: the tap followers' output
+  resistance, not R_D or the switch, sets the update. Variants at ss (rxlane.pdchar, schematic,
+  outside CI): XCS0 at 2.5 um square 0.46; no XCS0 0.57; with 8 or 2 um switches 0.53 and 0.51.
+  With no fixed C_S (at cs 0 C_S is the gm's inputs and the wiring, about 22 fF) and 160 uA
+  followers the update is 0.65, 0.68 and 0.90 at tt, ss and ff, an update pole of 84, 93 and 183 MHz.
+  The followers cost about 0.32 mA.
+- **C2's MIM cost the margin at ss.** With the 53 fF MIM the C2 pole sat near 108 MHz and left ss at
+  49.8 degrees at 8 MHz in the sizing model. The MIM is now about 9 fF, so the whole vctrl node is
+  73 to 79 fF and its pole 136 to 211 MHz.
+- **gm fields sized on the old Kpd.** The faster update makes the curve steeper at its zero, so the
+  first fields crossed over about 20 % high (tt field 1 at 10.5 MHz with 49.0 degrees, ss field 2
+  at 10.1 MHz with 44.3). The fields were sized again on bench model's own parameters.
+- **tt at the low edge.** With field 1 at 12.0 uA/V tt crossed over at 8.04 MHz. The model's Kpd at
+  tt moves between 0.259 and 0.302 V/rad with where the gm's offset puts the zero, because it is the
+  slope of the one curve bin that holds the zero. Field 1 is now 12.6 uA/V.
+- **The faster update moves the detector's zero and shift.** Bench pd's shift from the limiter rose
+  from 0.0074, 0.0014 and 0.0050 to 0.0174, 0.0145 and 0.0282 UI at tt, ss and ff, and through the
+  delay line at ff to 0.042 UI at code 53 (bench pd and pd_dly, schematic, outside CI), and bench
+  pdoffset's tt phases no longer sat on the curve's flat parts (8 of 10 samples did not settle); its
+  tt phases were taken again.
 ## Constant-gm tails (CTLE and limiter)
 - **Beta-multiplier resistor a few hundred ohms.** Its length was chosen for kilohms at the load's 5.73 um width, so each branch ran 130 to 180 uA. Now w 1.41, l 18.8 (about 4.5 kohm, 15 uA).
 - **A 1:1 mirror of the reference moved the tails too little** (-33 to +50 % across the crossings); the limiter needs about twice its current at ff_hot_low because its short pair's gm grows more slowly than the square root of the current. The tail mirror takes 1.6 times the branch current less a fixed 0.6 from vbn, and the limiter's loads are 460 ohm.
