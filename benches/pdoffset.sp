@@ -4,18 +4,16 @@
 * band and vctrl for 500 MHz from the ring characterisation, keyed by the supply: tt band 6, ss band 3,
 * ff band 14. The curve came from a copy of this deck at the loop fields below that steps the data phase
 * over one UI in 0.05 UI steps, four pattern periods a step. The zero is interpolated between the two
-* steps around it. The tt phases were taken again on the rebuilt window decode (cells of commit
-* 7f21210), nominal and at mismatch seeds 2 and 9; the ss and ff phases are from the old decode (cells
-* of commit 7754d18) and no row runs this bench there. At tt the curve falls steeply through 0.02 UI,
-* and mismatch moved that drop by up to 0.08 UI earlier. The trough and peak sit where the nominal and
-* both mismatched curves are flattest (-104, -83 and -81 mV at 0.20 UI; +120, +110 and +112 mV at
-* 0.80 UI), because a window average there moves least with the pattern's residual phase error.
-* The delay line's output stage that swings like the limiter's adds about 80 ps at tt, so the tt
-* phases are those above moved 0.16 UI earlier. At the old phases half the samples sat on the curve's
-* slope and never settled.
-.param trough_ui = {vdd < 1.75 ? 0.76 : (vdd > 1.85 ? 0.59 : 0.04)}
-.param zero_ui = {vdd < 1.75 ? 0.874 : (vdd > 1.85 ? 0.911 : 0.318)}
-.param peak_ui = {vdd < 1.75 ? 0.30 : (vdd > 1.85 ? 0.13 : 0.64)}
+* steps around it. The tt phases were taken again on the detector with no fixed C_S and 160 uA tap
+* followers (cells of commit 799385c), nominal and at mismatch seeds 2 and 9; the ss and ff phases are
+* from the old decode (cells of commit 7754d18) and no row runs this bench there. At tt mismatch moves
+* the curve by about 0.08 UI either way (rising zero at 0.229 and 0.377 UI against 0.309 UI nominal),
+* and the steep fall after the peak starts between 0.70 and 0.85 UI. The trough and peak sit where the
+* steepest of the three curves is least steep (-84, -49 and -69 mV at 0.10 UI; +126, +135 and +106 mV
+* at 0.65 UI), because a window average there moves least with the pattern's residual phase error.
+.param trough_ui = {vdd < 1.75 ? 0.76 : (vdd > 1.85 ? 0.59 : 0.10)}
+.param zero_ui = {vdd < 1.75 ? 0.874 : (vdd > 1.85 ? 0.911 : 0.309)}
+.param peak_ui = {vdd < 1.75 ? 0.30 : (vdd > 1.85 ? 0.13 : 0.65)}
 .param ring_vctrl = {vdd < 1.75 ? 0.807 : (vdd > 1.85 ? 0.961 : 0.844)}
 .param band0 = {vdd < 1.75 ? vdd : 0}
 .param band2 = {vdd < 1.75 ? 0 : vdd}
