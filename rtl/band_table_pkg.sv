@@ -9,22 +9,22 @@ package band_table_pkg;
 
   /* verilator lint_off ASCRANGE */
   localparam band_entry_t [0:15] BAND_TABLE = {
-    {7'd29, 2'd1},  // band 0, from ss
-    {7'd29, 2'd1},  // band 1, from ss
-    {7'd29, 2'd1},  // band 2, from ss
-    {7'd29, 2'd1},  // band 3, from ss
-    {7'd29, 2'd1},  // band 4, from ss
-    {7'd37, 2'd0},  // band 5, from tt
-    {7'd37, 2'd0},  // band 6, from tt
-    {7'd37, 2'd0},  // band 7, from tt
-    {7'd37, 2'd0},  // band 8, from tt
-    {7'd37, 2'd0},  // band 9, from tt
-    {7'd37, 2'd0},  // band 10, from tt
-    {7'd47, 2'd1},  // band 11, from ff
-    {7'd47, 2'd1},  // band 12, from ff
-    {7'd47, 2'd1},  // band 13, from ff
-    {7'd47, 2'd1},  // band 14, from ff
-    {7'd47, 2'd1}   // band 15, from ff
+    {7'd29, 2'd2},  // band 0, from ss
+    {7'd29, 2'd2},  // band 1, from ss
+    {7'd29, 2'd2},  // band 2, from ss
+    {7'd29, 2'd2},  // band 3, from ss
+    {7'd29, 2'd2},  // band 4, from ss
+    {7'd37, 2'd1},  // band 5, from tt
+    {7'd37, 2'd1},  // band 6, from tt
+    {7'd37, 2'd1},  // band 7, from tt
+    {7'd37, 2'd1},  // band 8, from tt
+    {7'd37, 2'd1},  // band 9, from tt
+    {7'd37, 2'd1},  // band 10, from tt
+    {7'd47, 2'd2},  // band 11, from ff
+    {7'd47, 2'd2},  // band 12, from ff
+    {7'd47, 2'd2},  // band 13, from ff
+    {7'd47, 2'd2},  // band 14, from ff
+    {7'd47, 2'd2}   // band 15, from ff
   };
   /* verilator lint_on ASCRANGE */
 
