@@ -134,20 +134,24 @@ option sparse
 set wr_vecnames
 set wr_singlescale
 
-* schedule: the ring starts with the data at the trough, then three segments (trough, zero, peak).
-* The post script averages the last three pattern periods of each segment, which begin two and a
-* half UI or more after the segment's change of phase, once the detector's fast settling has passed.
-* The trough has one window more, because the ring's first period, on which the first aim rests,
-* runs up to 0.4 % off its settled period under mismatch.
-set nwindowv = 11
-let nwindow = $nwindowv
+* schedule: the ring starts with the data at the trough, then three segments (trough, zero, peak),
+* each a whole number of pattern periods with the pattern re-aimed at every one. The post script
+* averages each segment's last six periods in three windows of two, and these begin two periods or
+* more after the segment's change of phase, once the detector has settled. At the 10 ps step below,
+* averages of successive periods at a held phase agree within 0.1 mV, so the settling and not the
+* ripple sets how long a segment runs. The trough has one period more, because the ring's first
+* period, on which the first aim rests, runs up to 0.4 % off its settled period under mismatch.
+let trough_periods = 9
+let zero_periods = 8
+let peak_periods = 8
+let nwindow = 1 + trough_periods + zero_periods + peak_periods
 let aim = vector(nwindow)*0 + trough_ui
 let part = vector(nwindow)*0
-let k = 5
+let k = 1 + trough_periods
 while k < nwindow
   let aim[k] = zero_ui
   let part[k] = 1
-  if k >= 8
+  if k >= 1 + trough_periods + zero_periods
     let aim[k] = peak_ui
     let part[k] = 2
   end
@@ -161,10 +165,10 @@ end
 let position = vector(nwindow)*0 + 2
 let position[0] = 7
 let position[1] = 7
-let k = 5
+let k = 1 + trough_periods
 while k < nwindow
   let position[k] = 4.5
-  if k >= 8
+  if k >= 1 + trough_periods + zero_periods
     let position[k] = 7
   end
   let k = k + 1
@@ -185,8 +189,10 @@ let td3 = td + 3*ui
 alter vthree pulse = [ 0 1 $&td3 $&edge $&edge $&pw3 $&per ]
 stop when time = $&tnext
 save v(dp) v(dn) v(s1p) v(s1n) v(pdp) v(pdn) vgmout#branch
-* The transient is left at its last stop, near 48 ns.
-tran 20p 100n 0 50p
+* The transient is left at its last stop, near 107 ns. Steps stay at 10 ps or less, because at 50 ps
+* the integration error on the samplers' edges scattered the period averages by 1 to 2 mV rms and
+* moved them by up to 13 mV at the zero.
+tran 20p 150n 0 10p
 
 * at each stop: the ring's UI from its last period and its latest boundary, the phase of the
 * window's four data crossings carried on to the stop at their drift, then the next window's pattern

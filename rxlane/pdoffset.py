@@ -14,6 +14,8 @@ from rxlane.spice import SimulationError, read_wrdata
 
 SEGMENTS = {0: "trough", 1: "zero", 2: "peak"}
 SETTLE_WINDOWS = 3
+# pattern periods in each averaging window, one stop of the deck's schedule each
+WINDOW_PERIODS = 2
 # the detector's fast settling after a change of phase, left out of the averages
 SETTLE_UI = 2
 PHASE_TOLERANCE_UI = 0.02
@@ -83,13 +85,14 @@ def settled(averages):
 
 
 def spans(schedule):
-    """Window ends (s) of the last SETTLE_WINDOWS pattern periods of each segment, by segment name.
+    """Bounds (s) of the last SETTLE_WINDOWS averaging windows of each segment, by segment name.
 
-    Window 0 is the ring's start-up. A segment's spans must begin SETTLE_UI or more after the stop
-    that set its phase."""
+    Window 0 of the schedule is the ring's start-up, and every later stop ends one pattern period. An
+    averaging window runs over WINDOW_PERIODS of them, so its bounds are stops, where the pattern is
+    whole. A segment's spans must begin SETTLE_UI or more after the stop that set its phase."""
     ends = np.asarray(schedule["window_end_s"], dtype=float)
     codes = np.asarray(schedule["segment"], dtype=float)
-    period = 8 * float(np.median(schedule["ui_s"]))
+    ui = float(np.median(schedule["ui_s"]))
     if np.any(np.diff(ends) <= 0):
         raise ValueError("window ends do not rise")
     found = {}
@@ -98,11 +101,11 @@ def spans(schedule):
         index = index[index > 0]
         if index.size == 0 or np.any(np.diff(index) != 1):
             raise ValueError(f"the {name} has no windows or they are apart")
-        end = ends[index[-1]]
-        bounds = end - period * np.arange(SETTLE_WINDOWS, -1, -1)
-        if bounds[0] < ends[index[0] - 1] + SETTLE_UI * period / 8:
-            raise ValueError(f"the {name} is too short for {SETTLE_WINDOWS} settled pattern periods")
-        found[name] = (bounds, float(schedule["target_ui"][index[-1]]))
+        picked = index[-1] - WINDOW_PERIODS * np.arange(SETTLE_WINDOWS, -1, -1)
+        if picked[0] < index[0] - 1 or ends[picked[0]] < ends[index[0] - 1] + SETTLE_UI * ui:
+            raise ValueError(f"the {name} is too short for {SETTLE_WINDOWS} settled windows of "
+                             f"{WINDOW_PERIODS} pattern periods")
+        found[name] = (ends[picked], float(schedule["target_ui"][index[-1]]))
     return found
 
 
@@ -204,7 +207,7 @@ def main(argv=None):
         print(f"pdoffset: {error}", file=sys.stderr)
         return 1
     for end, name, phase, average in windows:
-        print(f"# {name} period to {end * 1e9:.2f} ns: phase {phase:.3f} UI, pd {average * 1e3:+.2f} mV")
+        print(f"# {name} window to {end * 1e9:.2f} ns: phase {phase:.3f} UI, pd {average * 1e3:+.2f} mV")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

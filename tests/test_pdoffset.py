@@ -7,9 +7,17 @@ from rxlane.spice import SimulationError
 UI = 500e-12
 RATIO = 0.4
 TARGETS = {0: 0.15, 1: 0.5, 2: 0.85}
-# window ends in UI: the start-up, then three windows a segment, each segment's first one longer
-ENDS_UI = [8, 19, 27, 35, 45.5, 53.5, 61.5, 72, 80, 88]
-SEGMENT = [0, 0, 0, 0, 1, 1, 1, 2, 2, 2]
+PERIODS = pdoffset.WINDOW_PERIODS
+
+
+def schedule_ui(stops=(3 * PERIODS + 2, 3 * PERIODS + 1, 3 * PERIODS + 1)):
+    """Window ends in UI and their segments: the start-up, then each segment's stops, the first one
+    longer than a pattern period and the rest a pattern period each."""
+    ends, segment = [8.0], [0]
+    for code, (count, first) in enumerate(zip(stops, (11, 10.5, 10.5))):
+        ends += list(ends[-1] + first + 8 * np.arange(count))
+        segment += [code] * count
+    return ends, segment
 
 
 def write_table(path, columns):
@@ -20,24 +28,26 @@ def write_table(path, columns):
 
 
 def bench_files(folder, levels, gm_offset=0.002, phase_shift=0.0, ratio=RATIO, ring_edge=0.0, common_mode=0.45,
-                ends_ui=ENDS_UI):
+                schedule=None):
     """What the deck writes for a ring at 500 MHz, S1 rising at whole periods plus ring_edge UI.
 
-    In each of a segment's last three pattern periods the data crosses at the pattern's four edges at
-    the segment's target phase plus phase_shift, and the average of vpd comes `ratio` closer to the
-    segment's level each period."""
+    In each pattern period of a segment's last three averaging windows the data crosses at the
+    pattern's four edges at the segment's target phase plus phase_shift, and the average of vpd comes
+    `ratio` closer to the segment's level each window."""
+    ends_ui, segment = schedule or schedule_ui()
     ends = np.array(ends_ui) * UI
-    period = 8 * UI
     bounds = []
     edges = []
     vpd_steps = []
     for code in (0, 1, 2):
-        end = ends[max(index for index, item in enumerate(SEGMENT) if item == code)]
-        these = end - period * np.arange(3, -1, -1)
-        for count, (start, stop) in enumerate(zip(these[:-1], these[1:])):
+        last = max(index for index, item in enumerate(segment) if item == code)
+        stops = ends[last - np.arange(3 * PERIODS, -1, -1)]
+        target = TARGETS[code] + phase_shift
+        for start in stops[:-1]:
             base = np.ceil(start / UI - 1e-9)
-            target = TARGETS[code] + phase_shift
             edges += [(base + position + target + ring_edge) * UI for position in (0, 1, 3, 6)]
+        these = stops[::PERIODS]
+        for count, (start, stop) in enumerate(zip(these[:-1], these[1:])):
             vpd_steps.append((start, stop, levels[code] + 0.08 * ratio ** count))
         bounds += list(these)
     time = np.union1d(np.arange(0.0, ends[-1], UI / 50), np.r_[bounds, np.array(bounds) + 1e-15])
@@ -48,14 +58,14 @@ def bench_files(folder, levels, gm_offset=0.002, phase_shift=0.0, ratio=RATIO, r
     knots = np.r_[0.0, np.ravel(np.column_stack([edges - 20e-12, edges + 20e-12]))]
     dd = np.interp(time, knots, np.r_[-0.3, np.ravel(np.column_stack([-high, high]))])
 
-    # vpd: each period's average as a constant, and 0.2 V between the segments
+    # vpd: each window's average as a constant, and 0.2 V between the segments
     vpd = np.full_like(time, 0.2)
     for start, stop, value in vpd_steps:
         vpd[(time > start) & (time <= stop)] = value
     write_table(folder / "pdoffset_wave.txt", {"time": time, "dd": dd, "s1": s1, "vpd": vpd, "vcm": vpd * 0 + 0.45})
     write_table(folder / "pdoffset_schedule.txt", {
-        "window": np.arange(len(SEGMENT)), "window_end_s": ends, "ui_s": np.full(len(SEGMENT), UI),
-        "segment": SEGMENT, "target_ui": [TARGETS[code] for code in SEGMENT]})
+        "window": np.arange(len(segment)), "window_end_s": ends, "ui_s": np.full(len(segment), UI),
+        "segment": segment, "target_ui": [TARGETS[code] for code in segment]})
     inputs = np.array([0.0, 0.02])
     write_table(folder / "pdoffset_gm.txt", {"point": [0, 1], "gm_input_v": inputs,
                                              "gm_current_a": -20e-6 * (inputs + gm_offset),
@@ -152,7 +162,8 @@ def test_data_off_its_target_fails(tmp_path):
 
 
 def test_segment_without_settling_time_fails(tmp_path):
-    bench_files(tmp_path, {0: -0.11, 1: 0.0, 2: 0.12}, ends_ui=[8, 19, 27, 35, 43, 51, 59, 69.5, 77.5, 85.5])
+    short = schedule_ui((3 * PERIODS + 2, 3 * PERIODS + 1, 3 * PERIODS))
+    bench_files(tmp_path, {0: -0.11, 1: 0.0, 2: 0.12}, schedule=short)
     with pytest.raises(ValueError, match="too short"):
         pdoffset.analyse(tmp_path)
 
