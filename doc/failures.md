@@ -388,6 +388,16 @@ recorded below, but their layout scripts and netlists are not in the repository.
   run leaks into its later corners. Runs that compare corners are made from a snapshot of the tree.
 - **Faults alone run the whole specification.** `signoff run --only faults` first runs every row on
   a clean copy, lane and model benches included, so faults are judged in the full run.
+## Planted loop-filter fault no longer caught by jitter tolerance
+
+- **The row it was planted against passed.** With C2 drawn at C1's size the loop keeps 5.8 degrees of
+  phase margin at ss, but in the fresh-clone CI run of 5d202dd the patched lane trained to the same
+  codes as the unpatched one (band 3, code 32, vctrl 0.808 V) and its jitter tolerance at 4 MHz was
+  0.445 UIpp against the row's 0.25 (0.660 unpatched), so jtol_4mhz did not fail and signoff's
+  faults check failed. The earlier CI runs caught it there. The jitter tolerance at 4 MHz is not the
+  figure that C2 sets; the loop's phase margin is. The fault is now expected to fail
+  loop_phase_margin (at least 50 degrees), which the same run measured at 5.8 degrees at ss.
+
 ## Planted model fault (search for a slip that moves a model row)
 - **Slips that stop the training.** On the model at ss, the CTLE's first pole at a fifth, the zero ten times higher, gm six times, loop-filter R at a thirtieth and C1 at a twentieth each stop the training before RUN, which the fault check counts as a crash. The pass-to-crash window of each is narrow; gm and Kvco only fail jitter tolerance between about four and five and a half times, which no drawn gm slip reaches (1.4 and 3 times).
 - **C2 drawn at C1's size.** The filter's second pole falls from about 105 MHz to 1.1 MHz at ss, and the loop loses lock on the delay-code step that ends alignment (jitter tolerance 0, 427,230 errors in 1,014,530 bits). This is the planted fault tests/faults/gmlf_c2_oversized.patch; the design keeps C2 at 7 x 7 um.
