@@ -138,9 +138,10 @@ set wr_singlescale
 * each a whole number of pattern periods with the pattern re-aimed at every one. The post script
 * averages each segment's last six periods in three windows of two, and these begin two periods or
 * more after the segment's change of phase, once the detector has settled. At the 10 ps step below,
-* averages of successive periods at a held phase agree within 0.1 mV, so the settling and not the
-* ripple sets how long a segment runs. The trough has one period more, because the ring's first
-* period, on which the first aim rests, runs up to 0.4 % off its settled period under mismatch.
+* successive period averages at a held phase move by 0.25 mV or less, the tail of that settling, so
+* the settling and not the ripple sets how long a segment runs. The trough has one period more,
+* because the ring's first period, on which the first aim rests, runs up to 0.4 % off its settled
+* period under mismatch.
 let trough_periods = 9
 let zero_periods = 8
 let peak_periods = 8
@@ -190,8 +191,8 @@ alter vthree pulse = [ 0 1 $&td3 $&edge $&edge $&pw3 $&per ]
 stop when time = $&tnext
 save v(dp) v(dn) v(s1p) v(s1n) v(pdp) v(pdn) vgmout#branch
 * The transient is left at its last stop, near 107 ns. Steps stay at 10 ps or less, because at 50 ps
-* the integration error on the samplers' edges scattered the period averages by 1 to 2 mV rms and
-* moved them by up to 13 mV at the zero.
+* the integration error on the samplers' edges scattered the period averages at a held phase by up to
+* 1.7 mV rms and moved them by up to 13 mV at the zero.
 tran 20p 150n 0 10p
 
 * at each stop: the ring's UI from its last period and its latest boundary, the phase of the

@@ -87,9 +87,10 @@ def settled(averages):
 def spans(schedule):
     """Bounds (s) of the last SETTLE_WINDOWS averaging windows of each segment, by segment name.
 
-    Window 0 of the schedule is the ring's start-up, and every later stop ends one pattern period. An
-    averaging window runs over WINDOW_PERIODS of them, so its bounds are stops, where the pattern is
-    whole. A segment's spans must begin SETTLE_UI or more after the stop that set its phase."""
+    Window 0 of the schedule is the ring's start-up. After a segment's first stop, each stop comes one
+    pattern period after the one before. An averaging window runs over WINDOW_PERIODS of these, so its
+    bounds are stops, where the pattern is whole. A segment's spans must begin SETTLE_UI or more after
+    the stop that set its phase."""
     ends = np.asarray(schedule["window_end_s"], dtype=float)
     codes = np.asarray(schedule["segment"], dtype=float)
     ui = float(np.median(schedule["ui_s"]))
