@@ -77,11 +77,13 @@ band in use. The table is the same at every corner. `tools/make_band_table.py` w
 model at each corner whose parameters are committed: the band that corner lands in, the gm field
 of the highest crossover up to 12 MHz whose phase margin is at least 50° (at LOOP's reset fields, else
 the field of the largest margin), and the model's eye width in delay codes. Margin is taken before
-crossover because each gm step adds about 2.5 MHz and costs 9 to 15° of margin, and no field gives
-both at tt and ss. LOOP resets to the detector's fastest update (R_D 0.5 kΩ, C_S about 22 fF), because the
-C_S update pole is the largest loss of phase margin at crossover. Every other band takes the entry of
-the corner whose band lies nearest. The committed table comes from ss (band 3: gm field 1, 29 codes),
-tt (band 6: gm field 0, 37 codes) and ff (band 14: gm field 1, 47 codes).
+crossover because each gm step costs margin to the loop's delay and the detector's update pole.
+LOOP resets to the detector's fastest update (R_D 0.5 kΩ, C_S about 22 fF, no fixed capacitor, with
+160 µA tap followers), because the C_S update pole is the largest loss of phase margin at crossover.
+Every other band takes the entry of the corner whose band lies nearest. The committed table comes
+from ss (band 3: gm field 2, 29 codes), tt (band 6: gm field 1, 37 codes) and ff (band 14: gm field
+2, 47 codes), where the model crosses over at 8.33, 9.86 and 9.74 MHz (`tools/make_band_table.py` on
+the committed parameters).
 
 ## Sequencer
 
