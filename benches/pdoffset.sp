@@ -32,7 +32,7 @@ xbias iref vbn vdd 0 bias
 Cwvbn vbn 0 70f
 
 * controls as register outputs through 1 kohm: band, delay code 32, and the loop fields that rx_logic
-* sets at tt, ss and ff (R_D field 3, C_S field 0, gm field 0)
+* sets at tt, the corner the row runs at (R_D field 3, C_S field 0, gm field 1 from the band table)
 Vb0 b0s 0 {band0}
 Vb1 b1s 0 {vdd}
 Vb2 b2s 0 {band2}
@@ -53,7 +53,7 @@ Rrd0 high rd0 1k
 Rrd1 high rd1 1k
 Rcs0 low cs0 1k
 Rcs1 low cs1 1k
-Rg0 low g0 1k
+Rg0 high g0 1k
 Rg1 low g1 1k
 
 * equaliser output into the limiter: 300 ohm loads, 0.3 V under the supply, 600 mVppd

@@ -714,6 +714,19 @@ recorded below, but their layout scripts and netlists are not in the repository.
   trough and peak now sit at the curve's flattest points, 0.20 and 0.80 UI, and all ten samples
   give a figure, 58.6 mV worst (signoff sim, tt, 10 samples, outside CI).
 - **Half the samples unsettled after the delay line's new output.** The first fresh-clone CI run of d5b3491 gave no figure for samples 1, 2, 3, 5 and 9: its output stage adds about 80 ps at tt, so the deck's phases, taken on the old line, sat on the curve's slope. The tt phases moved 0.16 UI earlier give every sample a figure, 68.4 mV worst (`signoff sim signoff/lane.toml pdoffset --corner tt`, outside CI).
+- **Eight samples unsettled on the faster-update detector.** With no fixed C_S and 160 uA tap
+  followers, bench pdoffset at tt gave a figure for 2 of 10 samples, with its phases taken again on
+  the new curve (trough 0.10, zero 0.309, peak 0.65 UI) as with the old. The one-period averages at a
+  held phase jumped 0.3 to 1.7 mV rms from period to period, and the cause was the transient's 50 ps
+  maximum step, not the detector's ripple: at 10 ps the spread fell to 0.02 to 0.03 mV, and the
+  settled values at 50 ps had also been 10 to 13 mV off at the zero (seeds 1, 2 and 5 at 50 ps and
+  seeds 1 and 5 at 10 ps, on copies of the deck, schematic, outside CI). The deck now steps at most 10 ps, counts its segments in pattern
+  periods (trough 9, zero 8, peak 8) and averages windows of two pattern periods taken from the
+  schedule's stops; the 1 mV settle test is unchanged. From 20 to 10 to 7 ps sample 2's zero moved
+  28.8, 25.3 and 24.7 mV, so 10 ps is still about 1 to 2 mV from converged. The curve the phases
+  were taken from was swept at 50 ps, and bench pd (50 ps) and the detector's characterisation
+  (25 ps) may carry the same error; neither was checked. The deck also ran gm field 0 after the band
+  table moved tt to field 1; it now runs field 1.
 
 ## Logic bench after the slow-first band search
 
