@@ -397,6 +397,14 @@ recorded below, but their layout scripts and netlists are not in the repository.
   faults check failed. The earlier CI runs caught it there. The jitter tolerance at 4 MHz is not the
   figure that C2 sets; the loop's phase margin is. The fault is now expected to fail
   loop_phase_margin (at least 50 degrees), which the same run measured at 5.8 degrees at ss.
+- **C2 at C1's size stopped the model lane from locking, which signoff does not count as caught.**
+  Judged by loop_phase_margin, the 20 pF C2 left the loop so close to unstable that rx_logic on the
+  model never reached RUN at tt, so bench model gave no figure there, and signoff's faults check
+  failed with the row in error rather than failed (fresh-clone CI run of 7f1ab9e). The planted C2
+  is now 22 x 22 um, about 1 pF, whose pole sits near the crossover: on the faster-update detector
+  the model lane trains at every corner with 0 errors and the margin falls to 28.2, 26.5 and 39.8
+  degrees at tt, ss and ff (signoff sim of bench model on a patched copy, outside CI). A 12 x 12 um
+  C2 left ff at 52.9 degrees.
 
 ## Planted model fault (search for a slip that moves a model row)
 - **Slips that stop the training.** On the model at ss, the CTLE's first pole at a fifth, the zero ten times higher, gm six times, loop-filter R at a thirtieth and C1 at a twentieth each stop the training before RUN, which the fault check counts as a crash. The pass-to-crash window of each is narrow; gm and Kvco only fail jitter tolerance between about four and five and a half times, which no drawn gm slip reaches (1.4 and 3 times).
