@@ -301,7 +301,7 @@ Review of the corners work
 --------------------------
 
 The corners work's netlists, logic and model were read, and the transistor lane's waveforms at tt, ss
-and ff were measured. Seven findings. T1, T3 and T7 are fixed. T2, T4, T5 and T6 are built, but
+and ff were measured. Seven findings. T1, T2, T3 and T7 are fixed. T4, T5 and T6 are built, but
 rows they feed are still open in ``signoff/pending``.
 
 .. list-table::
@@ -318,24 +318,29 @@ rows they feed are still open in ``signoff/pending``.
        345 MHz during RESET and BAND against the flow's 125 MHz.
      - bring-up at ff; flow figures untrue
      - RESET holds band 15 and the search runs from band 15 towards band 0, stopping at the first
-       count above 1280. The flow times clk_word at 137.5 MHz.
-     - logic bench (max_clk_word, model, fresh-clone CI run of c1aa3f3): 130.9 MHz at most in every
-       case but no_band, whose ring runs 2.5 times fast and gives 187.2 MHz even in band 15, listed;
-       bench flow.
+       count above 1280. clk_word runs at clk250 / 4 until a band is found (and in FAIL no_band),
+       at clk250 / 2 after, so a ring too fast in every band cannot run the logic above its timed
+       clock. The flow times clk_word at 144.6 MHz.
+     - logic bench (max_clk_word, model, fresh-clone CI run of 5310942): 131.1 MHz at most, in
+       loss_of_lock; 93.7 MHz in no_band, whose ring runs 2.5 times fast. bench flow. clk250 itself
+       still runs above its timed frequency in no_band (``signoff/pending``, clk250_no_band).
    * - T2
      - The ring's control node carries about 0.85 pF on one diode, a pole the model's loop leaves out.
      - loop margin overstated
      - The ring's characterisation steps vctrl by 10 mV and fits the frequency's lag as a pole and a
        delay (nb and the vctrl mirror). The model's loop counts both, and its ring follows vctrl
-       through one lag of their sum. Shorter mirrors at nb and pg, tried as the repair, moved the
-       lane's operating points and lost margin at ss, so the margin is still short (doc/failures.md).
-     - bench model (ring step in the characterisation); ``signoff/pending`` (loop_phase_margin).
+       through one lag of their sum. Shorter mirrors at nb and pg, tried first, moved the lane's
+       operating points and lost margin at ss. The repair is a faster detector update: no fixed C_S
+       at LOOP's reset field and 160 uA tap followers (update pole 84 to 183 MHz), C2's MIM at about
+       9 fF, and gm fields sized so that the band table finds 8 to 12 MHz with at least 50 degrees.
+     - bench model (loop_phase_margin and loop_crossover, model, fresh-clone CI run of 5310942):
+       51.9, 51.9 and 60.8 degrees at 9.86, 8.32 and 9.73 MHz at tt, ss and ff.
    * - T3
      - Bench pdoffset and the gm offset run at other fields than the logic sets.
      - row off the operating point
-     - Bench pdoffset runs at gm field 0, R_D 3 and C_S 0, with its data phases taken again from its
-       own curve at those fields. params carry the gm's offset for each field, and the model uses
-       the offset of the field in use.
+     - Bench pdoffset runs at tt at the band table's gm field (1), R_D 3 and C_S 0, with its data
+       phases taken again from its own curve, and a 10 ps step. params carry the gm's offset for
+       each field, and the model uses the offset of the field in use.
      - bench pdoffset (pd_restoring_mismatch); the model's tests (offset by field).
    * - T4
      - The transistors sample 0.065 to 0.13 UI from where the model does on the same bits.
@@ -344,15 +349,17 @@ rows they feed are still open in ``signoff/pending``.
        it now times both at the edge plus the samplers' aperture. The detector's swept curve is
        placed in phase through the lock point of its loop closed on the ring, which moved the
        model's zero 0.013 to 0.028 UI. The detector driven through the delay line is a row.
-     - bench lane (sample_point_agreement: 0.004 UI at tt, 0.009 at ff, not compared at ss); bench
-       pd_dly (pd_density_through_dly, listed); ``signoff/pending``.
+     - bench lane (sample_point_agreement, schematic and model, fresh-clone CI run of 5310942: 0.004
+       UI at tt, 0.003 at ss, 0.024 at ff); bench pd_dly (pd_density_through_dly, listed);
+       ``signoff/pending``.
    * - T5
      - At ss the lane compares while its loop is still pulling in.
      - offset read mid-transient
-     - Bench lane compares only once the ring's period over the last 40 periods is within 200 ppm of
-       2 ns, and prints the settling figures. At ss it had not settled by the end of the deck
-       (225 ppm), so nothing is compared there and the ss rows are open.
-     - bench lane; ``signoff/pending``.
+     - Bench lane hands over a vctrl that is exact on the transistor ring (design review U4) and
+       compares the first 256-bit window from 320 bits over which the ring's phase walks less than
+       0.02 UI, and prints the settling figures.
+     - bench lane (fresh-clone CI run of 5310942: walk 0.002, 0.008 and 0.004 UI at tt, ss and ff,
+       0 errors in 256 bits at each).
    * - T6
      - Cold at low supply the detector's window gates do not switch.
      - lane dead at a specified condition

@@ -49,52 +49,50 @@ model at that corner.
 
 ## Results
 
-The figures come from a whole run of `bash .ci/run` on a fresh clone of commit b6306ff, which ran
+The figures come from a whole run of `bash .ci/run` on a fresh clone of commit 5310942, which ran
 `signoff run` on `signoff/lane.toml` and `signoff/pd.toml` side by side on 8 cores and ended SIGNOFF
-OPEN for both. An earlier run, of d5b3491, gave the same figures but ended SIGNOFF FAIL for
-`signoff/lane.toml`, because half of bench pdoffset's samples did not settle at phases taken before
-the delay line's new output stage; b6306ff moved those phases. Every row that failed is listed in
-`signoff/pending` with its figure. The lane's transistor figures are schematic (transistors with
-estimated wire loads): the detector is drawn, DRC and LVS clean, but its committed extraction has
-no stable zero, and the fifth drawn detector, which meets the density row on its own extraction,
-loses its restoring range through the delay line at ss, so the lane still simulates the detector's
-schematic. Each lane run started from the codes that rx_logic found on the model at that corner,
-settled at least 320 bits and compared the first 256 over which the ring's phase walked less than
-0.02 UI against the data, with the aggressor switching and 3 ps rms of random edge jitter at each
-driver. Model and AMI figures are estimates from parameters characterised in the same run at the
-same corner.
+OPEN for both, with every planted fault caught. Two earlier runs this session, of 5d202dd and
+7f1ab9e, ended SIGNOFF FAIL because the planted loop-filter fault was not caught (doc/failures.md,
+Planted loop-filter fault). Every row that failed is listed in `signoff/pending` with its figure.
+The lane's transistor figures are schematic (transistors with estimated wire loads): the detector
+is drawn, DRC and LVS clean, but its committed extraction has no stable zero, so the lane still
+simulates the detector's schematic. Each lane run started from the codes that rx_logic found on the
+model at that corner, settled at least 320 bits and compared the first 256 over which the ring's
+phase walked less than 0.02 UI against the data, with the aggressor switching and 3 ps rms of
+random edge jitter at each driver. Model and AMI figures are estimates from parameters
+characterised in the same run at the same corner.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
 | PRBS7 errors, aggressor on | 0 errors, at least 127 bits | 0 errors in 256 bits at tt, ss and ff | tt, ss, ff | schematic, bench lane |
-| eye at the sampler inputs | at least 100 mVppd and 0.45 UI at ss | 1637 mVppd and 0.764 UI at ss (1333 mVppd and 0.821 UI at tt, 1162 mVppd and 0.842 UI at ff) | ss | schematic, bench lane |
-| energy (stretch 18 pJ/bit) | at most 36 pJ/bit | 16.1 pJ/bit (17.8 mA) | tt | schematic, bench lane |
-| model eye against transistors, height and width | within 20 % | 6.2 % and 1.0 % at tt, 0.1 % and 1.5 % at ss (9.2 % and 3.4 % at ff) | tt, ss | model against schematic, bench lane |
-| AMI eye through pyibis-ami against transistors, height and width | within 20 % | 6.3 % and 1.4 % at tt, 0.3 % and 2.1 % at ss (9.3 % and 3.6 % at ff) | tt, ss | AMI library against schematic, bench lane |
-| sampling points of transistors and model on the same bits (project row) | within 0.03 UI | 0.009 UI at tt, 0.003 UI at ss, 0.032 UI at ff (listed) | tt, ss, ff | schematic and model, bench lane |
+| eye at the sampler inputs | at least 100 mVppd and 0.45 UI at ss | 1637 mVppd and 0.765 UI at ss (1334 mVppd and 0.822 UI at tt, 1161 mVppd and 0.845 UI at ff) | ss | schematic, bench lane |
+| energy (stretch 18 pJ/bit) | at most 36 pJ/bit | 16.4 pJ/bit (18.2 mA) | tt | schematic, bench lane |
+| model eye against transistors, height and width | within 20 % | 6.2 % and 0.9 % at tt, 0.8 % and 0.6 % at ss (9.1 % and 3.4 % at ff) | tt, ss | model against schematic, bench lane |
+| AMI eye through pyibis-ami against transistors, height and width | within 20 % | 6.2 % and 0.8 % at tt, 1.1 % and 1.3 % at ss (9.2 % and 3.6 % at ff) | tt, ss | AMI library against schematic, bench lane |
+| sampling points of transistors and model on the same bits (project row) | within 0.03 UI | 0.004 UI at tt, 0.003 UI at ss, 0.024 UI at ff | tt, ss, ff | schematic and model, bench lane |
 | long PRBS7 run on the model with the logic | 0 errors, at least 1e6 bits | 0 errors in 1000190 bits at each corner | tt, ss, ff | model, bench model |
-| jitter tolerance at 4 MHz | at least 0.25 UIpp at ss | 0.66 UIpp at ss (0.76 at tt, 0.74 at ff) | ss | model, bench model |
-| recovered-clock jitter (stretch) | at most 5 ps rms | 2.6, 3.8, 2.1 ps rms | tt, ss, ff | model, bench model |
+| jitter tolerance at 4 MHz | at least 0.25 UIpp at ss | 0.53 UIpp at ss (0.76 at tt, 0.75 at ff) | ss | model, bench model |
+| recovered-clock jitter (stretch) | at most 5 ps rms | 2.2, 3.1, 1.8 ps rms | tt, ss, ff | model, bench model |
 | logic bench | 0 failures, at least 5 cases | 0 failures in 11 cases | | Verilator bench on committed tt and ff parameters |
 | logic reset test | 0 unknown output bits | 0 | | Icarus |
-| highest clk_word frequency in any logic bench case (project row) | at most 137.5 MHz | 187.2 MHz in no_band (ring 2.5 times fast); listed | | Verilator bench on the model |
-| logic flow: routing DRC and antenna violations | 0 | 0 (2484 cells) | slow and fast Liberty | stock ORFS on sky130hd, bench flow |
-| logic flow: worst setup and hold slack, 5 % derate, clk_word at 144.6 MHz | at least 0 ns | +0.115 ns setup, +0.071 ns hold | slow and fast Liberty | stock ORFS on sky130hd, bench flow |
-| detector zero-crossing shift, density 0.25 to 0.75, extracted layout | at most 0.03 UI | no stable zero at any corner; listed, within reach (attempt 5 met it on its own extraction, 0.0012, 0.0258 and 0.0009 UI, outside CI, not kept) | tt, ss, ff | extracted layout, `signoff/pd.toml` |
-| the same on the schematic | at most 0.03 UI | 0.007, 0.001, 0.005 UI | tt, ss, ff | schematic, bench pd (detector driven from the limiter) |
-| the same with the delay line in front, as in the lane, worst of the trained code and codes 0 and 63 (project row) | at most 0.03 UI | 0.028 UI at tt (code 63), 0.067 UI at ss (code 63; 0.040 at the trained code 31, 0.015 at code 0), 0.033 UI at ff (code 63); listed | tt, ss, ff | schematic, bench pd_dly |
-| detector DRC and LVS | zero errors, a match | no error (KLayout deck and Magic), LVS match, 317 devices | | `signoff/pd.toml` |
+| highest clk_word frequency in any logic bench case (project row) | at most 137.5 MHz | 131.1 MHz in loss_of_lock; 93.7 MHz in no_band (ring 2.5 times fast), where clk_word runs at clk250 / 4 | | Verilator bench on the model |
+| logic flow: routing DRC and antenna violations | 0 | 0 (2524 cells) | slow and fast Liberty | stock ORFS on sky130hd, bench flow |
+| logic flow: worst setup and hold slack, 5 % derate, clk_word at 144.6 MHz | at least 0 ns | +0.082 ns setup, +0.140 ns hold | slow and fast Liberty | stock ORFS on sky130hd, bench flow |
+| detector zero-crossing shift, density 0.25 to 0.75, extracted layout | at most 0.03 UI | no stable zero at any corner; listed, within reach (attempt 5 met it on its own extraction, 0.0012, 0.0258 and 0.0009 UI, outside CI, not kept; its script was lost) | tt, ss, ff | extracted layout, `signoff/pd.toml` |
+| the same on the schematic | at most 0.03 UI | 0.017, 0.011, 0.029 UI | tt, ss, ff | schematic, bench pd (detector driven from the limiter) |
+| the same with the delay line in front, as in the lane, worst of the trained code and codes 0 and 63 (project row) | at most 0.03 UI | 0.045 UI at tt (trained code 17), 0.098 UI at ss (code 63; 0.041 at the trained code 30, 0.021 at code 0), 0.043 UI at ff (trained code 50); listed, with up to about 0.03 UI of the bench's own sweep error | tt, ss, ff | schematic, bench pd_dly |
+| detector DRC and LVS | zero errors, a match | no error (KLayout deck and Magic), LVS match, 316 devices | | `signoff/pd.toml` |
 | delay range | at least 0.6 UI | 1.32, 1.57, 1.10 UI | tt, ss, ff | schematic, bench delay |
 | delay step | at most 25 ps | 13.4, 16.3, 11.4 ps | tt, ss, ff | schematic, bench delay |
 | differential return loss, 10 MHz to 1 GHz | at least 15 dB | 30.0, 20.9, 21.0 dB | tt, ss, ff | schematic, bench term |
 | sampler offset, 10 mismatch samples | at most 25 mV | 8.9 mV worst | tt | schematic, bench sampler |
 | gmlf hold droop (the plan's budget, a project row) | at most 1 mV per 10 us | 0.003 mV worst | tt, ss, ff | schematic, bench gmlf |
-| loop phase margin at the codes found, counting the ring's control pole and delay and C2 as the whole vctrl node (the plan's budget, a project row) | at least 50 degrees | 55.7, 50.8, 56.1 degrees | tt, ss, ff | model, bench model |
-| loop crossover at the codes found (project row) | 8 to 12 MHz | 6.33, 5.68, 8.10 MHz; missed at tt and ss, listed | tt, ss, ff | model, bench model |
-| restoring range on the detector curve's weaker side with the detector's and gm's offsets, 10 mismatch samples at gm 0, R_D 3, C_S 0 (project row) | at least 20 mV | 68.4 mV worst, every sample with a figure | tt | schematic, bench pdoffset |
+| loop phase margin at the codes found, counting the ring's control pole and delay and C2 as the whole vctrl node (the plan's budget, a project row) | at least 50 degrees | 51.9, 51.9, 60.8 degrees | tt, ss, ff | model, bench model |
+| loop crossover at the codes found (project row) | 8 to 12 MHz | 9.86, 8.32, 9.73 MHz | tt, ss, ff | model, bench model |
+| restoring range on the detector curve's weaker side with the detector's and gm's offsets, 10 mismatch samples at gm 1, R_D 3, C_S 0 (project row) | at least 20 mV | 37.0 mV worst, every sample with a figure (10 ps step) | tt | schematic, bench pdoffset |
 | 500 MHz inside the band range with vctrl at 30 to 70 % of VDD, margin to the nearer end (project row) | at least 10 % | 11.8 % worst | tt, ss, ff | schematic, bench ringband |
 | planted termination fault (legs drawn with width and length swapped) | caught | return_loss fails | tt, ss, ff | signoff faults |
-| planted loop-filter fault (C2 drawn at C1's size) | caught | jtol_4mhz fails at ss | ss | signoff faults, bench model |
+| planted loop-filter fault (C2 drawn at about 1 pF) | caught | loop_phase_margin fails | tt, ss, ff | signoff faults, bench model |
 | planted logic fault (alignment steps to the wrong side of a cut run) | caught | logic_failures fails | | signoff faults, bench logic |
 | planted layout fault (MIM plates landed on one column) | caught | lvs fails | | signoff faults, `signoff/pd.toml` |
 
@@ -107,17 +105,19 @@ step and C2 as the whole vctrl node, measured by AC in the lane's wiring:
 
 | corner | band, vctrl, delay code, gm field | training from reset | crossover, phase margin | detector gain, update pole, ring's control pole, loop delay | C2 and its pole | detector zero, weaker restoring side |
 |---|---|---|---|---|---|---|
-| tt | 6, 0.860 V, 19, 0 | 14.3 ms | 6.33 MHz, 55.7 degrees | 0.256 V/rad, 34.3 MHz, 105 MHz, 3.97 ns | 120 fF, 108 MHz | 0.36 UI, 101 mV |
-| ss | 3, 0.808 V, 32, 1 | 18.9 ms | 5.68 MHz, 50.8 degrees | 0.146 V/rad, 26.1 MHz, 71 MHz, 4.57 ns | 129 fF, 84 MHz | 0.76 UI, 46 mV |
-| ff | 14, 0.910 V, 53, 1 | 8.9 ms | 8.10 MHz, 56.1 degrees | 0.301 V/rad, 52.0 MHz, none below 1 GHz, 4.28 ns | 111 fF, 139 MHz | 0.84 UI, 125 mV |
+| tt | 6, 0.858 V, 18, 1 | 14.3 ms | 9.86 MHz, 51.9 degrees | 0.302 V/rad, 83.5 MHz, 105 MHz, 3.96 ns | 76 fF, 170 MHz | 0.32 UI, 88 mV |
+| ss | 3, 0.807 V, 30, 2 | 18.9 ms | 8.32 MHz, 51.9 degrees | 0.185 V/rad, 93.2 MHz, 71 MHz, 4.54 ns | 79 fF, 136 MHz | 0.72 UI, 38 mV |
+| ff | 14, 0.910 V, 50, 2 | 8.8 ms | 9.73 MHz, 60.8 degrees | 0.309 V/rad, 183 MHz, none below 1 GHz, 4.25 ns | 73 fF, 211 MHz | 0.80 UI, 117 mV |
 
-The delay line's output now swings and sits like the limiter's, so the detector's gain through it
-is nearer its gain from the limiter at every corner (0.15 to 0.30 V/rad, against 0.13 to 0.55
-before). No gm field then gives both rows at tt and ss, because each step adds about 2.5 MHz and
-costs 9 to 15 degrees to the loop's delay and update pole. The band table takes the highest
-crossover with at least 50 degrees, so the margin row holds at every corner and the crossover row
-is missed at tt and ss. The eyes at tt and ss and the training trace at tt below come from the run
-of d5b3491, whose lane and model figures are the same.
+The loop meets both its rows at every corner because the detector now updates faster: at LOOP's
+reset fields C_S is only the gm's inputs and the wiring (no fixed capacitor) and the tap followers
+run at 160 µA, so C_S moves 0.65 to 0.90 of the way in one pulse, against 0.28 to 0.47 before, and
+the update pole rose from 26 to 52 MHz to 84 to 183 MHz. C2's MIM is about 9 fF, so the whole vctrl
+node is 73 to 79 fF, and the gm fields are sized so that the band table finds 8 to 12 MHz with at
+least 50 degrees (gm fields 1, 2 and 2 at tt, ss and ff). The cost: the detector draws about
+0.32 mA more, its density shift from the limiter rose to 0.017 to 0.029 UI, and through the delay
+line to 0.043 to 0.098 UI. The eyes at tt and ss and the training trace at tt below come from the
+run of 5310942.
 
 ![Eye at the sampler inputs at tt](doc/eye_tt.png) ![Eye at the sampler inputs at ss](doc/eye_ss.png) ![Training on the model at tt](doc/training_tt.png)
 
@@ -131,38 +131,37 @@ the ring held at the handed C1 voltage on an ideal source; the lane's own figure
 
 | corner | hand-off error, ring held at C1's voltage and in the lane | compare start, phase walk over the compare | sampling offset from eye centre, transistors and model | mean phase error over the compared bits, transistors and model | detector output, vctrl from the hand-off |
 |---|---|---|---|---|---|
-| tt | +54 and -4350 ppm | 320 bits, 0.005 UI | -0.018 and -0.008 UI | -0.016 and -0.004 UI | +0.1 mV, -0.7 mV |
-| ss | +136 and +3314 ppm | 320 bits, 0.014 UI | -0.028 and -0.025 UI | -0.026 and -0.019 UI | +1.8 mV, -1.8 mV |
-| ff | +153 and -3803 ppm | 320 bits, 0.007 UI | -0.053 and -0.021 UI | -0.045 and -0.014 UI | +3.7 mV, -0.9 mV |
+| tt | +108 and -8589 ppm | 320 bits, 0.002 UI | -0.015 and -0.012 UI | -0.012 and -0.004 UI | -0.7 mV, +0.0 mV |
+| ss | +141 and -418 ppm | 320 bits, 0.008 UI | -0.006 and -0.009 UI | -0.004 and -0.004 UI | +1.1 mV, -1.0 mV |
+| ff | +137 and -6127 ppm | 320 bits, 0.004 UI | -0.064 and -0.040 UI | -0.055 and -0.033 UI | +1.9 mV, +0.3 mV |
 
 vctrl swings a few mV from about 3 ns, before the data arrives, while the detector starts from
 unset internal states, so the lane's own figure measures that start-up rather than the hand-off.
-With the delay line's new output this start-up reads 3300 to 4400 ppm at every corner (it read
--1189 ppm at ff alone before); the ring held at C1's voltage stays within 200 ppm, and the loop
-settles within the 320 bits at every corner.
+This start-up reads 418 to 8589 ppm; the ring held at C1's voltage stays within 200 ppm, and the
+loop settles within the 320 bits at every corner.
 
 The release's IBIS model, link budget and datasheet are in `doc/datasheet.md`. The drawn detector
 is shown there too.
 
-Not met, with its figure, and listed in `signoff/pending`: the transistors and the model sample
-0.032 UI apart at ff; the loop's crossover at tt and ss (6.33 and 5.68 MHz); the detector's density
-shift on its extracted layout (a fifth attempt met it on its own extraction but fails bench model's
-restoring-range check at ss through the delay line, so it is not kept); the detector driven through
-the delay line moves its zero 0.067 UI at ss and 0.033 at ff, from the line's own memory at code 63;
-the highest clk_word in the logic bench, 187 MHz in the no_band case, whose ring runs 2.5 times
-fast; the samplers' position in the eye moves 0.45 to 0.49 UI over temperature and supply at fixed
-codes against a 0.1 UI budget after three recorded attempts (`doc/drift.md`, model on schematic
+Not met, with its figure, and listed in `signoff/pending`: the detector's density shift on its
+extracted layout (a fifth attempt met it on its own extraction but failed bench model's
+restoring-range check at ss through the delay line; its script did not survive, see
+`doc/failures.md`); the detector driven through the delay line moves its zero 0.045, 0.098 and
+0.043 UI at tt, ss and ff, part of it the bench's own sweep error of up to about 0.03 UI; the
+samplers' position in the eye moves 0.45 to 0.49 UI over temperature and supply at fixed codes
+against a 0.1 UI budget after three recorded attempts (`doc/drift.md`, model on schematic
 parameters, outside CI); and at the crossed corners (`doc/crossed_corners.md`) bench model and
-bench lane have not run since the window decode and the delay line changed.
+bench lane have not run since the window decode, the delay line and the loop changed.
 
 A transient lane run proves no low error rate: ngspice's devices are silent in transient, so the
-count of bits compared is given beside every error count. In CI, bench lane costs 44 to 50 minutes
-a corner, of which 13 to 19 minutes are characterisation on two workers, 3 to 4 minutes the
-hand-off points and the second training, and the rest the 728-bit transient (128 bits of it are a
-search margin for the compare window, about 4 minutes). The three corners run side by side with
-bench model (13 to 17 minutes a corner), bench pd_dly (three codes side by side, 8 to 14 minutes),
-the flow (19 minutes) and the detector's configuration (bench pd on the extraction, 8 to 18
-minutes a corner). The whole run of d5b3491 took 57 minutes, about twice the 30-minute aim.
+count of bits compared is given beside every error count. In the CI run of 5310942 bench lane cost
+19 to 21 minutes a corner (characterisation on two workers, the hand-off points and the second
+training, and the 728-bit transient, of which 128 bits are a search margin for the compare
+window). The three corners run side by side with bench model (6 to 7 minutes a corner), bench
+pd_dly (3 to 4 minutes), bench pdoffset (10 samples, 2 to 3 minutes each), the flow (7 minutes)
+and the detector's configuration (bench pd on the extraction, 3.5 to 8 minutes a corner). The
+whole run took 28 minutes, within the 30-minute aim; this session's two earlier runs, with other
+simulations running beside them, took 34 and 37 minutes.
 
 ## Sign-off
 

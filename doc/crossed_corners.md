@@ -365,3 +365,11 @@ nominal runs.
 The delay line's output stage changed in c18418f, and the band table's gm fields changed in d5b3491
 (ss and ff take field 1). `make crossed` has not run on either, so no figure above covers the lane
 or the model at the crossings with them. The crossed rows stay in `signoff/pending`.
+
+## The loop's faster update (not run at the crossings)
+
+The commits behind c18418f and d5b3491 landed as 6fc5fc4 and dc69ec1 (their own commits did not
+land). Since then the detector's update became faster (no fixed C_S at LOOP's reset field, 160 µA
+tap followers), C2's MIM became about 9 fF and the gm fields and band table changed (tt field 1,
+ss and ff field 2), in 5310942. `make crossed` has not run on any of these, so no figure above
+covers the lane, the model or the detector at the crossings as they now stand.

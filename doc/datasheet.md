@@ -64,9 +64,9 @@ reg_rdata, one clk_word cycle of read latency):
 | 9 | CMWAIT | RESET length in units of 32 clk250 cycles (8 clk_word cycles at the slow ratio), counted in band 15 (reset 0xFFFF, 8.6 to 18.6 ms) |
 | 10 | BANDTOL | largest distance from 1280 that the band search accepts (reset 128) |
 
-Training from reset takes 14.3 ms at tt, 18.9 ms at ss and 8.9 ms at ff, most of it the RESET wait
+Training from reset takes 14.3 ms at tt, 18.9 ms at ss and 8.8 ms at ff, most of it the RESET wait
 for the coupling capacitors (model with the logic, bench model in the fresh-clone CI run of
-b6306ff).
+5310942).
 
 ## Operating conditions
 
@@ -138,10 +138,10 @@ The pulse generator and phase detector (`pd`) are drawn by `layout/pd.py`, a kla
 that places the devices in rows, runs nets inside a row on a met1 band above it and nets between
 rows on met3 tracks in the channel above each row, joined by met4 risers (`make layout` writes
 `build/layout/pd.gds`). Timing nets take the tracks nearest their row, and the two halves of a
-differential pair are kept off neighbouring tracks. The block is 108.0 × 282.0 µm with 317
+differential pair are kept off neighbouring tracks. The block is 108.0 × 281.0 µm with 316
 devices, the window decode's converters and NAND gates in a row of their own. It has no DRC error
 in the kit's KLayout deck or in Magic's full rules, and its LVS matches `lane/pd.sp` less its
-estimated wire loads (`signoff/pd.toml` in the fresh-clone CI run of b6306ff).
+estimated wire loads (`signoff/pd.toml` in the fresh-clone CI run of 5310942).
 
 The extracted detector does not work yet. Its replica cells' outputs carry 18 to 33 fF against the
 2 to 4 fF the detector was tuned on, so its pulse is 0.60 to 1.32 UI wide and moves 143 to 173 ps
@@ -171,13 +171,15 @@ estimated wire loads.
 sits at 125 °C, 1.71 V or 1.89 V, so these two bound the lane's range from outside. The clock is
 the fastest the logic sees, clk_word at 144.6 MHz, because the band search runs from the slowest
 band and stops one band step above 500 MHz at most. The largest step in the band tables is 14.0 %
-(ss, band 1 to 0) and grows 1.4 % at -40 °C. The routed block has 2484 cells, no routing DRC or
-antenna violation, and +0.115 ns of worst setup slack and +0.071 ns of worst hold slack, from bench
-flow in the fresh-clone CI run of b6306ff.
+(ss, band 1 to 0) and grows 1.4 % at -40 °C. The routed block has 2524 cells, no routing DRC or
+antenna violation, and +0.082 ns of worst setup slack and +0.140 ns of worst hold slack, from bench
+flow in the fresh-clone CI run of 5310942. The path from the sequencer's slow_mode register to the
+word-clock divider is timed over one clk_word period (a multicycle of two clk250 periods), because
+the divider loads the mode only on the edge where clk_word rises.
 
 ## Results per corner
 
-The figures come from a fresh-clone run of the project's CI on commit b6306ff (`signoff run` on
+The figures come from a fresh-clone run of the project's CI on commit 5310942 (`signoff run` on
 `signoff/lane.toml` and `signoff/pd.toml`). Transistor figures are schematic (the detector's
 schematic with estimated wire loads, see Drawn detector). Model and AMI figures are estimates from
 parameters characterised in the same run at the same corner, with 3 ps rms random jitter at the
@@ -188,45 +190,38 @@ less than 0.02 UI, so an error rate below about 1e-2 is shown only by the model'
 | figure | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
 | PRBS7 errors, aggressor on | 0 | 0 in 256 bits | 0 in 256 bits | 0 in 256 bits | schematic |
-| eye height at the sampler inputs | ≥ 100 mVppd at ss | 1333 mVppd | 1637 mVppd | 1162 mVppd | schematic |
-| eye width at the sampler inputs | ≥ 0.45 UI at ss | 0.821 UI | 0.764 UI | 0.842 UI | schematic |
-| energy per bit | ≤ 36 pJ/bit at tt (stretch 18) | 16.1 pJ/bit (17.8 mA) | 14.5 pJ/bit | 18.3 pJ/bit (19.4 mA) | schematic |
-| model eye against transistors, height and width | within 20 % at tt and ss | 6.2 %, 1.0 % | 0.1 %, 1.5 % | 9.2 %, 3.4 % | model against schematic |
-| AMI eye through pyibis-ami against transistors | within 20 % at tt and ss | 6.3 %, 1.4 % | 0.3 %, 2.1 % | 9.3 %, 3.6 % | AMI library against schematic |
-| sampling points, transistors against model | within 0.03 UI | 0.009 UI | 0.003 UI | 0.032 UI | schematic and model |
+| eye height at the sampler inputs | ≥ 100 mVppd at ss | 1334 mVppd | 1637 mVppd | 1161 mVppd | schematic |
+| eye width at the sampler inputs | ≥ 0.45 UI at ss | 0.822 UI | 0.765 UI | 0.845 UI | schematic |
+| energy per bit | ≤ 36 pJ/bit at tt (stretch 18) | 16.4 pJ/bit (18.2 mA) | 14.8 pJ/bit | 18.6 pJ/bit (19.7 mA) | schematic |
+| model eye against transistors, height and width | within 20 % at tt and ss | 6.2 %, 0.9 % | 0.8 %, 0.6 % | 9.1 %, 3.4 % | model against schematic |
+| AMI eye through pyibis-ami against transistors | within 20 % at tt and ss | 6.2 %, 0.8 % | 1.1 %, 1.3 % | 9.2 %, 3.6 % | AMI library against schematic |
+| sampling points, transistors against model | within 0.03 UI | 0.004 UI | 0.003 UI | 0.024 UI | schematic and model |
 | long PRBS7 run with the logic | 0 errors in ≥ 1e6 bits | 0 in 1000190 | 0 in 1000190 | 0 in 1000190 | model |
-| jitter tolerance at 4 MHz, BER 1e-12 | ≥ 0.25 UIpp at ss | 0.76 UIpp | 0.66 UIpp | 0.74 UIpp | model estimate |
-| recovered-clock jitter (stretch) | ≤ 5 ps rms | 2.6 ps | 3.8 ps | 2.1 ps | model estimate |
-| detector zero shift, density 0.25 to 0.75 | ≤ 0.03 UI | 0.007 UI | 0.001 UI | 0.005 UI | schematic |
-| the same, through the delay line, worst of the trained code and codes 0 and 63 | ≤ 0.03 UI | 0.028 UI (code 63) | 0.067 UI (code 63; 0.040 at code 31) | 0.033 UI (code 63) | schematic |
+| jitter tolerance at 4 MHz, BER 1e-12 | ≥ 0.25 UIpp at ss | 0.76 UIpp | 0.53 UIpp | 0.75 UIpp | model estimate |
+| recovered-clock jitter (stretch) | ≤ 5 ps rms | 2.2 ps | 3.1 ps | 1.8 ps | model estimate |
+| detector zero shift, density 0.25 to 0.75 | ≤ 0.03 UI | 0.017 UI | 0.011 UI | 0.029 UI | schematic |
+| the same, through the delay line, worst of the trained code and codes 0 and 63 | ≤ 0.03 UI | 0.045 UI (code 17) | 0.098 UI (code 63; 0.041 at code 30) | 0.043 UI (code 50) | schematic |
 | the same, extracted layout | ≤ 0.03 UI | no stable zero | no stable zero | no stable zero | extracted layout |
 | delay range | ≥ 0.6 UI | 1.32 UI | 1.57 UI | 1.10 UI | schematic |
 | delay step | ≤ 25 ps | 13.4 ps | 16.3 ps | 11.4 ps | schematic |
 | differential return loss, 10 MHz to 1 GHz | ≥ 15 dB | 30.0 dB | 20.9 dB | 21.0 dB | schematic |
 | sampler offset, 10 mismatch samples | ≤ 25 mV | 8.9 mV worst | | | schematic |
-| loop crossover at the trained codes | 8 to 12 MHz | 6.33 MHz | 5.68 MHz | 8.10 MHz | model |
-| loop phase margin at the trained codes, with the ring's control pole and delay and the whole vctrl node as C2 | ≥ 50 degrees | 55.7 | 50.8 | 56.1 | model |
-| training from reset | | 14.3 ms | 18.9 ms | 8.9 ms | model with the logic |
-| highest clk_word in any logic bench case | ≤ 137.5 MHz | 187.2 MHz (no_band, ring 2.5 times fast) | | | model with the logic |
+| loop crossover at the trained codes | 8 to 12 MHz | 9.86 MHz | 8.32 MHz | 9.73 MHz | model |
+| loop phase margin at the trained codes, with the ring's control pole and delay and the whole vctrl node as C2 | ≥ 50 degrees | 51.9 | 51.9 | 60.8 | model |
+| training from reset | | 14.3 ms | 18.9 ms | 8.8 ms | model with the logic |
+| highest clk_word in any logic bench case | ≤ 137.5 MHz | 131.1 MHz (loss_of_lock; 93.7 MHz in no_band) | | | model with the logic |
 
 ## Not met
 
 These are listed in the project's pending list with their figures and reasons:
 
-- At ff the transistors and the model sample 0.032 UI apart against 0.03 (0.009 at tt, 0.003 at ss).
-- The loop crosses over at 6.33 MHz at tt and 5.68 at ss against 8 to 12, at gm fields chosen for
-  at least 50 degrees of margin. Each gm step adds about 2.5 MHz and costs 9 to 15 degrees, because
-  the loop's delay (about 4 ns) and the detector's update pole dominate the phase at crossover, so
-  no field gives both rows at tt and ss.
-- The drawn detector's committed extraction has no stable zero, and the fifth attempt, which meets
-  the row on its own extraction, fails bench model's restoring-range check at ss through the delay
+- The drawn detector's committed extraction has no stable zero, and the fifth attempt, which met
+  the row on its own extraction, failed bench model's restoring-range check at ss through the delay
   line, so the lane's figures are schematic.
-- Driven through the delay line as in the lane, the detector's zero moves 0.067 UI at ss and 0.033
-  UI at ff at code 63 between densities 0.25 and 0.75, against 0.03. The line's output now swings
-  like the limiter's; the rest is the memory of its sixteen stages, which shift a one-bit edge by
-  62.5 ps at ss code 63.
-- In the logic bench's no_band case, which runs the model ring 2.5 times fast, clk_word reaches
-  187 MHz against the row's 137.5 MHz (the flow times 144.6 MHz).
+- Driven through the delay line as in the lane, the detector's zero moves 0.045, 0.098 and 0.043
+  UI at tt, ss and ff between densities 0.25 and 0.75, against 0.03. The faster update that the
+  loop needed raised these from 0.028, 0.067 and 0.033 UI, and the bench's six-point sweep carries
+  up to about 0.03 UI of its own error.
 - After training, the samplers move 0.45 to 0.49 UI in the eye over temperature and supply at
   fixed codes, against 0.1 UI (model, three recorded attempts). A lane trained cold and run hot at
   ss made 53 errors in 256 bits. Live traffic carries no PRBS7 to retrain on, so the host must
@@ -234,7 +229,13 @@ These are listed in the project's pending list with their figures and reasons:
 - Cold at low supply the detector now has a stable zero (the window decode was rebuilt), but the
   model and the lane have not run at the crossed corners since. The windows at ss and ff with
   low-R and high-R passives sit 75 and 78 ps from their crossings against 60.
-- The crossover stays in 8 to 12 MHz only near the trained vctrl.
-- Block budgets that the lane's rows absorb: the detector draws 2.5 to 3.0 mA against 0.9 mA, the
+- The crossover stays in 8 to 12 MHz only near the trained vctrl (measured on the loop before its
+  faster update).
+- Block budgets that the lane's rows absorb: the detector draws 2.8 to 3.3 mA against 0.9 mA, the
   delay line 1.9 mA against 1 mA, the CTLE and limiter slightly over 4 and 3 mA, and the
   sampler resolves 10 mV in 285 ps at ss against 250 ps.
+- At ff the lane takes 18.6 pJ/bit, above the 18 pJ/bit stretch figure, which the specification
+  judges at tt (16.4 pJ/bit).
+- In the logic bench's no_band case the model ring runs 2.5 times fast, so clk250 runs at 375 MHz
+  against the 289 MHz at which the flow times it, until the sequencer reaches FAIL; clk_word
+  itself stays at 93.7 MHz there.
