@@ -48,10 +48,10 @@ XT2 s2 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.5
 * needs. The switches are pfets because the sources sit near 1.3 V, and wide so that their
 * resistance, which grows at ss, stays a small part of each branch.
 XRD1 s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=65.4   ; about 80 kohm, 10 uA/V with the pair's 1/gm
-XRD2 s1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=75     ; field 1 for tt, 8.5 MHz
+XRD2 s1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=75     ; field 1, the band table's at tt: 9.9 MHz
 XG2 r2 g0_b r2m vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.462 as=1.462 pd=10.66 ps=10.66
 XRD2b r2m s2 vss sky130_fd_pr__res_high_po w=0.35 l=75
-XRD3 s1 r3 vss sky130_fd_pr__res_high_po w=0.35 l=25     ; field 2 for ss and ff, 8.3 and 9.8 MHz
+XRD3 s1 r3 vss sky130_fd_pr__res_high_po w=0.35 l=25     ; field 2, the band table's at ss and ff: 8.3 and 9.7 MHz
 XG3 r3 g1_b r3m vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.462 as=1.462 pd=10.66 ps=10.66
 XRD3b r3m s2 vss sky130_fd_pr__res_high_po w=0.35 l=25
 XRD4 s1 r4 vss sky130_fd_pr__res_high_po w=0.35 l=8.2
