@@ -383,8 +383,8 @@ Review of the drawn detector
 
 The drawn detector, the loop model with the ring's control pole and benches lane and pd_dly were
 read after the clean-clone CI run of 6b9a461, and the lane's waveforms and the detector's extracted
-netlist were measured. Six findings, none fixed yet. Each stays open with its row in
-``signoff/pending`` or with the part named below.
+netlist were measured. U1 to U6 came from that reading and U7 from a later run of the lane on the
+extraction. Each stays open with its row in ``signoff/pending`` or with the part named below.
 
 .. list-table::
    :header-rows: 1
@@ -445,3 +445,9 @@ netlist were measured. Six findings, none fixed yet. Each stays open with its ro
      - The deck's phases found again on the current curve.
      - built: the transient runs under Sparse and the phases are the current curve's; bench
        pdoffset gives all ten samples.
+   * - U7
+     - The lane at tt on the detector's committed extraction does not lock, and the documents
+       called that lane not simulated.
+     - documents untrue
+     - Say so in the documents.
+     - built: the documents and pd_extracted_in_lane say so.

@@ -143,9 +143,10 @@ devices, the window decode's converters and NAND gates in a row of their own. It
 in the kit's KLayout deck or in Magic's full rules, and its LVS matches `lane/pd.sp` less its
 estimated wire loads (`signoff/pd.toml` in the fresh-clone CI run of 5310942).
 
-The extracted detector does not work yet. Its replica cells' outputs carry 18 to 33 fF against the
-2 to 4 fF the detector was tuned on, so its pulse is 0.60 to 1.32 UI wide and moves 143 to 173 ps
-with the run length before it, and bench pd on the extraction finds no stable zero at any corner.
+The extracted detector does not work yet, and the lane does not lock on it. Its replica cells'
+outputs carry 18 to 33 fF against the 2 to 4 fF the detector was tuned on, so its pulse is 0.60 to
+1.32 UI wide and moves 143 to 173 ps with the run length before it, and bench pd on the extraction
+finds no stable zero at any corner.
 A detector resized for this wiring (replica cells at three quarters of the ring's widths, stronger
 converters, window gates, window taps and followers) meets the density row on its own extraction
 (0.004, 0.022 and 0.009 UI at tt, ss and ff, extracted layout, runs outside CI described in the
@@ -215,9 +216,10 @@ less than 0.02 UI, so an error rate below about 1e-2 is shown only by the model'
 
 These are listed in the project's pending list with their figures and reasons:
 
-- The drawn detector's committed extraction has no stable zero, and the fifth attempt, which met
-  the row on its own extraction, failed bench model's restoring-range check at ss through the delay
-  line, so the lane's figures are schematic.
+- The extracted detector does not work yet, and the lane does not lock on it. Its committed
+  extraction has no stable zero, and the fifth attempt, which met the row on its own extraction,
+  failed bench model's restoring-range check at ss through the delay line, so the lane's figures
+  are schematic.
 - Driven through the delay line as in the lane, the detector's zero moves 0.045, 0.098 and 0.043
   UI at tt, ss and ff between densities 0.25 and 0.75, against 0.03. The faster update that the
   loop needed raised these from 0.028, 0.067 and 0.033 UI, and the bench's six-point sweep carries

@@ -670,6 +670,15 @@ recorded below, but their layout scripts and netlists are not in the repository.
   All of these are on the extraction, from `signoff sim signoff/pd.toml pd --corner C` and `signoff sim
   signoff/lane.toml model --corner ss`, for kb=1 on commit 139d635 and for kb=1.125 on its working copy,
   outside CI. DRC and LVS were clean at kb=1 (`signoff run signoff/pd.toml --only drc,lvs`).
+- **The lane does not lock on the committed extraction (not mended).** The whole lane on
+  transistors at tt, with the detector from its committed extraction and every other block from its
+  schematic, was started from the tt codes that training finds. It did not lock: the ring's phase
+  walked against the data and bits were wrong, where the detector's schematic from the same start
+  made no errors. The cause is the extraction's missing stable zero (above), which leaves the loop
+  no point to restore to. The run was outside CI and its deck is not in the repository. The
+  documents had described this lane as not simulated, and they now say that it does not lock.
+  The lane waits for a detector that meets the density row on its own extraction and through the
+  delay line.
 
 ## Logic flow
 
