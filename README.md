@@ -56,11 +56,11 @@ OPEN for both, with every planted fault caught. Two earlier runs this session, o
 Planted loop-filter fault). Every row that failed is listed in `signoff/pending` with its figure.
 The lane's transistor figures are schematic (transistors with estimated wire loads): the detector
 is drawn, DRC and LVS clean, but its committed extraction has no stable zero and the lane does not
-lock on it, so the lane still simulates the detector's schematic. Each lane run started from the codes that rx_logic found on the
-model at that corner, settled at least 320 bits and compared the first 256 over which the ring's
-phase walked less than 0.02 UI against the data, with the aggressor switching and 3 ps rms of
-random edge jitter at each driver. Model and AMI figures are estimates from parameters
-characterised in the same run at the same corner.
+lock on it, so the lane still simulates the detector's schematic. Each lane run started from the
+codes that rx_logic found on the model at that corner, settled at least 320 bits and compared the
+first 256 over which the ring's phase walked less than 0.02 UI against the data, with the aggressor
+switching and 3 ps rms of random edge jitter at each driver. Model and AMI figures are estimates
+from parameters characterised in the same run at the same corner.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
